@@ -1,0 +1,19 @@
+watrail alias100m: 100 MHz rail tone sampled at 0.999 MHz
+.include ../netlist/watrail.spice
+
+.param settle = 24
+.param ck_period = {1 / 0.999meg}
+.param ck_delay = 100n
+.param t_enable = 200n
+.param t_disable = 1
+.param clk_cycles = 1e6
+.include watrail_wake.inc
+
+vrailsrc rail_src 0 dc {vrail} sin({vrail} 50m 100meg)
+
+.control
+save v(out) v(xmacro.hold) v(ckin) v(ready)
+tran 100p 11.4u 0 100p
+wrdata alias.txt v(out) v(xmacro.hold) v(ckin) v(ready)
+.endc
+.end

@@ -1,0 +1,17 @@
+watrail holdnoise: hold-node noise in track, an estimate from .noise
+.include ../netlist/watrail.spice
+.include watrail_awake.inc
+
+vrailsrc rail_src 0 dc {vrail} ac 1
+
+* Sparse rather than KLU, which breaks .noise. The kit's fully-on nfet_g5v0d10v5
+* gives a negative thermal term, so the estimate sums only the positive
+* contributions and prints kT/C of the hold capacitor beside it.
+.options sparse
+
+.control
+noise v(xmacro.hold) vrailsrc dec 20 1k 10g 1
+setplot noise2
+print all > noise_terms.txt
+.endc
+.end

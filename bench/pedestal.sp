@@ -1,0 +1,22 @@
+watrail pedestal: held OUT against a quarter of the DC rail
+.include ../netlist/watrail.spice
+
+.param settle = 24
+.param ck_period = 1u
+.param ck_delay = 100n
+.param t_enable = 100n
+.param t_disable = 1
+.param clk_cycles = 1e6
+.include watrail_wake.inc
+
+vrailsrc rail_src 0 dc {vrail}
+
+.control
+save v(out) v(rail)
+tran 100p 3.1u 0 100p
+meas tran out_held find v(out) at = 3.09u
+meas tran rail_held find v(rail) at = 3.09u
+let error_mv = 1e3 * (out_held - rail_held / 4)
+print error_mv
+.endc
+.end

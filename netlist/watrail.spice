@@ -1,0 +1,23 @@
+* watrail analog macro
+.subckt watrail VDDA VSSA VDDD RAIL CKIN CKREL ENIN OUT
+
+xdriver CKIN CKREL ENIN VDDD VDDA VSSA PHI PHIB ENA ENAB watrail_clkdrv
+xdivider RAIL MID FOOT ENA VSSA watrail_divider
+xsampler RAIL MID HOLD PHI PHIB VSSA watrail_sampler
+xbias ENA ENAB VBP VBN VDDA VSSA watrail_bias
+* the buffer senses at the pad
+xbuffer HOLD OUT OUT VBP ENA ENAB VDDA VSSA watrail_buffer
+
+* estimated wire loads
+* MID and HOLD are short met2 runs between divider, sampler and buffer
+cwire_mid MID VSSA 20f
+cwire_hold HOLD VSSA 10f
+cwire_phi PHI VSSA 15f
+cwire_phib PHIB VSSA 15f
+* ENA crosses the macro to the footswitch, bias and buffer
+cwire_ena ENA VSSA 40f
+cwire_enab ENAB VSSA 30f
+cwire_vbp VBP VSSA 20f
+cwire_out OUT VSSA 30f
+
+.ends watrail

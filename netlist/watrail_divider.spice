@@ -1,0 +1,24 @@
+* watrail_divider
+.subckt watrail_divider RAIL MID FOOT ENA VSSA
+
+* upper arm, three units
+* 2.85 um units about 43 um long keep the ratio sigma near 0.9 mV
+xr1a RAIL top1 VSSA sky130_fd_pr__res_high_po w=2.85 l=43
+xr1b top1 top2 VSSA sky130_fd_pr__res_high_po w=2.85 l=43
+xr1c top2 MID VSSA sky130_fd_pr__res_high_po w=2.85 l=43
+
+* lower arm, one unit
+* shortened by the footswitch's on-resistance (about 7 ohm at tt)
+xr2 MID FOOT VSSA sky130_fd_pr__res_high_po w=2.85 l=42.94
+
+* compensation, R1 C1 = R2 C2
+* C1 plus the sampler's pmos junctions to RAIL
+xc1 RAIL MID sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* C2 is 3 C1 less Chold, the buffer input, the switch junctions and the MID wire
+xc2 MID FOOT sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
+
+* footswitch
+* 400 um in 40 fingers: under 10 ohm at 3.0 V and 85 C, about 5 nA off at ff 85 C
+xmf FOOT ENA VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
+
+.ends watrail_divider

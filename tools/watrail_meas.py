@@ -1,0 +1,234 @@
+#!/usr/bin/env python3
+"""Waveform measurements that ngspice cannot make for the watrail benches.
+
+alias:  least-squares fit of the aliased tone to the whole OUT waveform, and to
+        the end-of-hold samples alone, against the AC reference gain.
+wakeup: last time OUT leaves a band around the final period's waveform.
+noise:  hold-node noise from the integrated terms of an ngspice .noise run.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file holding (time, value) pairs for each name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from None
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 4:
+        raise MeasureError(f"{path}: expected {2 * len(names)} columns and some rows, found {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds values that are not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def read_figure(path, name):
+    """Take 'name = number' from an ngspice log; exactly one such line must be there."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", path.read_text(errors="replace"))
+    if len(found) != 1:
+        raise MeasureError(f"{path}: expected one value of {name}, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{path}: {name} = {found[0]} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}: {name} is not finite")
+    return value
+
+
+def sine_fit(time, value, frequency):
+    """Amplitude, phase (of cos) and offset of the best sine of a known frequency, any spacing."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.size < 3 or time.size != value.size:
+        raise MeasureError("a sine fit needs three or more points")
+    omega = 2 * math.pi * frequency
+    basis = np.column_stack([np.cos(omega * time), np.sin(omega * time), np.ones_like(time)])
+    (cosine, sine, offset), *_ = np.linalg.lstsq(basis, value, rcond=None)
+    return math.hypot(cosine, sine), math.atan2(-sine, cosine), offset
+
+
+def whole_periods(time, value, frequency, start, points_per_period=2000):
+    """The waveform resampled evenly over as many whole periods as fit after start."""
+    period = 1.0 / frequency
+    count = math.floor((time[-1] - start) / period * (1 + 1e-9))
+    if start < time[0] or count < 1:
+        raise MeasureError(f"no whole period of {frequency:g} Hz between {start:g} s and {time[-1]:g} s")
+    grid = start + np.arange(count * points_per_period) * (period / points_per_period)
+    return grid, np.interp(grid, time, value)
+
+
+def samples_before(time, value, edges, lead):
+    """OUT just before each edge (the end of each hold)."""
+    edges = [edge for edge in edges if time[0] <= edge - lead <= time[-1]]
+    return np.array(edges) - lead, np.interp(np.array(edges) - lead, time, value)
+
+
+def rising_edges(time, value, threshold):
+    above = value > threshold
+    found = np.nonzero(~above[:-1] & above[1:])[0]
+    return [time[i] + (threshold - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i]) for i in found]
+
+
+def falling_edges(time, value, threshold):
+    return rising_edges(time, -np.asarray(value), -threshold)
+
+
+def wake_time(time, value, period, start, band):
+    """Time from start until value stays within band of the final period's waveform, phase for phase."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    last = time[-1] - period
+    if last <= start:
+        raise MeasureError("the run ends less than one period after the start")
+    reference = np.interp(last + np.mod(time - last, period), time, value)
+    outside = (time >= start) & (time < last) & (np.abs(value - reference) > band)
+    if not np.any(outside):
+        return 0.0
+    return float(time[np.nonzero(outside)[0][-1]] - start)
+
+
+def hold_coupling(time, hold, out, holds, settle, lead):
+    """Change of HOLD over each hold against HOLD - OUT just after the hold starts, by regression."""
+    begin = np.array([edge + settle for edge, _ in holds])
+    end = np.array([stop - lead for _, stop in holds])
+    step = np.interp(begin, time, hold) - np.interp(begin, time, out)
+    drift = np.interp(end, time, hold) - np.interp(begin, time, hold)
+    if begin.size < 3 or np.ptp(step) == 0:
+        raise MeasureError("too few holds to measure the coupling")
+    slope, _ = np.polyfit(step, drift, 1)
+    return float(slope)
+
+
+def alias(arguments):
+    time, wave = read_columns(arguments.data, ["out", "hold", "ckin", "ready"])
+    gain = arguments.gain if arguments.gain is not None else read_figure(arguments.log, "ac_gain")
+    reference = arguments.amplitude * gain
+    threshold = 0.5 * (wave["ckin"].max() + wave["ckin"].min())
+    ready = rising_edges(time, wave["ready"], threshold)
+    if not ready:
+        raise MeasureError("READY never rose")
+    start = ready[0]
+    # READY follows the first on-grid hold, so the fit starts at that hold
+    falls = [edge for edge in falling_edges(time, wave["ckin"], threshold)]
+    fit_start = max([edge for edge in falls if edge < start], default=None)
+    if fit_start is None:
+        raise MeasureError("no hold starts before READY")
+    falls = [edge for edge in falls if edge >= fit_start]
+    rises = [edge for edge in rising_edges(time, wave["ckin"], threshold) if edge > fit_start]
+    grid, resampled = whole_periods(time, wave["out"], arguments.tone, fit_start)
+    whole, _, _ = sine_fit(grid, resampled, arguments.tone)
+    held_time, held = samples_before(time, wave["out"], rises, arguments.lead)
+    ends, _, _ = sine_fit(held_time, held, arguments.tone)
+    holds = [(fall, next(rise for rise in rises if rise > fall)) for fall in falls if any(rise > fall for rise in rises)]
+    coupling = hold_coupling(time, wave["hold"], wave["out"], holds, arguments.settle, arguments.lead)
+    print(f"reference_mv = {1e3 * reference:.5g}")
+    print(f"fit_whole_mv = {1e3 * whole:.5g}")
+    print(f"fit_end_of_hold_mv = {1e3 * ends:.5g}")
+    print(f"error_end_of_hold_db = {20 * math.log10(ends / reference):.4f}")
+    print(f"hold_coupling_pct = {100 * coupling:.3f}")
+    print(f"periods_fitted = {round((grid[-1] - grid[0]) * arguments.tone)}")
+    print(f"error_db = {20 * math.log10(whole / reference):.4f}")
+
+
+def wakeup(arguments):
+    time, wave = read_columns(arguments.data, ["out", "ckin", "en", "ready"])
+    logic = 0.5 * (wave["en"].max() + wave["en"].min())
+    enable = rising_edges(time, wave["en"], logic)
+    ready = rising_edges(time, wave["ready"], logic)
+    if len(enable) != 1:
+        raise MeasureError(f"expected one EN edge, found {len(enable)}")
+    if not ready:
+        raise MeasureError("READY never rose")
+    settled = wake_time(time, wave["out"], arguments.period, enable[0], arguments.band)
+    print(f"en_to_ready_us = {1e6 * (ready[0] - enable[0]):.4f}")
+    print(f"t_wake_us = {1e6 * settled:.4f}")
+
+
+def noise_terms(path):
+    """Integrated output noise terms, V rms, from 'print all' of ngspice's noise2 plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    terms = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"\s*(onoise_\S+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                terms[match[1]] = float(match[2])
+            except ValueError:
+                raise MeasureError(f"{path}: {match[1]} = {match[2]} is not a number") from None
+    if "onoise_total" not in terms or len(terms) < 2:
+        raise MeasureError(f"{path}: no onoise_total and device terms")
+    return terms
+
+
+def hold_noise(terms):
+    """Root sum of squares of the device terms that are real noise, and how many were left out."""
+    devices = [value for name, value in terms.items() if name != "onoise_total"]
+    kept = [value for value in devices if math.isfinite(value) and value > 0]
+    return math.sqrt(sum(value * value for value in kept)), len(devices) - len(kept)
+
+
+def noise(arguments):
+    terms = noise_terms(arguments.data)
+    estimate, dropped = hold_noise(terms)
+    kelvin = arguments.temp + 273.15
+    print(f"noise_total_uv = {1e6 * terms['onoise_total']:.4g}")
+    print(f"terms_left_out = {dropped}")
+    print(f"ktc_uv = {1e6 * math.sqrt(1.380649e-23 * kelvin / arguments.capacitance):.4g}")
+    print(f"noise_uv = {1e6 * estimate:.4g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("alias")
+    one.add_argument("data")
+    one.add_argument("log", help="ngspice log holding ac_gain, unless --gain is given")
+    one.add_argument("--gain", type=float, help="reference gain from rail to pad")
+    one.add_argument("--tone", type=float, default=100e3, help="aliased tone, Hz")
+    one.add_argument("--amplitude", type=float, default=0.05, help="rail tone, V")
+    one.add_argument("--lead", type=float, default=1e-9, help="end-of-hold sample before the track edge, s")
+    one.add_argument("--settle", type=float, default=10e-9, help="hold-start sample after the hold edge, s")
+    one.set_defaults(run=alias)
+    two = commands.add_parser("wakeup")
+    two.add_argument("data")
+    two.add_argument("--period", type=float, required=True, help="sampling period, s")
+    two.add_argument("--band", type=float, default=2e-3, help="settling band, V")
+    two.set_defaults(run=wakeup)
+    three = commands.add_parser("noise")
+    three.add_argument("data")
+    three.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", 27)), help="Celsius")
+    three.add_argument("--capacitance", type=float, default=1e-12, help="hold capacitor, F")
+    three.set_defaults(run=noise)
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except MeasureError as error:
+        print(f"watrail_meas: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
