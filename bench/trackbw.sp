@@ -13,7 +13,7 @@ meas ac track_1k find track at = 1k
 meas ac pad_100k find pad at = 100k
 let corner_level = track_1k / sqrt(2)
 meas ac f_3db when track = $&corner_level fall = 1
-let awake = abs(track_1k / 0.25 - 1) < 0.01 & abs(pad_100k - 1) < 0.01
+let awake = abs(track_1k / 0.25 - 1) lt 0.01 and abs(pad_100k - 1) lt 0.01
 * an asleep macro reads no bandwidth
 let bw_mhz = awake ? f_3db / 1e6 : 0
 print awake track_1k pad_100k bw_mhz

@@ -15,10 +15,16 @@ xr2 MID FOOT VSSA sky130_fd_pr__res_high_po w=2.85 l=42.94
 * C1 plus the sampler's pmos junctions to RAIL
 xc1 RAIL MID sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * C2 is 3 C1 less Chold, the buffer input, the switch junctions and the MID wire
-xc2 MID FOOT sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
+xc2 MID FOOT sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 
 * footswitch
 * 400 um in 40 fingers: under 10 ohm at 3.0 V and 85 C, about 5 nA off at ff 85 C
 xmf FOOT ENA VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
+
+* footswitch gate keeper
+* Gated from RAIL, so ENA stays at VSSA when VDDA is absent and gate leakage
+* from FOOT would lift it. Two 0.42/20 in series take well under 1 uA while awake.
+xmk1 ENA RAIL keep VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmk2 keep RAIL VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends watrail_divider

@@ -113,7 +113,7 @@ def test_hold_coupling_sign():
 def test_noise_drops_negative_terms(capsys):
     code, values, _ = run(capsys, "noise", CASES / "noise_terms.txt", "--temp", 27)
     assert code == 0
-    assert values["noise_uv"] == pytest.approx(50.0, rel=1e-6)
+    assert values["noise_uv"] == pytest.approx(60.0, rel=1e-6)
     assert values["terms_left_out"] == 1
     assert values["ktc_uv"] == pytest.approx(64.36, abs=0.05)
 

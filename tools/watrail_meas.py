@@ -183,17 +183,32 @@ def noise_terms(path):
 
 
 def hold_noise(terms):
-    """Root sum of squares of the device terms that are real noise, and how many were left out."""
-    devices = [value for name, value in terms.items() if name != "onoise_total"]
-    kept = [value for value in devices if math.isfinite(value) and value > 0]
-    return math.sqrt(sum(value * value for value in kept)), len(devices) - len(kept)
+    """Root sum of squares over devices, and how many terms were left out as not real noise.
+
+    ngspice prints each device's total and then its parts (name.id, name_thermal and
+    so on). A device whose total is not a positive number is counted by its parts.
+    """
+    names = [name for name in terms if name != "onoise_total"]
+    parts = {name: [other for other in names if other.startswith((name + ".", name + "_"))] for name in names}
+    devices = [name for name in names if not any(name in children for children in parts.values())]
+    good = lambda value: math.isfinite(value) and value > 0
+    kept, dropped = [], 0
+    for name in devices:
+        if good(terms[name]):
+            kept.append(terms[name])
+        else:
+            values = [terms[part] for part in parts[name]]
+            kept += [value for value in values if good(value)]
+            dropped += sum(not good(value) and value != 0 for value in values) or 1
+    return math.sqrt(sum(value * value for value in kept)), dropped
 
 
 def noise(arguments):
     terms = noise_terms(arguments.data)
     estimate, dropped = hold_noise(terms)
     kelvin = arguments.temp + 273.15
-    print(f"noise_total_uv = {1e6 * terms['onoise_total']:.4g}")
+    if math.isfinite(terms["onoise_total"]):
+        print(f"noise_total_uv = {1e6 * terms['onoise_total']:.4g}")
     print(f"terms_left_out = {dropped}")
     print(f"ktc_uv = {1e6 * math.sqrt(1.380649e-23 * kelvin / arguments.capacitance):.4g}")
     print(f"noise_uv = {1e6 * estimate:.4g}")

@@ -46,8 +46,18 @@ def wakeup_case(first, second, name):
 
 
 def noise_case():
-    lines = [f"* {NOTE}", "onoise_total = 6.000000e-05", "onoise_xr1 = 3.000000e-05",
-             "onoise_xr2 = 4.000000e-05", "onoise_xmn = -1.000000e-05"]
+    # device totals 20 and 40 uV, a switch whose total and drain term are nan but
+    # whose source resistance gives 40 uV: 60 uV in all, one term left out
+    lines = [f"* {NOTE}", "onoise_total = -nan",
+             "onoise_total.m.xa.msky130_fd_pr__nfet_g5v0d10v5 = 2.0e-05",
+             "onoise_total.m.xa.msky130_fd_pr__nfet_g5v0d10v5.id = 2.0e-05",
+             "onoise_total.m.xb.msky130_fd_pr__nfet_g5v0d10v5 = -nan",
+             "onoise_total.m.xb.msky130_fd_pr__nfet_g5v0d10v5.id = -nan",
+             "onoise_total.m.xb.msky130_fd_pr__nfet_g5v0d10v5.rs = 4.0e-05",
+             "onoise_total.m.xb.msky130_fd_pr__nfet_g5v0d10v5.igd = 0.0e+00",
+             "onoise_total_r.xc.rbody = 4.0e-05",
+             "onoise_total_r.xc.rbody_thermal = 4.0e-05",
+             "onoise_total_r.xc.rbody_1overf = 0.0e+00"]
     (HERE / "noise_terms.txt").write_text("\n".join(lines) + "\n")
 
 

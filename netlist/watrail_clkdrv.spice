@@ -1,0 +1,114 @@
+* watrail_clkdrv
+.subckt watrail_clkdrv CKIN CKREL ENIN VDDD VDDA VSSA PHI PHIB ENA ENAB
+
+* release inverter
+* minimum 1.8 V pair, it drives only two nor inputs
+xm1 relb CKREL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm2 relb CKREL VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* nor of ckin and not ckrel
+* pmos at four times the nmos for the two in series
+* relb is on the top pmos, so ckin toggling in power-down moves no charge from VDDD
+xm3 clkb CKIN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm4 clkb relb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm5 norint relb VDDD VDDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xm6 clkb CKIN norint VDDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+
+* clock true phase
+* drives one shifter gate, sized for a sharp edge into it
+xm7 clk clkb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm8 clk clkb VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* clock shifter
+* 2/0.5 pull-downs against 0.42/2 pmos win with 1.62 V on the gate against 3.6 V
+xm9 clkhb clk VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm10 clkh clkb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm11 clkhb clkh VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm12 clkh clkhb VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* nmos latch half
+* small cross-coupled pair holds both nodes at the rails when VDDD is off, else the buffer sees a mid level and draws tens of uA
+xm13 clkhb clkh VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm14 clkh clkhb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* clock buffer
+* taper of about three from the light shifter node, PHI and PHIB both come from clkh
+xm15 ck0 clkh VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm16 ck0 clkh VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm17 ck1 ck0 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm18 ck1 ck0 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* strong last stage so that the split sees a fast edge and the skew does not track the input slope
+xm19 ck2 ck1 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=14 l=0.5 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
+xm20 ck2 ck1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=35 l=0.5 nf=4 ad=5.075 as=7.6125 pd=36.16 ps=54.24
+
+* phi branch, pass gate held on
+* stands in for one inverter delay, sized with the phib inverter for 0 to +15 ps
+xm21 ck2 VDDA ckp VSSA sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xm22 ck2 VSSA ckp VDDA sky130_fd_pr__pfet_g5v0d10v5 w=27 l=0.5 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+
+* phib branch
+* nmos sets the lag at the hold edge, pmos the lag at the track edge
+xm23 ckn ck2 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10.5 l=0.5 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
+xm24 ckn ck2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=42 l=0.5 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
+
+* inner alignment
+* weak cross-coupled pair, about a tenth of the branches
+xm25 ckn ckp VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1.3 l=0.5 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xm26 ckn ckp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=0.5 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xm27 ckp ckn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1.3 l=0.5 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xm28 ckp ckn VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=0.5 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+
+* phi driver
+* about 110 to 140 ps edges into the 40/0.5 switch gate and the 20/0.5 dummy
+xm29 PHI ckp VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=26 l=0.5 nf=2 ad=3.77 as=7.54 pd=26.58 ps=53.16
+xm30 PHI ckp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=65 l=0.5 nf=4 ad=9.425 as=14.1375 pd=66.16 ps=99.24
+
+* phib driver
+* smaller than the phi driver because the sampler pmos stays out of inversion and loads PHIB less
+xm31 PHIB ckn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=17 l=0.5 nf=2 ad=2.465 as=4.93 pd=17.58 ps=35.16
+xm32 PHIB ckn VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=52 l=0.5 nf=4 ad=7.54 as=11.31 pd=53.16 ps=79.74
+
+* output alignment
+* a fifth of the drivers, it pulls the two crossings together and halves the spread over corners
+xm33 PHIB PHI VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=5.2 l=0.5 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xm34 PHIB PHI VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=13 l=0.5 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xm35 PHI PHIB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=5.2 l=0.5 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xm36 PHI PHIB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=13 l=0.5 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+
+* enable input buffer
+* minimum 1.8 V pairs, they load ENIN with one gate and give both shifter phases
+xm37 enb ENIN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm38 enb ENIN VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm39 en enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm40 en enb VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* enable shifter
+* same contention sizing as the clock shifter
+xm41 enhb en VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm42 enh enb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm43 enhb enh VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm44 enh enhb VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* off-state keeper
+* gated pull-down on enh, no static current in either driven state
+xm45 enh enhb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* two 0.42/20 in series pull enhb up when nothing drives, under 1 uA and only while ENA is high
+xm46 enhb VSSA ekp VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm47 ekp VSSA VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* enable buffer
+* taper of about three up to ENAB
+xm48 en1 enh VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm49 en1 enh VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm50 en2 en1 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm51 en2 en1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* drives 0.3 pF of switch gates and the ENA driver
+xm52 ENAB en2 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm53 ENAB en2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+* ena driver
+* footswitch and power-down gates, about 1.7 pF, reaches 90 % about 3 ns after ENIN at ss_cold
+xm54 ENA ENAB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xm55 ENA ENAB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+.ends watrail_clkdrv
