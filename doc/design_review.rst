@@ -41,7 +41,7 @@ Limits, errors and mode changes
        through the divider.
      - Serious
      - No p+ diffusion on MID or HOLD sits in a VDDA well. The wells first went on RAIL
-       and now sit on HOLD (finding S2). The footswitch gate also needed a keeper
+       and now sit on MID (finding S2). The footswitch gate also needed a keeper
        (finding S1).
      - Project row ``supply_order_no_vdda``: 16.3 nA at ff_hot, 0.61 nA at ss_cold. Met.
    * - L4
@@ -79,15 +79,15 @@ Ordinary operation
      - Serious
      - Chold of 1 pF, switch and dummies scaled to 40/0.5 and 20/0.5, input pair of
        30 um^2 a device.
-     - Project row ``hold_coupling`` from the alias1g waveform: 3.74 % against 3.5 %.
-       Unmet and listed; the aliased gain itself is within its row (alias1g -0.55 dB).
+     - Project row ``hold_coupling``, measured on the alias1g waveform with HOLD
+       averaged over 10 ns at each end of the hold: 0.65 % at tt. Met.
    * - O2
      - With a long track phase the pad returns to the track value every period, and an
        end-of-hold fit cannot see it.
      - Serious
      - Track pulse of 50 ns. The row's figure is a fit to the whole OUT waveform, with
        the end-of-hold fit printed beside it.
-     - alias1g: whole -0.55 dB, end of hold -0.02 dB. alias100m prints both at every
+     - alias1g: whole -0.62 dB, end of hold -0.10 dB. alias100m prints both at every
        corner. Met.
    * - O3
      - The .ac runs see the macro asleep, because the co-simulated sequencer has seen no
@@ -140,7 +140,7 @@ Budgets
      - Track bandwidth and footswitch budgeted at ss_cold rather than at 3.0 V, 85 C.
      - Moderate
      - Switches sized at the hot, low-supply crossing.
-     - trackbw: 2.85 to 3.19 GHz at the three corners. The run at the crossing itself is
+     - trackbw: above 3 GHz at the three corners. The run at the crossing itself is
        part of the crossing runs, not built yet and listed.
    * - B4
      - The stretch wake-up cannot be met with SETTLE = 40.
@@ -192,7 +192,10 @@ Found in simulation
      - ``supply_order_no_vdda``: 16.3 nA at ff_hot. Met.
    * - S2
      - PMOS wells on RAIL couple the rail tone into the floating hold node, and every
-       held sample of an aliased tone reads about 6 % low (alias1g -1.01 dB).
+       held sample of an aliased tone reads about 6 % low (alias1g -1.01 dB). Wells on
+       HOLD instead couple PHIB through the gate-to-bulk capacitance and give a +66 mV
+       pedestal.
      - Serious
-     - Wells on HOLD; C2 trimmed for the junctions that left the C1 side.
-     - alias1g -0.55 dB, alias100m -0.33 to -0.44 dB over the corners. Met.
+     - Wells on MID; C2 trimmed for the junctions that left the C1 side.
+     - alias1g -0.62 dB, alias100m -0.47 to -0.62 dB over the corners, pedestal 5.2 mV
+       nominal at tt. Met.

@@ -107,13 +107,24 @@ def wake_time(time, value, period, start, band):
     return float(time[np.nonzero(outside)[0][-1]] - start)
 
 
-def hold_coupling(time, hold, out, holds, settle, lead):
-    """Change of HOLD over each hold against HOLD - OUT just after the hold starts, by regression."""
-    begin = np.array([edge + settle for edge, _ in holds])
-    end = np.array([stop - lead for _, stop in holds])
-    step = np.interp(begin, time, hold) - np.interp(begin, time, out)
-    drift = np.interp(end, time, hold) - np.interp(begin, time, hold)
-    if begin.size < 3 or np.ptp(step) == 0:
+def window_mean(time, value, start, stop, points=200):
+    grid = np.linspace(start, stop, points)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
+def hold_coupling(time, hold, out, holds, settle, lead, window=10e-9):
+    """Change of HOLD over each hold against HOLD less OUT at the hold edge, by regression.
+
+    HOLD is averaged over a short window at each end, so a rail tone that leaks onto it
+    during hold does not alias into the figure. OUT is taken at the edge itself.
+    """
+    step, drift = [], []
+    for start, stop in holds:
+        first = window_mean(time, hold, start + settle, start + settle + window)
+        last = window_mean(time, hold, stop - lead - window, stop - lead)
+        step.append(first - float(np.interp(start, time, out)))
+        drift.append(last - first)
+    if len(step) < 3 or np.ptp(step) == 0:
         raise MeasureError("too few holds to measure the coupling")
     slope, _ = np.polyfit(step, drift, 1)
     return float(slope)

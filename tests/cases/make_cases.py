@@ -22,10 +22,12 @@ def alias_case():
     ready = np.where(time > 1.2e-6, 1.8, 0.0)
     falls = 150e-9 + period * np.floor((time - 150e-9) / period)
     tone = lambda at: 0.45 + 0.5 * amplitude * gain * np.sin(2 * math.pi * 100e3 * at + 0.3)
-    out = tone(falls)
-    # HOLD starts each hold 0.5 of the sample-to-sample change above OUT and drifts 2 % of that
-    step = 0.5 * (tone(falls) - tone(falls - period))
-    hold = out + step * (1 + 0.02 * np.clip((time - falls - 20e-9) / 300e-9, 0, 1))
+    # OUT takes each new sample 20 ns after the hold edge, as the buffer settles
+    late = 150e-9 + period * np.floor((time - 170e-9) / period)
+    out = tone(late)
+    # HOLD drifts over each hold by 2 % of its step from OUT at the edge
+    step = tone(falls) - tone(falls - period)
+    hold = tone(falls) + 0.02 * step * np.clip((time - falls - 20e-9) / 300e-9, 0, 1)
     columns = np.column_stack([time, out, time, hold, time, ckin, time, ready])
     np.savetxt(HERE / "alias_half.txt", columns, fmt="%.7e", header=NOTE)
     (HERE / "alias_half.log").write_text(f"* {NOTE}\nawake = 1.000000e+00\nac_gain = {gain:.6e}\n")

@@ -4,4 +4,6 @@ The first sampler tied the n-wells of the pass-gate PMOS and its dummy to RAIL. 
 
 The cause is the p+ junctions on HOLD inside the RAIL well, about 1.8 % of the hold capacitance. The held charge is set against the instantaneous rail at the hold edge, so the hold-node average during hold moves by that share of the rail's deviation, which is four times the sampled deviation at MID.
 
-The wells now sit on HOLD. No p+ diffusion on MID or HOLD is in a VDDA well, so RAIL still cannot back-power VDDA. C2 was trimmed from 30.4 um to 29.4 um square to restore the ratio, because the junctions left the C1 side. alias100m at tt then read +0.06 dB at the end of hold and -0.38 dB for the whole waveform.
+Wells on HOLD removed the loss (alias1g -0.02 dB at the end of hold) but raised the pedestal to +66 mV at tt, because the gate-to-bulk capacitance of the switch PMOS then couples the full PHIB swing onto HOLD, and the half-size dummy cancels only half of it.
+
+The wells now sit on MID. No p+ diffusion on MID or HOLD is in a VDDA well, so RAIL still cannot back-power VDDA, the gate-to-bulk charge goes to the low-impedance divider node, and the junctions on HOLD see only the sampled deviation. C2 was trimmed from 30.4 um to 29.4 um square because the junctions left the C1 side. At tt the pedestal is 5.2 mV nominal, alias100m reads -0.54 dB and alias1g -0.62 dB.
