@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, and again for a second set o
 found by reading the plan and the specification. Findings met later in simulation are
 added below them. Each row names the failing case, its severity, the fix or the reason
 for none, and the test or run that answers it. Figures are from the schematic, at the
-typical corner unless a corner is named, from the runs named in the last column.
+typical corner unless a corner is named. Unless the row says otherwise they come from the
+whole ``signoff run signoff/watrail.toml`` that ``.ci/run`` makes, by the bench or project
+row named in the last column.
 
 Limits, errors and mode changes
 -------------------------------
@@ -34,7 +36,7 @@ Limits, errors and mode changes
      - Serious
      - The enable channel defaults off: a keeper holds the ENA side low whenever neither
        input drives, and draws current only while ENA is high.
-     - Project row ``supply_order_no_vddd`` (supplyorder bench): 0.59 nA at ss_cold,
+     - Project row ``supply_order_no_vddd`` (supplyorder bench): 0.11 nA at ss_cold,
        20.9 nA at ff_hot. Met.
    * - L3
      - VDDA at 0 V and RAIL at 1.98 V: p+ on MID and HOLD in VDDA wells back-powers VDDA
@@ -59,7 +61,7 @@ Limits, errors and mode changes
      - Moderate
      - The sequencer counts the larger of SETTLE and MIN_SETTLE (24 cycles).
      - ``make test-rtl`` runs SETTLE 0, 1, 24, 100 and 255: passes. Project row
-       ``wakeup_settle_zero`` at ss_cold: 0.55 us. Met.
+       ``wakeup_settle_zero`` at ss_cold: 0.53 us. Met.
 
 Ordinary operation
 ------------------
@@ -103,8 +105,8 @@ Ordinary operation
      - Moderate
      - Divider units 2.85 um wide; PHI and PHIB from one shifter output through paths of
        equal depth.
-     - Project row ``driver_skew``: 5.4 to 8.2 ps over the corners. The pedestal row
-       prints mean and sigma; see ``signoff/pending`` for its status.
+     - Project row ``driver_skew``: 9.1 to 10.1 ps over the corners. Pedestal row:
+       \|mean\| + 3 sigma of 23.1 to 23.8 mV over the corners, against 25 mV. Met.
    * - O5
      - A minimum level shifter cannot switch with VDDD at 1.62 V against VDDA at 3.6 V.
      - Serious
@@ -146,7 +148,7 @@ Budgets
      - The stretch wake-up cannot be met with SETTLE = 40.
      - Minor
      - MIN_SETTLE and the benches' SETTLE are 24 cycles.
-     - wakeup: 0.55 us at every corner. Met.
+     - wakeup: 0.53 us at every corner. Met.
 
 Second review of the plan
 -------------------------
@@ -198,4 +200,4 @@ Found in simulation
      - Serious
      - Wells on MID; C2 trimmed for the junctions that left the C1 side.
      - alias1g -0.62 dB, alias100m -0.47 to -0.62 dB over the corners, pedestal 5.2 mV
-       nominal at tt. Met.
+       nominal at tt (``signoff sim`` of pedestal with ``--samples 0``). Met.

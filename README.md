@@ -6,7 +6,7 @@ pad. A compensated divide-by-four brings the rail to a quarter, a CMOS transmiss
 sampler with half-size dummies holds it on a 1 pF MIM capacitor, and a unity-gain Miller
 buffer drives the pad. A 1 GHz rail tone sampled at 0.9999 MHz appears on the pad as a
 100 kHz tone at the track-mode gain. The macro sleeps below 100 nA and wakes in about
-0.55 us under a SystemVerilog sequencer.
+0.53 us under a SystemVerilog sequencer.
 
 ```
  RAIL ──┬─[R1 = 3R ‖ C1]──┬── MID ──[TG sampler + dummies]── HOLD ──[buffer, unity gain]── OUT ── 1 pF pad
@@ -23,22 +23,29 @@ input gates and the sequencer run from the 1.8 V logic supply (VDDD).
 
 ## Results
 
-Every figure below is from the schematic (no block is laid out yet) and was printed by
-`signoff sim signoff/watrail.toml BENCH --corner CORNER`, the same benches that CI's
-`signoff run` judges. The pedestal row draws 30 fixed-seed mismatch samples. Open items,
-with their figures, are in `signoff/pending`.
+Every figure below is from the schematic (no block is laid out yet). All come from one
+whole `signoff run signoff/watrail.toml`, as `.ci/run` calls it on a fresh clone, and are
+the values it leaves in `build/signoff/watrail/spec/values.csv`. The bench named in the
+last column made each one. The pedestal row draws 30 fixed-seed mismatch samples at each
+corner. Open items are in `signoff/pending`.
 
-| row | limit | tt | ss_cold | ff_hot | run |
+| row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| 1 GHz alias against AC gain (dB) | ±1, tt | -0.55 | | | alias1g |
-| 100 MHz alias against a quarter (dB) | ±1 | -0.38 | -0.33 | -0.44 | alias100m |
-| track bandwidth (MHz) | ≥ 400 | 3054 | 3191 | 3169 | trackbw |
-| wake-up to 2 mV (us) | ≤ 2 | 0.55 | 0.55 | 0.54 | wakeup |
-| power-down current, VDDA + RAIL (nA) | ≤ 100, ff_hot | | | 20.4 | powerdown |
-| active power at 1 MHz (mW) | ≤ 2, tt | 0.61 | | | power |
+| 1 GHz alias against the AC gain (dB) | ±1, at tt | -0.62 | | | alias1g |
+| 100 MHz alias against a quarter of the input (dB) | ±1 | -0.54 | -0.47 | -0.62 | alias100m |
+| track-mode bandwidth (MHz) | ≥ 400 | 3107 | 3191 | 3133 | trackbw |
+| wake-up to within 2 mV (us) | ≤ 2 | 0.53 | 0.53 | 0.53 | wakeup |
+| power-down current, VDDA and RAIL (nA) | ≤ 100, at ff_hot | | | 20.4 | powerdown |
+| active power at 1 MHz (mW) | ≤ 2, at tt | 0.61 | | | power |
+| pedestal, \|mean\| + 3 sigma (mV) | ≤ 25 | 23.2 | 23.1 | 23.8 | pedestal |
 | buffer phase margin (deg) | ≥ 60 | 85.3 | 90.8 | 79.9 | bufloop |
-| bias current 1 us after enable (uA) | ≥ 4 | 10.0 | 7.0 | 14.0 | biasstart |
-| hold-node noise, estimate from .noise (uV) | reported | 33.4 | | | holdnoise |
+| bias current 1 us after the event (uA) | ≥ 4 | 10.0 | 7.0 | 14.0 | biasstart |
+| hold-node noise, estimate from .noise (uV rms) | reported | 33.3 | 27.8 | 38.5 | holdnoise |
+
+The project's own rows hold the fixes of the design review: the supply-order currents
+(0.11 and 20.9 nA with VDDD off, 16.3 nA with VDDA off), the PHIB lag at the hold edge
+(9.1 to 10.1 ps), the enable shifter's contention time (3.1 ns at ss_cold and 3.0 V), the
+wake-up with SETTLE = 0 (0.53 us at ss_cold) and the hold-node coupling (0.65 %).
 
 The hold-node noise is an estimate. ngspice has no periodic noise analysis, and the kit
 gives a fully-on nfet_g5v0d10v5 a negative thermal term, so the estimate sums only the
@@ -71,4 +78,4 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pend
 | `tools/watrail_meas.py` | the sine fit, wake-up time and noise sum that ngspice cannot make |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and the sequencer's directed test |
 | `signoff/` | the sign-off configuration, the locked limits and corners, and the pending list |
-| `doc/` | design review, block notes, design failures and run times |
+| `doc/` | design review, blocks and sequencer, design failures and run times |
