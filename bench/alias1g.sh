@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Runs alias1g.sp in the run folder with the corner's header and cells, then fits OUT.
+# a command bench, because Icarus runs once in a process: alias1g.sp sources its ac
+# reference as a second circuit, so both need the header and cells of the run folder
 set -euo pipefail
 root=$PWD
 cd "$SIGNOFF_DIR"
