@@ -140,7 +140,7 @@ def alias(arguments):
         raise MeasureError("READY never rose")
     start = ready[0]
     # READY follows the first on-grid hold, so the fit starts at that hold
-    falls = [edge for edge in falling_edges(time, wave["ckin"], threshold)]
+    falls = falling_edges(time, wave["ckin"], threshold)
     fit_start = max([edge for edge in falls if edge < start], default=None)
     if fit_start is None:
         raise MeasureError("no hold starts before READY")
