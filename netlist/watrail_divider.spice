@@ -12,7 +12,7 @@ xr1c top2 MID VSSA sky130_fd_pr__res_high_po w=2.85 l=43
 xr2 MID FOOT VSSA sky130_fd_pr__res_high_po w=2.85 l=42.94
 
 * compensation, R1 C1 = R2 C2
-* C1 plus the sampler's pmos junctions to RAIL
+* C1 alone, since no sampler junction reaches RAIL with the wells on MID
 xc1 RAIL MID sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * C2 is 3 C1 less Chold, the buffer input, the switch junctions and the MID wire
 xc2 MID FOOT sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
