@@ -3,19 +3,22 @@
 
 * release inverter
 * minimum 1.8 V pair, it drives only two nor inputs
+* relb is high in power-down, and the off nmos leaks only about 10 pA at ff_hot
 xm1 relb CKREL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm2 relb CKREL VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * nor of ckin and not ckrel
-* pmos at four times the nmos for the two in series
+* pmos at four times the nmos drive for the two in series
 * relb is on the top pmos, so ckin toggling in power-down moves no charge from VDDD
 xm3 clkb CKIN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm4 clkb relb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm5 norint relb VDDD VDDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+* off in power-down, where a 3.36/0.15 pmos leaked 59 nA at ff_hot; l=0.25 leaks a few pA, and the width grows with the length to hold the edge
+xm5 norint relb VDDD VDDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.25 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78
 xm6 clkb CKIN norint VDDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
 * clock true phase
 * drives one shifter gate, sized for a sharp edge into it
+* clk is high in power-down, and the off nmos leaks about 30 pA at ff_hot
 xm7 clk clkb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm8 clk clkb VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
@@ -77,10 +80,12 @@ xm36 PHI PHIB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=13 l=0.5 nf=1 ad=3.77 as=
 
 * enable input buffer
 * minimum 1.8 V pairs, they load ENIN with one gate and give both shifter phases
+* in power-down enb is high and en low, so only the first nmos and the second pmos are off
 xm37 enb ENIN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm38 enb ENIN VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm39 en enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm40 en enb VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* off in power-down, where a 0.84/0.15 pmos leaked 37 nA at ff_hot; l=0.25 leaks a few pA, and the width grows with the length to hold the edge
+xm40 en enb VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * enable shifter
 * same contention sizing as the clock shifter
