@@ -15,7 +15,7 @@ xr2 MID FOOT VSSA sky130_fd_pr__res_high_po w=2.85 l=42.94
 * C1 alone, since no sampler junction reaches RAIL with the wells on MID
 xc1 RAIL MID sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * C2 is 3 C1 less Chold, the buffer input, the switch junctions and the MID wire
-xc2 MID FOOT sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xc2 MID FOOT sky130_fd_pr__cap_mim_m3_1 w=30.2 l=30.2
 
 * footswitch
 * 400 um in 40 fingers: under 10 ohm at 3.0 V and 85 C, about 5 nA off at ff 85 C

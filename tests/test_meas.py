@@ -55,6 +55,7 @@ def test_alias_half_amplitude_reads_minus_six_db(capsys):
     code, values, _ = run(capsys, "alias", CASES / "alias_half.txt", CASES / "alias_half.log")
     assert code == 0
     assert values["error_end_of_hold_db"] == pytest.approx(-6.0206, abs=0.01)
+    assert values["error_start_of_hold_db"] == pytest.approx(-6.0206, abs=0.01)
     assert values["error_db"] == pytest.approx(-6.0206 + 20 * math.log10(math.sin(0.1 * math.pi) / (0.1 * math.pi)), abs=0.02)
     assert values["reference_mv"] == pytest.approx(11.5, rel=1e-4)
     assert values["hold_coupling_pct"] == pytest.approx(2.0, abs=0.05)
@@ -107,7 +108,37 @@ def test_hold_coupling_sign():
             step = 0.01 * (index - 3.5)
             inside = (time >= start) & (time <= stop)
             hold[inside] = step + slope * step * np.clip((time[inside] - start - 20e-9) / 300e-9, 0, 1)
-        assert meas.hold_coupling(time, hold, out, holds, 10e-9, 10e-9) == pytest.approx(slope, rel=1e-3)
+        first, last = meas.hold_ends(time, hold, holds, 10e-9, 10e-9)
+        out_at_edge = np.interp([start for start, _ in holds], time, out)
+        assert meas.hold_coupling(first, last, out_at_edge) == pytest.approx(slope, rel=1e-3)
+
+
+def test_hold_ends_see_a_drift_through_a_rail_tone():
+    time = np.linspace(0, 3e-6, 300001)
+    holds = [(0.1e-6, 1.05e-6), (1.1e-6, 2.05e-6)]
+    hold = 0.45 + 1e-3 * np.sin(2 * math.pi * 1e9 * time)
+    for start, stop in holds:
+        inside = (time >= start) & (time <= stop)
+        hold[inside] += 0.4e-3 * (time[inside] - start) / (stop - start)
+    first, last = meas.hold_ends(time, hold, holds, 10e-9, 1e-9)
+    # window centres 15 ns after the start and 6 ns before the end of a 950 ns hold
+    assert last - first == pytest.approx([0.4e-3 * 929 / 950] * 2, rel=0.005)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hold_move_takes_the_largest_of_either_sign(order):
+    first = np.zeros(4)
+    moves = np.array([0.1e-3, -0.5e-3, 0.3e-3, 0.45e-3])[::order]
+    move, worst = meas.hold_move(first, moves)
+    assert move == pytest.approx(-0.5e-3)
+    assert moves[worst] == pytest.approx(-0.5e-3)
+    move, _ = meas.hold_move(first, -moves)
+    assert move == pytest.approx(0.5e-3)
+
+
+def test_hold_move_needs_a_hold():
+    with pytest.raises(meas.MeasureError):
+        meas.hold_move(np.array([]), np.array([]))
 
 
 def test_noise_drops_negative_terms(capsys):
@@ -120,4 +151,64 @@ def test_noise_drops_negative_terms(capsys):
 
 def test_noise_fails_on_garbled_input(capsys):
     code, _, err = run(capsys, "noise", CASES / "garbled.txt")
+    assert code == 1 and "error" in err
+
+
+def release_waves(ready_at, off_grid_error, extra_hold=None):
+    # CKIN pulses of 50 ns every 1001 ns from 654 ns, release at 1725 ns, PHI 2.5 ns late
+    # and cut for 20 ns at extra_hold,
+    # OUT holding a 100 kHz sine sampled at each hold edge
+    time = np.arange(0, 9e-6, 0.5e-9)
+    period, released = 1 / 0.999e6, 1725e-9
+    ckin = np.mod(time - 654e-9, period) < 50e-9
+    ckrel = time >= released
+    phi = ckin | ~ckrel
+    if extra_hold is not None:
+        phi = phi & ~((time >= extra_hold) & (time < extra_hold + 20e-9))
+    phi = np.interp(time - 2.5e-9, time, phi.astype(float))
+    sample = lambda at: 0.45 + 0.01 * np.cos(2 * math.pi * 100e3 * at + 0.3)
+    edges = np.array(meas.falling_edges(time, phi, 0.5))
+    out = np.full_like(time, 0.45)
+    for edge in edges:
+        on_grid = np.any(np.abs(np.mod(edge - 2.5e-9 - 704e-9, period)) < 1e-9)
+        out[time >= edge] = sample(edge) + (0 if on_grid else off_grid_error)
+    wave = {"out": out, "hold": out, "ckin": 1.8 * ckin, "ready": 1.8 * (time >= ready_at),
+            "phi": 3.3 * phi, "ckrel": 1.8 * ckrel}
+    return time, wave
+
+
+def test_release_ready_after_the_first_on_grid_hold():
+    time, wave = release_waves(2.8e-6, 5e-3)
+    figures = meas.release_figures(time, wave, 100e3, 1e-9)
+    assert figures["ready_hold_on_grid"] == 1
+    assert figures["off_grid_holds_before_ready"] == 1
+    assert figures["off_grid_holds_after_ready"] == 0
+    assert figures["ready_sample_error_mv"] == pytest.approx(0, abs=0.01)
+    assert figures["release_to_ready_us"] == pytest.approx(1.075, abs=1e-3)
+
+
+@pytest.mark.parametrize("error", [5e-3, -2.5e-3])
+def test_release_ready_over_the_off_grid_hold(error):
+    time, wave = release_waves(1.8e-6, error)
+    figures = meas.release_figures(time, wave, 100e3, 1e-9)
+    assert figures["ready_hold_on_grid"] == 0
+    assert figures["ready_sample_error_mv"] == pytest.approx(1e3 * error, abs=0.02)
+
+
+def test_release_counts_an_off_grid_hold_after_ready():
+    time, wave = release_waves(2.8e-6, 5e-3, extra_hold=3.67e-6)
+    figures = meas.release_figures(time, wave, 100e3, 1e-9)
+    assert figures["off_grid_holds_after_ready"] == 1
+    assert figures["ready_hold_on_grid"] == 1
+
+
+def test_release_needs_ready_after_the_release():
+    time, wave = release_waves(1.0e-6, 5e-3)
+    with pytest.raises(meas.MeasureError):
+        meas.release_figures(time, wave, 100e3, 1e-9)
+
+
+@pytest.mark.parametrize("data", ["garbled.txt", "absent.txt"])
+def test_release_fails_on_bad_waveform(capsys, data):
+    code, _, err = run(capsys, "release", CASES / data)
     assert code == 1 and "error" in err

@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 """Waveform measurements that ngspice cannot make for the watrail benches.
 
-alias:  least-squares fit of the aliased tone to the whole OUT waveform, and to
-        the end-of-hold samples alone, against the AC reference gain.
+alias:  least-squares fit of the aliased tone to the whole OUT waveform, to OUT at
+        the end of each hold and to HOLD at its start, against the AC reference gain,
+        and the largest move of HOLD over one hold.
+release: whether READY follows an on-grid hold after the clock release, and the
+        error of the held value that it presents.
 wakeup: last time OUT leaves a band around the final period's waveform.
 noise:  hold-node noise from the integrated terms of an ngspice .noise run.
 """
@@ -112,22 +115,32 @@ def window_mean(time, value, start, stop, points=200):
     return float(np.mean(np.interp(grid, time, value)))
 
 
-def hold_coupling(time, hold, out, holds, settle, lead, window=10e-9):
-    """Change of HOLD over each hold against HOLD less OUT at the hold edge, by regression.
+def hold_ends(time, hold, holds, settle, lead, window=10e-9):
+    """HOLD averaged over a short window after each hold edge and before the next track edge.
 
-    HOLD is averaged over a short window at each end, so a rail tone that leaks onto it
-    during hold does not alias into the figure. OUT is taken at the edge itself.
+    The windows keep a rail tone that leaks onto HOLD during hold from aliasing into
+    the figures that use them.
     """
-    step, drift = [], []
-    for start, stop in holds:
-        first = window_mean(time, hold, start + settle, start + settle + window)
-        last = window_mean(time, hold, stop - lead - window, stop - lead)
-        step.append(first - float(np.interp(start, time, out)))
-        drift.append(last - first)
+    first = np.array([window_mean(time, hold, start + settle, start + settle + window) for start, _ in holds])
+    last = np.array([window_mean(time, hold, stop - lead - window, stop - lead) for _, stop in holds])
+    return first, last
+
+
+def hold_coupling(first, last, out_at_edge):
+    """Change of HOLD over each hold against HOLD less OUT at the hold edge, by regression."""
+    step = first - out_at_edge
     if len(step) < 3 or np.ptp(step) == 0:
         raise MeasureError("too few holds to measure the coupling")
-    slope, _ = np.polyfit(step, drift, 1)
+    slope, _ = np.polyfit(step, last - first, 1)
     return float(slope)
+
+
+def hold_move(first, last):
+    """The largest move of HOLD over one hold, either sign, and the index of that hold."""
+    if len(first) == 0:
+        raise MeasureError("no hold to measure the move of HOLD over")
+    worst = int(np.argmax(np.abs(last - first)))
+    return float(last[worst] - first[worst]), worst
 
 
 def alias(arguments):
@@ -151,14 +164,73 @@ def alias(arguments):
     held_time, held = samples_before(time, wave["out"], rises, arguments.lead)
     ends, _, _ = sine_fit(held_time, held, arguments.tone)
     holds = [(fall, next(rise for rise in rises if rise > fall)) for fall in falls if any(rise > fall for rise in rises)]
-    coupling = hold_coupling(time, wave["hold"], wave["out"], holds, arguments.settle, arguments.lead)
+    edges = np.array([start for start, _ in holds])
+    first, last = hold_ends(time, wave["hold"], holds, arguments.settle, arguments.lead)
+    coupling = hold_coupling(first, last, np.interp(edges, time, wave["out"]))
+    starts, _, _ = sine_fit(edges + arguments.settle, first, arguments.tone)
+    move, worst = hold_move(first, last)
     print(f"reference_mv = {1e3 * reference:.5g}")
     print(f"fit_whole_mv = {1e3 * whole:.5g}")
+    print(f"fit_start_of_hold_mv = {1e3 * starts:.5g}")
     print(f"fit_end_of_hold_mv = {1e3 * ends:.5g}")
+    print(f"error_start_of_hold_db = {20 * math.log10(starts / reference):.4f}")
     print(f"error_end_of_hold_db = {20 * math.log10(ends / reference):.4f}")
     print(f"hold_coupling_pct = {100 * coupling:.3f}")
+    print(f"hold_move_mv = {1e3 * move:.4f}")
+    print(f"hold_move_at_us = {1e6 * edges[worst]:.4f}")
     print(f"periods_fitted = {round((grid[-1] - grid[0]) * arguments.tone)}")
     print(f"error_db = {20 * math.log10(whole / reference):.4f}")
+
+
+def release_figures(time, wave, tone, lead, grid_window=10e-9):
+    """Where READY rises against the hold edges that follow the clock release.
+
+    A hold edge (PHI falling) is on the grid when it comes within grid_window after a
+    CKIN fall. The held value that READY presents is OUT at the end of the hold that
+    READY follows, and its error is taken against a sine of the aliased tone fitted to
+    the held values of the on-grid holds after READY.
+    """
+    threshold = 0.5 * (wave["ckin"].max() + wave["ckin"].min())
+    released = rising_edges(time, wave["ckrel"], threshold)
+    if len(released) != 1:
+        raise MeasureError(f"expected one clock release, found {len(released)}")
+    ready = [edge for edge in rising_edges(time, wave["ready"], threshold) if edge > released[0]]
+    if not ready:
+        raise MeasureError("READY never rose after the release")
+    falls = np.array(falling_edges(time, wave["ckin"], threshold))
+    phi_level = 0.5 * (wave["phi"].max() + wave["phi"].min())
+    edges = [edge for edge in falling_edges(time, wave["phi"], phi_level) if edge >= released[0] - grid_window]
+    rises = np.array(rising_edges(time, wave["ckin"], threshold))
+    on_grid = lambda edge: bool(np.any((edge - falls >= 0) & (edge - falls <= grid_window)))
+    before = [edge for edge in edges if edge < ready[0]]
+    after = [edge for edge in edges if edge > ready[0]]
+    if not before:
+        raise MeasureError("READY rose before any hold after the release")
+
+    def held(edge):
+        later = rises[rises > edge]
+        if later.size == 0:
+            raise MeasureError("a hold has no end in the record")
+        return float(np.interp(later[0] - lead, time, wave["out"]))
+
+    fitted = [edge for edge in after if on_grid(edge) and np.any(rises > edge)]
+    if len(fitted) < 4:
+        raise MeasureError(f"{len(fitted)} on-grid holds after READY, four or more needed for the fit")
+    amplitude, phase, offset = sine_fit(fitted, [held(edge) for edge in fitted], tone)
+    expected = offset + amplitude * math.cos(2 * math.pi * tone * before[-1] + phase)
+    return {
+        "release_to_ready_us": 1e6 * (ready[0] - released[0]),
+        "off_grid_holds_before_ready": sum(not on_grid(edge) for edge in before),
+        "ready_hold_on_grid": int(on_grid(before[-1])),
+        "off_grid_holds_after_ready": sum(not on_grid(edge) for edge in after),
+        "ready_sample_error_mv": 1e3 * (held(before[-1]) - expected),
+    }
+
+
+def release(arguments):
+    time, wave = read_columns(arguments.data, ["out", "hold", "ckin", "ready", "phi", "ckrel"])
+    for name, value in release_figures(time, wave, arguments.tone, arguments.lead).items():
+        print(f"{name} = {value:.5g}")
 
 
 def wakeup(arguments):
@@ -237,6 +309,11 @@ def main(argv=None):
     one.add_argument("--lead", type=float, default=1e-9, help="end-of-hold sample before the track edge, s")
     one.add_argument("--settle", type=float, default=10e-9, help="hold-start sample after the hold edge, s")
     one.set_defaults(run=alias)
+    four = commands.add_parser("release")
+    four.add_argument("data")
+    four.add_argument("--tone", type=float, default=100e3, help="aliased tone, Hz")
+    four.add_argument("--lead", type=float, default=1e-9, help="end-of-hold sample before the track edge, s")
+    four.set_defaults(run=release)
     two = commands.add_parser("wakeup")
     two.add_argument("data")
     two.add_argument("--period", type=float, required=True, help="sampling period, s")
