@@ -1,11 +1,17 @@
+.SECONDEXPANSION:
 CORNER ?= tt
 CONFIG := signoff/watrail.toml
-BENCHES := alias1g alias100m trackbw holdnoise wakeup powerdown power pedestal supplyorder bufloop biasstart driver
+BENCHES := alias1g alias100m release trackbw holdnoise wakeup powerdown power pedestal supplyorder bufloop biasstart driver
+CROSSINGS := ss_hot_low_supply,ff_hot_low_supply_low_rail,ff_hot_low_supply_high_rail,ff_cold_high_supply,ss_cold_high_supply,ss_passives_low,ff_passives_high
+CROSSING_BENCHES := trackbw driver bufloop biasstart pedestal powerdown
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+LAYOUTS := watrail_sampler watrail_buffer watrail_bias
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl test test-meas test-rtl signoff ci clean $(BENCHES)
+.PHONY: all rtl layout pictures test test-meas test-rtl signoff crossings ci clean $(BENCHES)
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/watrail_seq.vvp
 
@@ -17,8 +23,20 @@ build/rtl/watrail_seq_test.vvp: rtl/watrail_seq.sv tests/rtl/watrail_seq_test.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
+# each drawn block in its own folder, as .mag cells and one GDS
+layout: $(foreach cell,$(LAYOUTS),build/layout/$(cell)/$(cell).gds)
+
+build/layout/%.gds: layout/$$(notdir $$*).tcl
+	rm -rf $(dir $@) && mkdir -p $(dir $@)
+	cd $(dir $@) && $(MAGIC) $(CURDIR)/$< < /dev/null > magic.log 2>&1
+	test -s $@ || { cat $(dir $@)magic.log; exit 1; }
+
+# the layout pictures of the documents
+pictures: layout
+	for cell in $(LAYOUTS); do $(PYTHON_EXE) tools/layout_png.py build/layout/$$cell/$$cell.gds doc/$$cell.png 480 || exit 1; done
+
 # one bench at one corner, e.g. make alias1g CORNER=ss_cold
-$(BENCHES): rtl
+$(BENCHES): rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 test: test-meas test-rtl
@@ -30,8 +48,12 @@ test-rtl: build/rtl/watrail_seq_test.vvp
 	vvp -n $< | tee build/rtl/watrail_seq_test.log
 	grep -q "^seq_test: [0-9]* passed, 0 failed" build/rtl/watrail_seq_test.log
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: rtl
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 ci:
 	bash .ci/run

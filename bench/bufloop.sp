@@ -1,6 +1,10 @@
 bufloop
 .option reltol=1e-4
 
+* both leaves, so that a configuration listing only one of them still finds the other
+.include ../netlist/watrail_bias.spice
+.include ../netlist/watrail_buffer.spice
+
 * supplies
 vsupply supply 0 {vdd}
 rsupply supply vdda 1

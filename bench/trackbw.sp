@@ -1,4 +1,10 @@
 watrail trackbw: track-mode bandwidth from RAIL to HOLD
+* every leaf, so that a configuration listing only one block still finds the others
+.include ../netlist/watrail_divider.spice
+.include ../netlist/watrail_clkdrv.spice
+.include ../netlist/watrail_sampler.spice
+.include ../netlist/watrail_buffer.spice
+.include ../netlist/watrail_bias.spice
 .include ../netlist/watrail.spice
 
 .include watrail_awake.inc
