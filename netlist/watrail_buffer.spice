@@ -12,19 +12,25 @@ xminn MIRROR INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1.5 nf=2 ad=2.9 a
 xminp STAGE1 INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * mirror load
-* 4/1 at 10 uA runs near 0.2 V of overdrive, which xmdrive copies, so OUT can reach 0.3 V
-xmload1 MIRROR MIRROR VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmload2 STAGE1 MIRROR VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 15/5 runs at a lower gm/Id than a 1 um load, so its threshold mismatch adds about 1.2 mV rms
+* at the input, against 3.2 mV from the input pair
+* W/L of 3 holds the overdrive near 0.25 V, which keeps the input pair saturated at ff_hot
+xmload1 MIRROR MIRROR VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=15 l=5 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+xmload2 STAGE1 MIRROR VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=15 l=5 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
 
 * second stage
-* nine load devices at nine times their current, so a balanced pair leaves STAGE1 at its own gate voltage
-xmdrive OUT STAGE1 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=36 l=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
+* nine times the load's W/L at nine times its current, so a balanced pair leaves STAGE1 at the
+* load's gate voltage and OUT can still reach 0.3 V
+* kept at 1 um, because nine 15/5 units put 1.4 pF on STAGE1 and cut the phase margin to 33 deg at ff_hot
+* the threshold difference between the two lengths costs under 0.3 mV of offset
+xmdrive OUT STAGE1 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=27 l=1 nf=9 ad=4.35 as=4.35 pd=32.9 ps=32.9
 * nine units rather than ten, because the higher drain voltage adds about 3 % and ten broke the 120 uA budget
 xmsource OUT VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=36 l=2 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
 
 * miller compensation
-* about 5.2 kohm, a little above (1 + Cpad/Cc)/gm of xmdrive, so the zero sits just below the output pole and adds phase at ff_hot
-xrnull STAGE1 COMP VSSA sky130_fd_pr__res_high_po w=0.69 l=10
+* about 10 kohm, which brings the zero down near the unity-gain frequency, where it makes up the
+* phase lost to the mirror pole (about 35 MHz with the 15/5 load)
+xrnull STAGE1 COMP VSSA sky130_fd_pr__res_high_po w=0.69 l=20
 * 0.45 pF keeps the loop above 20 MHz at ss_cold, where the bias falls to about 6 uA
 * bottom plate on OUT, the low-impedance side
 xcc COMP OUT sky130_fd_pr__cap_mim_m3_1 w=15 l=15
