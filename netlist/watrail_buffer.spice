@@ -10,6 +10,9 @@ xmtail TAIL VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=2 ad=1.16 as=2
 * wells on TAIL to remove the body effect at the 0.4 V input
 xminn MIRROR INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xminp STAGE1 INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* edge dummies of the common-centroid pair row, every terminal on TAIL
+xmdummy1 TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmdummy2 TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * mirror load
 * 15/5 runs at a lower gm/Id than a 1 um load, so its threshold mismatch adds about 1.2 mV rms

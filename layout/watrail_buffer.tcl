@@ -1,0 +1,331 @@
+if {[catch {
+
+drc off
+load watrail_buffer -silent
+cellname delete (UNNAMED)
+
+proc um {value} {format %.3fum $value}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc mcon {x y} {
+    foreach layer {locali metal1} {
+        rect $layer [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+    }
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+proc via1 {x y} {
+    foreach layer {metal1 metal2} {
+        rect $layer [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    foreach layer {metal3 metal4} {
+        rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+# places a generated cell with its centre at x y
+proc place {name device x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    set def [instance list celldef $name]
+    delete
+    getcell $def child 0 0 parent [um $x] [um $y]
+    identify $name
+    select clear
+}
+
+# a cell contacted on one side only has its channel moved towards the other
+proc device {name kind x y w l nf args} {
+    global dev
+    place $name sky130_fd_pr__${kind}_g5v0d10v5 $x $y w $w l $l nf $nf {*}$args
+    set contacts [dict merge {topc 1 botc 1} $args]
+    set shift [expr {$kind eq "nfet" ? 0.155 : 0.18}]
+    set yc $y
+    if {![dict get $contacts topc]} {set yc [expr {$y + $shift}]}
+    if {![dict get $contacts botc]} {set yc [expr {$y - $shift}]}
+    set dev($name) [list $kind $x $yc $w $l $nf [dict get $contacts topc] [dict get $contacts botc]]
+}
+
+proc strip {name k} {
+    global dev
+    lassign $dev($name) kind x y w l nf
+    expr {$x - ($nf * $l + ($nf - 1) * 0.29) / 2.0 - 0.145 + $k * ($l + 0.29)}
+}
+
+proc gate {name k} {
+    global dev
+    lassign $dev($name) kind x y w l nf
+    expr {$x - ($nf * $l + ($nf - 1) * 0.29) / 2.0 + $l / 2.0 + $k * ($l + 0.29)}
+}
+
+proc top {name} {
+    global dev
+    lassign $dev($name) kind x y w
+    expr {$y + $w / 2.0}
+}
+
+proc bottom {name} {
+    global dev
+    lassign $dev($name) kind x y w
+    expr {$y - $w / 2.0}
+}
+
+# centre line of the gate contacts above (1) or below (-1) the channel
+proc pad {name side} {
+    global dev
+    lassign $dev($name) kind x y w
+    expr {$y + $side * ($w / 2.0 + ($kind eq "nfet" ? 0.275 : 0.32))}
+}
+
+# centre line of the ring bar above (1) or below (-1) the channel
+proc ring {name side} {
+    global dev
+    lassign $dev($name) kind x y w l nf topc botc
+    set contacted [expr {$side > 0 ? $topc : $botc}]
+    if {!$contacted} {
+        set gap 0.655
+    } else {
+        set gap [expr {$kind eq "nfet" ? 0.965 : 1.01}]
+    }
+    expr {$y + $side * ($w / 2.0 + $gap)}
+}
+
+proc strap {name side x1 x2} {
+    set y [pad $name $side]
+    rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+}
+
+set width 52.0
+set height 36.6
+set xc 14.5
+
+# vssa strap
+rect metal1 0 0 $width 1.0
+pin VSSA metal2 0 0 $width 1.0
+for {set x 1.0} {$x < $width} {set x [expr {$x + 2.0}]} {
+    via1 $x 0.5
+}
+
+# mirror load pair
+set yl 6.6
+foreach {name x} [list xmload1 [expr {$xc - 6.455}] xmload2 [expr {$xc + 6.455}]] {
+    device $name nfet $x $yl 7.5 5 2 botc 0 viagb 100
+    foreach k {0 2} {
+        vwire metal1 [strip $name $k] 0.5 [expr {[bottom $name] + 0.1}] 0.23
+    }
+}
+strap xmload1 1 [expr {[gate xmload1 0] - 2.5}] [expr {[gate xmload2 1] + 2.5}]
+vwire metal1 [strip xmload1 1] [expr {[top xmload1] - 0.2}] [pad xmload1 1] 0.23
+
+# input pair row between dummies
+# Each name below is one finger (w 10, l 1.5) with its source strip on the left
+# and its drain strip on the right. A gate on INN is contacted above the row, on
+# INP below it, and on TAIL it is tied to the source and the well.
+set yp 19.5
+set track(TAIL) [expr {$yp - 3.0}]
+set track(MIRROR) $yp
+set track(STAGE1) [expr {$yp + 3.0}]
+set track(INN) [expr {$yp + 7.0}]
+set track(INP) [expr {$yp - 7.0}]
+set x [expr {$xc - 2.5 * 3.13}]
+set row {}
+foreach {name gate drain} {
+    xmdummy1 TAIL TAIL
+    xminn1 INN MIRROR
+    xminp1 INP STAGE1
+    xminp2 INP STAGE1
+    xminn2 INN MIRROR
+    xmdummy2 TAIL TAIL
+} {
+    device $name pfet $x $yp 10 1.5 1
+    via1 [strip $name 0] $track(TAIL)
+    via1 [strip $name 1] $track($drain)
+    switch $gate {
+        INN {
+            via1 $x [pad $name 1]
+            vwire metal2 $x [pad $name 1] $track(INN) 0.3
+        }
+        INP {
+            via1 $x [pad $name -1]
+            vwire metal2 $x [pad $name -1] $track(INP) 0.3
+        }
+        TAIL {
+            rect metal1 [expr {[strip $name 0] - 0.115}] [expr {[top $name] - 0.3}] \
+                [expr {$x + 0.3}] [ring $name 1]
+        }
+    }
+    lappend row $name
+    set x [expr {$x + 3.13}]
+}
+set xleft [strip [lindex $row 0] 0]
+set xright [strip [lindex $row end] 1]
+foreach net {TAIL MIRROR STAGE1} {
+    hwire metal2 $track($net) $xleft $xright
+}
+hwire metal2 $track(INN) 0 $xright
+hwire metal2 $track(INP) 0 $xright
+pin INN metal2 0 [expr {$track(INN) - 0.2}] 0.5 [expr {$track(INN) + 0.2}]
+pin INP metal2 0 [expr {$track(INP) - 0.2}] 0.5 [expr {$track(INP) + 0.2}]
+
+# pair well tie along the top bar
+# The shared ring bars are left without generated contacts, which would come
+# under the mcon spacing at each joint, and are contacted here instead.
+set ywell [ring xminn1 1]
+hwire metal1 $ywell [expr {$xleft - 0.5}] [expr {$xright + 0.5}] 0.3
+foreach name $row {
+    lassign $dev($name) kind x
+    mcon $x $ywell
+}
+
+# mirror and stage1 down to the loads
+set xmirror [strip xmload1 1]
+stack $xmirror 8.0
+via2 $xmirror $track(MIRROR)
+vwire metal3 $xmirror 8.0 $track(MIRROR)
+set xstage [strip xmload2 1]
+set ystage 7.5
+stack $xstage $ystage
+via2 $xstage $track(STAGE1)
+vwire metal3 $xstage $ystage $track(STAGE1)
+
+# tail source and output source in one vdda well
+set yt 32.0
+device xmtail pfet $xc $yt 4 2 2 topc 0
+device xmsource pfet [expr {$xc + 2.96 + 10.975}] $yt 4 2 9 topc 0
+set yvdda [ring xmtail 1]
+hwire metal1 $yvdda [expr {$xc - 3.0}] [expr {$xc + 24.95}] 0.3
+for {set x [expr {$xc - 2.5}]} {$x < $xc + 24.9} {set x [expr {$x + 1.0}]} {
+    mcon $x $yvdda
+}
+foreach {name k} {xmtail 0 xmtail 2 xmsource 0 xmsource 2 xmsource 4 xmsource 6 xmsource 8} {
+    vwire metal1 [strip $name $k] [expr {[top $name] - 0.1}] $yvdda 0.23
+}
+foreach x [list [expr {$xc - 2.0}] [expr {$xc + 8.0}] [expr {$xc + 18.0}]] {
+    vwire metal1 $x $yvdda [expr {$height - 0.5}] 0.5
+}
+pin VDDA metal1 0 [expr {$height - 1.0}] $width $height
+
+# vbp gate strap
+strap xmsource -1 0 [expr {[gate xmsource 8] + 0.98}]
+pin VBP metal1 0 [expr {[pad xmtail -1] - 0.2}] 0.5 [expr {[pad xmtail -1] + 0.2}]
+
+# tail up to the tail source drain
+set ytail [expr {$yt - 1.0}]
+stack $xc $ytail
+via2 $xc $track(TAIL)
+vwire metal3 $xc $track(TAIL) $ytail
+
+# output stage
+set yd 4.2
+set yout 3.2
+device xmdrive nfet 38.5 $yd 3 1 9 botc 0 viagb 100
+device xmclampout nfet 47.03 3.2 1 0.5 1 botc 0 viagb 100
+device xmclampgate nfet 50.15 3.2 1 0.5 1 botc 0 viagb 100
+foreach k {0 2 4 6 8} {
+    vwire metal1 [strip xmdrive $k] 0.5 [expr {[bottom xmdrive] + 0.1}] 0.23
+}
+foreach name {xmclampout xmclampgate} {
+    vwire metal1 [strip $name 0] 0.5 [expr {[bottom $name] + 0.1}] 0.23
+}
+foreach k {1 3 5 7 9} {
+    via1 [strip xmdrive $k] $yout
+}
+via1 [strip xmclampout 1] $yout
+hwire metal2 $yout [strip xmdrive 1] [strip xmclampout 1]
+
+# stage1 track: load, resistor, drive gate, clamp
+hwire metal2 $ystage $xstage [strip xmclampgate 1]
+strap xmdrive 1 [expr {[gate xmdrive 0] - 0.5}] [expr {[gate xmdrive 8] + 0.5}]
+via1 [gate xmdrive 4] [pad xmdrive 1]
+vwire metal2 [gate xmdrive 4] [pad xmdrive 1] $ystage 0.3
+via1 [strip xmclampgate 1] $yout
+vwire metal2 [strip xmclampgate 1] $yout $ystage 0.3
+
+# enab clamp gates
+strap xmclampout 1 [expr {[gate xmclampout 0] - 0.23}] $width
+pin ENAB metal1 [expr {$width - 0.5}] [expr {[pad xmclampout 1] - 0.115}] $width [expr {[pad xmclampout 1] + 0.115}]
+
+# ena has no device in the buffer
+pin ENA metal2 [expr {$width - 0.5}] 10.3 $width 10.7
+
+# nulling resistor, stage1 at the bottom
+set xr 29.5
+set yr 14.2
+place xrnull sky130_fd_pr__res_high_po_0p69 $xr $yr w 0.69 l 20
+via1 $xr [expr {$yr - 11.0}]
+vwire metal2 $xr [expr {$yr - 11.0}] $ystage 0.3
+mcon $xr [expr {$yr - 12.645}]
+vwire metal1 $xr 0.5 [expr {$yr - 12.645}] 0.29
+
+# miller capacitor, bottom plate on out
+set xcap 40.0
+set ycap 16.0
+place xcc sky130_fd_pr__cap_mim_m3_1 $xcap $ycap w 15 l 15
+foreach x {34.5 42.5} {
+    via2 $x $yout
+    vwire metal3 $x $yout [expr {$ycap - 7.6}]
+}
+foreach k {7 9} {
+    set x [strip xmsource $k]
+    stack $x [expr {$yt - 0.5}]
+    vwire metal3 $x [expr {$ycap + 7.6}] [expr {$yt - 0.5}]
+}
+foreach k {1 3 5 7 9} {
+    via1 [strip xmsource $k] [expr {$yt - 0.5}]
+}
+hwire metal2 [expr {$yt - 0.5}] [strip xmsource 1] [strip xmsource 9]
+hwire metal3 $ycap [expr {$xcap + 8.0}] $width 0.5
+pin OUT metal3 [expr {$width - 0.5}] [expr {$ycap - 0.25}] $width [expr {$ycap + 0.25}]
+
+# comp: resistor top to the capacitor top plate
+set ycomp [expr {$yr + 11.0}]
+stack $xr $ycomp
+via3 $xr $ycomp
+hwire metal4 $ycomp $xr 33.3 0.6
+vwire metal4 33.0 [expr {$ycap + 6.5}] [expr {$ycomp + 0.3}] 0.6
+
+select top cell
+writeall force
+gds write watrail_buffer.gds
+
+} message]} {
+    puts stderr $message
+}
+quit -noprompt
