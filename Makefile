@@ -52,7 +52,7 @@ signoff: rtl layout
 	signoff run $(CONFIG)
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
-crossings: rtl
+crossings: rtl layout
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 ci:

@@ -9,15 +9,14 @@ xbias ENA ENAB VBP VBN VDDA VSSA watrail_bias
 xbuffer HOLD OUT OUT VBP ENA ENAB VDDA VSSA watrail_buffer
 
 * estimated wire loads
-* MID and HOLD are short met2 runs between divider, sampler and buffer
+* HOLD and VBP join drawn blocks that abut, so their extraction holds their wiring
+* MID is a short met2 run from the divider to the sampler
 cwire_mid MID VSSA 20f
-cwire_hold HOLD VSSA 10f
 cwire_phi PHI VSSA 15f
 cwire_phib PHIB VSSA 15f
 * ENA crosses the macro to the footswitch, bias and buffer
 cwire_ena ENA VSSA 40f
 cwire_enab ENAB VSSA 30f
-cwire_vbp VBP VSSA 20f
 cwire_out OUT VSSA 30f
 
 .ends watrail
