@@ -17,11 +17,14 @@ let track = mag(v(xmacro.hold) / v(rail))
 let pad = mag(v(out) / v(xmacro.hold))
 meas ac track_1k find track at = 1k
 meas ac pad_100k find pad at = 100k
+* divider compensation, the 50 MHz gain against the 1 kHz gain
+meas ac track_50m find track at = 50meg
+let flat_db = 20 * log10(track_50m / track_1k)
 let corner_level = track_1k / sqrt(2)
 meas ac f_3db when track = $&corner_level fall = 1
 let awake = abs(track_1k / 0.25 - 1) lt 0.01 and abs(pad_100k - 1) lt 0.01
 * an asleep macro reads no bandwidth
 let bw_mhz = awake ? f_3db / 1e6 : 0
-print awake track_1k pad_100k bw_mhz
+print awake track_1k pad_100k bw_mhz flat_db
 .endc
 .end

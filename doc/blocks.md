@@ -36,8 +36,8 @@ HOLD and VBP join blocks that abut, so their estimates were removed.
 | watrail_bias | 56.6 × 30.7 | pair row of dummy, B B A B B, dummy over the source resistor |
 
 C2 was trimmed on the extracted sampler and buffer so that RAIL to HOLD at 50 MHz equals
-the 1 kHz gain at tt (`signoff sim` of a scratch AC bench, 0.000 dB at tt, +0.044 dB at
-ss_cold and -0.044 dB at ff_hot). Note that Magic extracts a lone generated 22.4 um MIM with
+the 1 kHz gain at tt. The trackbw bench prints that ratio (`flat_db`), and the project row
+`divider_compensation` holds it within ±0.1 dB at every corner. Note that Magic extracts a lone generated 22.4 um MIM with
 44.7 fF between its plates beyond the device, which looks like the metal4 over the top
 plate counted against the bottom plate. The trim includes it. If the silicon lacks it, the
 track-mode gain above the divider's corner is high by about 0.09 dB (from the capacitance
