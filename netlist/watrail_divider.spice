@@ -16,7 +16,7 @@ xr2 MID FOOT VSSA sky130_fd_pr__res_high_po w=2.85 l=42.94
 xc1 RAIL MID sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * C2 is 3 C1 less the load on MID in track, trimmed on the extracted sampler and buffer
 * so that the 50 MHz gain equals the 1 kHz gain at tt
-xc2 MID FOOT sky130_fd_pr__cap_mim_m3_1 w=29.77 l=29.77
+xc2 MID FOOT sky130_fd_pr__cap_mim_m3_1 w=29.66 l=29.66
 
 * footswitch
 * 400 um in 40 fingers: under 10 ohm at 3.0 V and 85 C, about 5 nA off at ff 85 C
