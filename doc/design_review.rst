@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before any circuit was drawn, and again for a second set of cases
 found by reading the plan and the specification. Findings met later in simulation are
 added below them. Each row names the failing case, its severity, the fix or the reason
-for none, and the test or run that answers it. Figures are from the schematic, at the
-typical corner unless a corner is named. Unless the row says otherwise they come from the
-whole ``signoff run signoff/watrail.toml`` that ``.ci/run`` makes, by the bench or project
-row named in the last column.
+for none, and the test or run that answers it. Figures are at the typical corner unless a
+corner is named, with the sampler, buffer and bias extracted from their layouts and the
+divider and clock driver simulated as schematics. Unless the row says otherwise they come
+from the whole ``signoff run signoff/watrail.toml`` that ``.ci/run`` makes, by the bench or
+project row named in the last column.
 
 Limits, errors and mode changes
 -------------------------------
@@ -29,32 +30,35 @@ Limits, errors and mode changes
        clear stays synchronous.
      - ``make test-rtl`` stops CLK_SYS and drops EN, and applies a 1 ns EN low pulse:
        passes. The powerdown bench wakes the macro, drops EN and stops CLK_SYS one cycle
-       later: 20.4 nA at ff_hot. Met.
+       later: 20.6 nA at ff_hot. Met.
    * - L2
      - VDDA and RAIL up with VDDD at 0 V: the enable shifter settles at either rail and
        can turn the macro on.
      - Serious
      - The enable channel defaults off: a keeper holds the ENA side low whenever neither
        input drives, and draws current only while ENA is high.
-     - Project row ``supply_order_no_vddd`` (supplyorder bench): 0.11 nA at ss_cold,
-       20.9 nA at ff_hot. Met.
+     - Project row ``supply_order_no_vddd`` (supplyorder bench): 0.22 nA at ss_cold,
+       22.8 nA at ff_hot. Met.
    * - L3
      - VDDA at 0 V and RAIL at 1.98 V: p+ on MID and HOLD in VDDA wells back-powers VDDA
        through the divider.
      - Serious
-     - No p+ diffusion on MID or HOLD sits in a VDDA well. The wells first went on RAIL
-       and now sit on MID (finding S2). The footswitch gate also needed a keeper
-       (finding S1).
-     - Project row ``supply_order_no_vdda``: 16.3 nA at ff_hot, 0.61 nA at ss_cold. Met.
+     - No p+ diffusion on MID or HOLD sits in a VDDA well. The wells went on RAIL, then
+       on MID (finding S2), and now on RAIL through a low-pass filter (finding C2). The
+       footswitch gate also needed a keeper (finding S1).
+     - Project row ``supply_order_no_vdda``: 15.5 nA at ff_hot. Met.
    * - L4
      - CK_RELEASE rises while CKIN is low, so the first hold is off the sampling grid and
        READY would claim a wrong sample.
      - Moderate
      - Release takes effect at once, and READY rises only after the first synchronised
        CKIN fall after release.
-     - The wakeup bench releases just after a CKIN fall, the longest EN-to-READY case.
-       The alias run that releases at three points of the CKIN low phase is not built
-       yet and is listed in ``signoff/pending``.
+     - The release bench runs a 100 MHz tone and releases the clock 20 ns after a CKIN
+       fall, mid-way through the low phase and 20 ns before a CKIN rise. Project rows
+       ``release_ready_on_grid`` and ``release_no_late_off_grid``: READY follows an
+       on-grid hold and no hold after READY is off the grid, at all three points.
+       ``release_first_sample``: the value READY presents lies -0.03, -0.25 and
+       -0.18 mV from the sine through the later holds. Met.
    * - L5
      - SETTLE = 0 releases the clock two cycles after EN, before the bias and buffer
        settle; SETTLE = 255 gives a 5.1 us wake-up.
@@ -79,18 +83,18 @@ Ordinary operation
      - The buffer's input pair couples the tail's move onto the floating hold node and
        reads aliased tones high.
      - Serious
-     - Chold of 1 pF, switch and dummies scaled to 40/0.5 and 20/0.5, input pair of
-       30 um^2 a device.
+     - Chold of 1 pF, input pair of 30 um^2 a device. The switch is now 24/0.5 NMOS
+       and 4/0.5 PMOS with half-size dummies (findings C1 and C2).
      - Project row ``hold_coupling``, measured on the alias1g waveform with HOLD
-       averaged over 10 ns at each end of the hold: 0.65 % at tt. Met.
+       averaged over 10 ns at each end of the hold: 0.25 % at tt. Met.
    * - O2
      - With a long track phase the pad returns to the track value every period, and an
        end-of-hold fit cannot see it.
      - Serious
      - Track pulse of 50 ns. The row's figure is a fit to the whole OUT waveform, with
        the end-of-hold fit printed beside it.
-     - alias1g: whole -0.62 dB, end of hold -0.10 dB. alias100m prints both at every
-       corner. Met.
+     - alias1g: whole -0.34 dB, end of hold +0.18 dB, start of hold +0.16 dB.
+       alias100m prints all three at every corner. Met.
    * - O3
      - The .ac runs see the macro asleep, because the co-simulated sequencer has seen no
        CLK_SYS edge at the operating point.
@@ -105,8 +109,8 @@ Ordinary operation
      - Moderate
      - Divider units 2.85 um wide; PHI and PHIB from one shifter output through paths of
        equal depth.
-     - Project row ``driver_skew``: 9.1 to 10.1 ps over the corners. Pedestal row:
-       \|mean\| + 3 sigma of 23.1 to 23.8 mV over the corners, against 25 mV. Met.
+     - Project row ``driver_skew``: 8.2 to 10.5 ps over the corners. Pedestal row:
+       \|mean\| + 3 sigma of 15.0 to 15.7 mV over the corners, against 25 mV. Met.
    * - O5
      - A minimum level shifter cannot switch with VDDD at 1.62 V against VDDA at 3.6 V.
      - Serious
@@ -130,20 +134,23 @@ Budgets
      - The sequencer's leakage has no line and d_cosim draws no current.
      - Moderate
      - The powerdown figure is VDDA plus RAIL; VDDD and the bias block are printed apart.
-     - powerdown at ff_hot: VDDA 5.7 nA, RAIL 14.8 nA, VDDD 94 nA, bias 0.9 nA. The
-       flow's leakage report of the sequencer is not built and is listed.
+     - powerdown at ff_hot: VDDA 5.8 nA, RAIL 14.8 nA, bias 0.9 nA, and VDDD 0.05 nA
+       since the driver's 1.8 V gates were resized (finding C3). The flow's leakage
+       report of the sequencer is not built and is listed.
    * - B2
      - The bias start-up fights the power-down clamps and injects all the time.
      - Serious
      - Series switches on ENA or ENAB in the start-up's sense branch and injector.
-     - powerdown prints the bias block at 0.87 nA at ff_hot; biasstart 7.0 uA at
+     - powerdown prints the bias block at 0.93 nA at ff_hot; biasstart 7.0 uA at
        ss_cold. Met.
    * - B3
      - Track bandwidth and footswitch budgeted at ss_cold rather than at 3.0 V, 85 C.
      - Moderate
      - Switches sized at the hot, low-supply crossing.
-     - trackbw: above 3 GHz at the three corners. The run at the crossing itself is
-       part of the crossing runs, not built yet and listed.
+     - trackbw: 1854 to 1905 MHz at the three corners. At the crossing itself (ss, 3.0 V,
+       85 C, rail 1.98 V) the extracted sampler first read 973.5 MHz in
+       ``make crossings``, under the 1 GHz stretch figure, and the switch was widened.
+       Project row ``track_bandwidth_hot_low_supply``: 1165 MHz. Met.
    * - B4
      - The stretch wake-up cannot be met with SETTLE = 40.
      - Minor
@@ -198,6 +205,70 @@ Found in simulation
        HOLD instead couple PHIB through the gate-to-bulk capacitance and give a +66 mV
        pedestal.
      - Serious
-     - Wells on MID; C2 trimmed for the junctions that left the C1 side.
-     - alias1g -0.62 dB, alias100m -0.47 to -0.62 dB over the corners, pedestal 5.2 mV
-       nominal at tt (``signoff sim`` of pedestal with ``--samples 0``). Met.
+     - Wells on MID; C2 trimmed for the junctions that left the C1 side. The wells later
+       moved to a filtered RAIL node (finding C2).
+     - alias1g -0.34 dB, alias100m -0.24 to -0.34 dB over the corners. Met.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - C1
+     - Pedestal at ff, 3.6 V, -40 C: \|mean\| + 3 sigma of 27.8 mV over 30 samples,
+       against 25 mV. The switch charge split grows with VDDA and cold, and the 4/1
+       mirror load of the buffer has nearly the input pair's gm.
+     - Serious
+     - Pass-gate NMOS cut to 20/0.5 with a 10/0.5 dummy, so the residual of the uneven
+       split halved, and then widened to 24/0.5 with a 12/0.5 dummy for the track
+       bandwidth at the hot, low-supply crossing. Mirror load 15/5, at a lower gm/Id, with the Miller
+       nulling resistor raised to about 10 kohm to keep the phase margin. Notes in
+       ``doc/failures/``: sampler charge split, buffer mirror pole.
+     - Locked row ``pedestal``: 15.2, 15.0 and 15.7 mV at tt, ss_cold and ff_hot.
+       Project row ``pedestal_fast_cold`` (ff_hot at -40 C, 30 samples): 16.6 mV.
+       Both under the 20 mV aim. Met.
+   * - C2
+     - Under the 1 GHz tone HOLD rose 0.8 to 2.3 mV over each hold.
+     - Moderate
+     - An integration error that follows the time step, driven by p+ junctions on HOLD
+       in a well that carried the tone, plus about 0.1 mV of real coupling as MID
+       recovered. The PMOS well now sits on RAIL through 100 kohm and 0.3 pF, and the
+       PMOS shrank to 4/0.5. Note in ``doc/failures/``: sampler hold drift.
+     - Project row ``hold_move`` on alias1g: 0.042 mV at tt, against 0.3 mV. alias1g
+       prints the start-of-hold fit (+0.16 dB) beside the end-of-hold (+0.18 dB) and
+       whole-waveform (-0.34 dB) fits. Met.
+   * - C3
+     - VDDD drew 93.8 nA asleep at ff_hot through two minimum-length 1.8 V PMOS.
+     - Moderate
+     - Both PMOS at l = 0.25 with widths raised by 5/3 (5.6/0.25 and 1.4/0.25). Note in
+       ``doc/failures/``: clock driver VDDD leakage.
+     - Project row ``vddd_powerdown``: 0.05 nA at ff_hot, against 20 nA. The PHIB lag
+       (``driver_skew``) stays at 8.2 to 10.5 ps. Met.
+   * - C4
+     - Extraction moves the divider's compensation, which was trimmed on the schematic.
+     - Moderate
+     - C2 retrimmed on the extracted sampler and buffer, from 30.2 to 29.66 um square,
+       and the HOLD and VBP wire estimates removed. The extracted sampler puts 52 fF on
+       HOLD, of which about 45 fF is what Magic gives any generated MIM of that size
+       between its own plates (``doc/blocks.md``).
+     - Project row ``divider_compensation`` on trackbw, the 50 MHz gain against the
+       1 kHz gain: -0.001, +0.045 and -0.046 dB at tt, ss_cold and ff_hot. alias100m:
+       -0.29, -0.24 and -0.34 dB. trackbw: 1854, 1888 and 1905 MHz. Met.
+   * - C5
+     - A CKIN edge on a CLK_SYS edge stopped the wake-up transient with "timestep too
+       small".
+     - Minor
+     - The stop was not reproduced with this harness: wakeup runs at tt with the first
+       CKIN edge at 105, 105.1, 115, 115.05 and 115.1 ns all completed, as did a run
+       with a 1002.5 ns period and a 100 ns delay to 9 us (``signoff sim`` of wakeup
+       with ``--at ck_delay``, scratch runs). The harness was therefore not changed.
+       Other periods and delays were not run.
+     - Project row ``wakeup_coincident_edges`` (CKIN rises at 115 ns, on a CLK_SYS
+       fall): 0.53 us at tt. Met.

@@ -23,33 +23,68 @@ input gates and the sequencer run from the 1.8 V logic supply (VDDD).
 
 ## Results
 
-Every figure below is from the schematic (no block is laid out yet). All come from one
-whole `signoff run signoff/watrail.toml`, as `.ci/run` calls it on a fresh clone, and are
-the values it leaves in `build/signoff/watrail/spec/values.csv`. The bench named in the
-last column made each one. The pedestal row draws 30 fixed-seed mismatch samples at each
-corner. Open items are in `signoff/pending`.
+The sampler, buffer and bias are drawn, and every row runs on their extracted layouts
+(marked "extracted core"). The divider and the clock driver are simulated as schematics
+with estimated wire loads. The figures of the macro come from one whole
+`signoff run signoff/watrail.toml`, as `.ci/run` calls it on a fresh clone, and are the
+values it leaves in `build/signoff/watrail/spec/values.csv`. The pedestal rows draw 30
+fixed-seed mismatch samples and give the mean plus or minus 3 sigma that lies furthest out.
+The worst figure is the one nearest its limit over the corners and conditions run, and
+the margin is its distance from that limit. Open items are in `signoff/pending`.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| 1 GHz alias against the AC gain (dB) | ±1, at tt | -0.62 | | | alias1g |
-| 100 MHz alias against a quarter of the input (dB) | ±1 | -0.54 | -0.47 | -0.62 | alias100m |
-| track-mode bandwidth (MHz) | ≥ 400 | 3107 | 3191 | 3133 | trackbw |
-| wake-up to within 2 mV (us) | ≤ 2 | 0.53 | 0.53 | 0.53 | wakeup |
-| power-down current, VDDA and RAIL (nA) | ≤ 100, at ff_hot | | | 20.4 | powerdown |
-| active power at 1 MHz (mW) | ≤ 2, at tt | 0.61 | | | power |
-| pedestal, \|mean\| + 3 sigma (mV) | ≤ 25 | 23.2 | 23.1 | 23.8 | pedestal |
-| buffer phase margin (deg) | ≥ 60 | 85.3 | 90.8 | 79.9 | bufloop |
-| bias current 1 us after the event (uA) | ≥ 4 | 10.0 | 7.0 | 14.0 | biasstart |
-| hold-node noise, estimate from .noise (uV rms) | reported | 33.3 | 27.8 | 38.5 | holdnoise |
+| row | limit | worst | where | margin | netlist | bench |
+|---|---|---|---|---|---|---|
+| 1 GHz alias against the AC gain | ±1 dB, at tt | -0.34 dB | tt | 0.66 dB | extracted core | alias1g |
+| 100 MHz alias against a quarter of the input | ±1 dB | -0.34 dB | ff_hot | 0.66 dB | extracted core | alias100m |
+| track-mode bandwidth | ≥ 400 MHz (1000 stretch) | 1854 MHz | tt | 1454 MHz | extracted core | trackbw |
+| wake-up to within 2 mV | ≤ 2 us (1 stretch) | 0.53 us | ff_hot | 1.47 us | extracted core | wakeup |
+| power-down current, VDDA and RAIL | ≤ 100 nA, at ff_hot | 20.6 nA | ff_hot | 79.4 nA | extracted core | powerdown |
+| active power at 1 MHz | ≤ 2 mW, at tt | 0.61 mW | tt | 1.39 mW | extracted core | power |
+| pedestal, 30 samples | ±25 mV | 15.7 mV | ff_hot | 9.3 mV | extracted core | pedestal |
+| buffer phase margin | ≥ 60 deg | 73.0 deg | ff_hot | 13.0 deg | extracted | bufloop |
+| bias current 1 us after the event | ≥ 4 uA | 7.0 uA | ss_cold | 3.0 uA | extracted | biasstart |
+| hold-node noise, estimate from .noise | ≤ 64 uV, stretch | 38.4 uV | ff_hot | 25.6 uV | extracted core | holdnoise |
 
-The project's own rows hold the fixes of the design review: the supply-order currents
-(0.11 and 20.9 nA with VDDD off, 16.3 nA with VDDA off), the PHIB lag at the hold edge
-(9.1 to 10.1 ps), the enable shifter's contention time (3.1 ns at ss_cold and 3.0 V), the
-wake-up with SETTLE = 0 (0.53 us at ss_cold) and the hold-node coupling (0.65 %).
+The project's own rows hold the fixes of the design review (`doc/design_review.rst`).
+
+| row | limit | worst | where | margin | netlist | bench |
+|---|---|---|---|---|---|---|
+| supply_order_no_vddd, VDDA and RAIL with VDDD off | ≤ 100 nA | 22.8 nA | ff_hot | 77.2 nA | extracted core | supplyorder |
+| supply_order_no_vdda, RAIL with VDDA off | ≤ 100 nA, at ff_hot | 15.5 nA | ff_hot | 84.5 nA | extracted core | supplyorder |
+| driver_skew, PHIB after PHI at the hold edge | 0 to 15 ps | 10.5 ps | ff_hot | 4.5 ps | schematic | driver |
+| driver_contention, ENIN to ENA | ≤ 10 ns, at ss_cold | 3.1 ns | ss_cold, 3.0 V | 6.9 ns | schematic | driver |
+| wakeup_settle_zero | ≤ 2 us, at ss_cold | 0.53 us | ss_cold | 1.47 us | extracted core | wakeup |
+| hold_coupling | ≤ 3.5 %, at tt | 0.25 % | tt | 3.25 % | extracted core | alias1g |
+| hold_move, HOLD over one hold | ±0.3 mV, at tt | 0.042 mV | tt | 0.26 mV | extracted core | alias1g |
+| track_bandwidth_hot_low_supply | ≥ 1000 MHz, ss at 3.0 V, 85 C, rail 1.98 V | 1165 MHz | that crossing | 165 MHz | extracted core | trackbw |
+| divider_compensation, 50 MHz against 1 kHz | ±0.1 dB | -0.046 dB | ff_hot | 0.054 dB | extracted core | trackbw |
+| pedestal_fast_cold, 30 samples | ±25 mV, ff at -40 C | 16.6 mV | ff_hot at -40 C | 8.4 mV | extracted core | pedestal |
+| vddd_powerdown | ≤ 20 nA, at ff_hot | 0.05 nA | ff_hot | 19.95 nA | extracted core | powerdown |
+| wakeup_coincident_edges, CKIN at 115 ns | ≤ 2 us, at tt | 0.53 us | tt | 1.47 us | extracted core | wakeup |
+| release_ready_on_grid | 1, at tt | 1 | three release points | met | extracted core | release |
+| release_no_late_off_grid | 0, at tt | 0 | three release points | met | extracted core | release |
+| release_first_sample | ±1 mV, at tt | -0.25 mV | release mid-way in CKIN low | 0.75 mV | extracted core | release |
+
+Each drawn block also has its own configuration, which checks its DRC and LVS and runs its
+one row with only that block extracted. The figures below are from
+`signoff run signoff/watrail_sampler.toml`, `signoff/watrail_buffer.toml` and
+`signoff/watrail_bias.toml`, as `.ci/run` calls them. The buffer's configuration also
+plants a layout fault (`tests/faults/buffer_pair_finger.patch`, one INP finger drained
+onto MIRROR), which its LVS catches.
+
+| configuration | row | limit | tt | ss_cold | ff_hot | DRC, LVS |
+|---|---|---|---|---|---|---|
+| watrail_sampler | track-mode bandwidth | ≥ 400 MHz | 1881 MHz | 1912 MHz | 1937 MHz | 0 errors, match |
+| watrail_buffer | phase margin | ≥ 60 deg | 79.8 deg | 87.6 deg | 73.0 deg | 0 errors, match |
+| watrail_bias | bias current 1 us after the event | ≥ 4 uA | 10.0 uA | 7.0 uA | 14.0 uA | 0 errors, match |
 
 The hold-node noise is an estimate. ngspice has no periodic noise analysis, and the kit
 gives a fully-on nfet_g5v0d10v5 a negative thermal term, so the estimate sums only the
 device terms that are positive and prints kT/C of the hold capacitor (64 uV) beside it.
+
+The shortest bench of each block was also run once at seven crossings of the
+specification's ranges, outside CI, with `make crossings`. `doc/crossings.md` records the
+figures.
 
 ## Use
 
@@ -61,8 +96,16 @@ Pass the tests (unit tests of the measurements and the sequencer):
 
     make test
 
-`.ci/run` installs what it needs, builds everything, calls `make test` and then runs
-`signoff run` on every configuration in `signoff/`.
+Build the drawn blocks' layouts (Magic, into `build/layout/`), their pictures in `doc/`,
+and the runs at the crossings of the specification's ranges:
+
+    make layout
+    make pictures
+    make crossings
+
+`.ci/run` installs what it needs, builds the sequencer and the layouts, calls `make test`
+and then runs `signoff run` on every configuration in `signoff/`: the macro and the three
+drawn blocks.
 
 `signoff` is the sign-off command this project needs; it is installed on the build
 machine and is not part of this repository. Its last line is the verdict, and only
@@ -73,9 +116,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pend
 | path | contents |
 |---|---|
 | `netlist/` | one subcircuit a block, and `watrail.spice`, the analog macro with its wire loads |
+| `layout/` | one Magic script a drawn block (sampler, buffer, bias); `make layout` builds them into `build/layout/` |
 | `rtl/` | `watrail_seq.sv`, the wake-up sequencer |
 | `bench/` | ngspice benches, one a row, and the two harnesses they include |
-| `tools/watrail_meas.py` | the sine fit, wake-up time and noise sum that ngspice cannot make |
-| `tests/` | unit tests, their inputs in `tests/cases/`, and the sequencer's directed test |
+| `tools/watrail_meas.py` | the sine fit, wake-up time, release check and noise sum that ngspice cannot make |
+| `tools/layout_png.py` | renders a layout's GDS to the small PNG in `doc/` (`make pictures`) |
+| `tests/` | unit tests, their inputs in `tests/cases/`, the sequencer's directed test, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and corners, and the pending list |
 | `doc/` | design review, blocks and sequencer, design failures and run times |

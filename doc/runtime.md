@@ -1,24 +1,22 @@
 # Run times
 
-CPU times of one run of each bench on one thread, measured with
-`signoff sim signoff/watrail.toml BENCH --corner CORNER -j 1` on the 8-core build machine.
-The whole CI (`bash .ci/run` on a fresh clone, with the whole `signoff run`) took 4 min 11 s
-of wall time and 30 min 15 s of CPU time on 8 cores.
+Times of one run of each bench on one thread, from the whole
+`signoff run signoff/watrail.toml -j 6` on the 8-core build machine, with the sampler,
+buffer and bias extracted. Each is the span between the first and the last file written
+in the bench's run folder, so it is wall time with six runs sharing the machine.
 
-| bench | corner | CPU time | note |
+| bench | corner | time | note |
 |---|---|---|---|
-| alias1g | tt | 3 min 47 s | 11.4 us at steps of at most 25 ps, with the ac reference |
-| alias100m | tt, ss_cold, ff_hot | 60 to 78 s | 11.4 us at steps of at most 100 ps |
-| wakeup | tt, ss_cold, ff_hot | 61 to 71 s | two runs, SETTLE of 24 and 0 |
-| pedestal | each corner | about 9 min | 30 mismatch samples of 3.1 us, 3 min of wall time on 3 threads |
-| power | tt | 31 s | |
-| powerdown | ff_hot | 13 s | 22 us at steps of at most 1 ns |
-| driver | tt | 84 s | three runs, VDDA of the corner, 3.0 V and 3.6 V |
-| bufloop | tt | 9 s | |
-| supplyorder | tt | 2.5 s | |
-| holdnoise | tt | 2.0 s | |
-| biasstart | tt | 1.8 s | |
-| trackbw | tt | 1.6 s | |
+| alias1g | tt | 5 min 17 s | 11.4 us at steps of at most 25 ps, with the ac reference |
+| alias100m | each corner | 81 s | 11.4 us at steps of at most 100 ps |
+| release | tt | 65 s for three runs | one release point a run, 8.5 us |
+| wakeup | tt | 43 s | |
+| power | tt | 53 s | |
+| driver | tt | 28 s | three runs, VDDA of the corner, 3.0 V and 3.6 V |
+| powerdown | ff_hot | 23 s | 22 us at steps of at most 1 ns |
+| bufloop | tt | 21 s | |
+| pedestal | all | 9 min 23 s | 120 mismatch samples of 3.1 us over the corners and the crossing at -40 C, shared among the six workers |
+| supplyorder, holdnoise, biasstart, trackbw | each corner | 2 s or less | |
 
-alias1g, the longest single run, stays under its 15-minute budget on one thread, and the
-whole CI stays under its 30-minute budget on 8 cores.
+The whole `spec` check of that run took 698 s on six workers. alias1g, the longest single
+run, stays under its 15-minute budget on one thread.
