@@ -20,3 +20,7 @@ in the bench's run folder, so it is wall time with six runs sharing the machine.
 
 The whole `spec` check of that run took 698 s on six workers. alias1g, the longest single
 run, stays under its 15-minute budget on one thread.
+
+The whole CI (`bash .ci/run` on a fresh clone, with an empty HOME, running `signoff run` on
+all four configurations) took 9 min 39 s of wall time on 8 cores, of which the `spec` check
+of `signoff/watrail.toml` took 546 s. It stays under its 30-minute budget.
