@@ -1,0 +1,163 @@
+`timescale 1ns / 1ps
+
+// Real-number model of the watrail macro with the sequencer's ports. The analog values are
+// read by name from PARAMS (a file of "name = value" lines written from block simulations),
+// and the model stops if one is missing.
+module watrail_model #(
+    parameter string PARAMS = "watrail_model.params",
+    parameter real STEP_NS = 0.01
+) (
+    input  logic       CLK_SYS,
+    input  logic       RST_N,
+    input  logic       EN,
+    input  logic [7:0] SETTLE,
+    input  logic       CKIN,
+    input  real        RAIL,
+    output logic       EN_ANALOG,
+    output logic       CK_RELEASE,
+    output logic       READY,
+    output real        OUT
+);
+
+  localparam real PI = 3.14159265358979;
+
+  watrail_seq sequencer (
+      .CLK_SYS(CLK_SYS),
+      .RST_N(RST_N),
+      .EN(EN),
+      .SETTLE(SETTLE),
+      .CKIN(CKIN),
+      .EN_ANALOG(EN_ANALOG),
+      .CK_RELEASE(CK_RELEASE),
+      .READY(READY)
+  );
+
+  // parameters from block simulations
+  real ratio_dc;         // RAIL to HOLD at 1 kHz, trackbw
+  real ratio_hf;         // RAIL to HOLD above the divider's corner, trackbw
+  real tau_divider_s;    // divider's mismatch time constant
+  real f_track_hz;       // track-mode bandwidth, trackbw
+  real t_aperture_s;     // PHI fall, over which the switch closes, driver
+  real pedestal_v;       // HOLD step at the hold edge, pedestal
+  real droop_v_per_s;    // HOLD slope in hold with a DC rail
+  real feedthrough;      // HOLD change per MID change in hold
+  real buffer_gain;      // OUT over HOLD at 100 kHz, trackbw
+  real buffer_offset_v;  // bufloop
+  real f_buffer_hz;      // closed-loop bandwidth, bufloop
+  real slew_v_per_s;     // buffer slew rate
+  real t_bias_s;         // bias start after ENA, biasstart
+
+  function automatic real lookup(input string name);
+    int file;
+    int count;
+    string key;
+    real value;
+    begin
+      file = $fopen(PARAMS, "r");
+      if (file == 0) $fatal(1, "watrail_model: cannot open %s", PARAMS);
+      while (!$feof(file)) begin
+        count = $fscanf(file, "%s = %f\n", key, value);
+        if (count == 2 && key == name) begin
+          $fclose(file);
+          return value;
+        end
+      end
+      $fclose(file);
+      $fatal(1, "watrail_model: %s has no %s", PARAMS, name);
+      return 0.0;
+    end
+  endfunction
+
+  initial begin
+    ratio_dc = lookup("ratio_dc");
+    ratio_hf = lookup("ratio_hf");
+    tau_divider_s = lookup("tau_divider_s");
+    f_track_hz = lookup("f_track_hz");
+    t_aperture_s = lookup("t_aperture_s");
+    pedestal_v = lookup("pedestal_v");
+    droop_v_per_s = lookup("droop_v_per_s");
+    feedthrough = lookup("feedthrough");
+    buffer_gain = lookup("buffer_gain");
+    buffer_offset_v = lookup("buffer_offset_v");
+    f_buffer_hz = lookup("f_buffer_hz");
+    slew_v_per_s = lookup("slew_v_per_s");
+    t_bias_s = lookup("t_bias_s");
+  end
+
+  // PHI = CKIN or not CKREL while awake
+  logic phi;
+  assign phi = EN_ANALOG & (CKIN | ~CK_RELEASE);
+
+  real step_s;
+  real rail_slow;      // RAIL through the divider's mismatch pole
+  real mid;            // divider output
+  real hold;           // hold capacitor
+  real aperture_sum;   // HOLD averaged while the switch closes
+  real aperture_left;
+  real mid_at_hold;
+  real out_target;
+  real out_value = 0.0;
+  real awake_s = 0.0;
+  logic holding = 1'b0;
+
+  initial step_s = STEP_NS * 1e-9;
+
+  always #(STEP_NS) begin
+    // divider: MID = ratio_hf RAIL + (ratio_dc - ratio_hf) RAIL through the mismatch pole
+    rail_slow = rail_slow + (RAIL - rail_slow) * (1.0 - $exp(-step_s / tau_divider_s));
+    mid = ratio_hf * RAIL + (ratio_dc - ratio_hf) * rail_slow;
+
+    awake_s = EN_ANALOG ? awake_s + step_s : 0.0;
+
+    if (!EN_ANALOG) begin
+      // asleep: footswitch open, buffer output clamped
+      hold = mid;
+      holding = 1'b0;
+      out_value = 0.0;
+    end else begin
+      if (phi) begin
+        // track: first-order pole of Ron and Chold
+        hold = hold + (mid - hold) * (1.0 - $exp(-2.0 * PI * f_track_hz * step_s));
+        holding = 1'b0;
+        aperture_left = t_aperture_s;
+        aperture_sum = 0.0;
+      end else if (aperture_left > 0.0) begin
+        // the switch closes over the PHI fall, so the held value is the average over it
+        hold = hold + (mid - hold) * (1.0 - $exp(-2.0 * PI * f_track_hz * step_s));
+        aperture_sum = aperture_sum + hold * step_s;
+        aperture_left = aperture_left - step_s;
+        if (aperture_left <= 0.0) begin
+          hold = aperture_sum / t_aperture_s + pedestal_v;
+          mid_at_hold = mid;
+          holding = 1'b1;
+        end
+      end else if (holding) begin
+        // hold: droop and feedthrough of MID
+        hold = hold + droop_v_per_s * step_s + feedthrough * (mid - mid_at_hold);
+        mid_at_hold = mid;
+      end
+
+      // buffer: single pole, slew-limited, after the bias has started
+      if (awake_s >= t_bias_s) begin
+        out_target = out_value + (buffer_gain * hold + buffer_offset_v - out_value)
+            * (1.0 - $exp(-2.0 * PI * f_buffer_hz * step_s));
+        if (out_target - out_value > slew_v_per_s * step_s)
+          out_value = out_value + slew_v_per_s * step_s;
+        else if (out_value - out_target > slew_v_per_s * step_s)
+          out_value = out_value - slew_v_per_s * step_s;
+        else out_value = out_target;
+      end
+    end
+  end
+
+  initial begin
+    rail_slow = 0.0;
+    hold = 0.0;
+    aperture_left = 0.0;
+    aperture_sum = 0.0;
+    mid_at_hold = 0.0;
+  end
+
+  assign OUT = out_value;
+
+endmodule
