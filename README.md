@@ -65,6 +65,18 @@ The project's own rows hold the fixes of the design review (`doc/design_review.r
 | release_no_late_off_grid | 0, at tt | 0 | three release points | met | extracted core | release |
 | release_first_sample | ±1 mV, at tt | -0.25 mV | release mid-way in CKIN low | 0.75 mV | extracted core | release |
 
+The sequencer's rows run on its RTL and on its own place and route with the stock
+OpenROAD flow (`doc/blocks.md` gives the test's cases and the flow's corners and
+constraints). A planted logic fault (`tests/faults/seq_sync_clear.patch`, the state
+register block without its asynchronous clear) is caught by the reset test.
+
+| row | limit | worst | where | margin | bench |
+|---|---|---|---|---|---|
+| sequencer_reset, outputs unknown after reset | 0 | 0 | 640 input cases | met | seqreset |
+| sequencer_setup_slack | ≥ 0 ns | 9.247 ns | slow corner | 9.247 ns | seqflow |
+| sequencer_hold_slack | ≥ 0 ns | 0.118 ns | fast corner | 0.118 ns | seqflow |
+| sequencer_route, router violations | 0 | 0 | routed layout | met | seqflow |
+
 Each drawn block also has its own configuration, which checks its DRC and LVS and runs its
 one row with only that block extracted. The figures below are from
 `signoff run signoff/watrail_sampler.toml`, `signoff/watrail_buffer.toml` and
@@ -96,6 +108,11 @@ Pass the tests (unit tests of the measurements and the sequencer):
 
     make test
 
+Run the sequencer's reset test and its place and route (into `build/seqflow/`):
+
+    make seqreset
+    make seqflow
+
 Build the drawn blocks' layouts (Magic, into `build/layout/`), their pictures in `doc/`,
 and the runs at the crossings of the specification's ranges:
 
@@ -118,9 +135,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pend
 | `netlist/` | one subcircuit a block, and `watrail.spice`, the analog macro with its wire loads |
 | `layout/` | one Magic script a drawn block (sampler, buffer, bias); `make layout` builds them into `build/layout/` |
 | `rtl/` | `watrail_seq.sv`, the wake-up sequencer |
+| `flow/` | the sequencer's ORFS configuration, SDC, flow script and timing and power session |
 | `bench/` | ngspice benches, one a row, and the two harnesses they include |
 | `tools/watrail_meas.py` | the sine fit, wake-up time, release check and noise sum that ngspice cannot make |
 | `tools/layout_png.py` | renders a layout's GDS to the small PNG in `doc/` (`make pictures`) |
-| `tests/` | unit tests, their inputs in `tests/cases/`, the sequencer's directed test, and the planted faults in `tests/faults/` |
+| `tests/` | unit tests, their inputs in `tests/cases/`, the sequencer's directed and reset tests, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and corners, and the pending list |
 | `doc/` | design review, blocks and sequencer, design failures and run times |

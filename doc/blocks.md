@@ -60,3 +60,62 @@ ratio, not simulated).
 |---|---|---|
 | MIN_SETTLE | 24 | least settling count, 480 ns at 50 MHz |
 | RELEASE_GUARD | 3 | CLK_SYS cycles after release in which a synchronised CKIN fall is ignored |
+
+### Reset test
+
+`tests/rtl/watrail_seq_reset.sv` builds one sequencer for each combination of the inputs
+below (640 cases) and holds RST_N low in every one until 205 ns. At 185 ns each input
+that was x or z takes a level from which the sequencer can run (EN at 1, CKIN at 0,
+SETTLE at MIN_SETTLE), and CLK_SYS starts in every case. CKIN toggles every 115 ns from
+1 us on. The outputs are sampled every 5 ns from 40 ns to 7 us, which covers the settling
+count of 255 and the first READY, and an output that is ever x or z there counts once
+for its case. `bash tests/rtl/seqreset.sh` compiles the RTL and prints the total as
+`unknown_outputs`.
+
+| input during reset | values |
+|---|---|
+| CLK_SYS | running at 50 MHz, stopped low, stopped high, floating |
+| EN | 0, 1, x, z |
+| CKIN | 0, 1, x, z |
+| SETTLE | 0, MIN_SETTLE, 255, x, z |
+| RST_N before it is asserted | low from the start, x for the first 30 ns |
+
+A stopped clock takes its level as a declared start value, because a drive at time 0
+makes an edge from x that Icarus takes as a rising edge and that would clear a register
+without its asynchronous clear.
+
+### Place and route
+
+`flow/seqflow.sh` runs the stock ORFS flow on sky130hd from `rtl/watrail_seq.sv`
+(`flow/config.mk`, `flow/watrail_seq.sdc`) into `build/seqflow/`. The flow repairs at a
+slow and a fast corner. The routed design is then timed in an OpenROAD session of its own
+with both corners loaded and the flow's extracted SPEF, and its leakage is read in a
+second session with the fast Liberty alone.
+
+| setting | value |
+|---|---|
+| CLK_SYS | 20 ns (50 MHz), uncertainty 0.25 ns for setup and 0.1 ns for hold |
+| derates | 5 % early and late, on cells and nets |
+| slow corner | sky130_fd_sc_hd__ss_n40C_1v60 |
+| fast corner | sky130_fd_sc_hd__ff_100C_1v95 |
+| hold margin of the flow's repair | 0.1 ns |
+| die, core | 70 × 70 um, 50 × 50 um |
+| SETTLE input delay | 6 ns max, 1 ns min, from CLK_SYS |
+| output delay | 6 ns max, 0 ns min, to CLK_SYS |
+
+RST_N, EN and CKIN are asynchronous. They are bounded to 10 ns with the clock latency
+ignored and have no hold check, because the release of the clear passes the two-flop wake
+synchroniser and CKIN has its own. The parasitics come from one extraction with the
+platform's OpenRCX rules and are used at both corners.
+
+| figure | value |
+|---|---|
+| setup slack, slow | 9.247 ns |
+| setup slack, fast | 9.751 ns |
+| hold slack, slow | 0.594 ns |
+| hold slack, fast | 0.118 ns |
+| violations after detailed routing | 0 |
+| leakage at the fast corner | 1454 nW |
+
+The worst setup path is the 10 ns bound from EN to the clear pins, and the worst hold
+path is the wake synchroniser at the fast corner.
