@@ -18,6 +18,10 @@ in the bench's run folder, so it is wall time with six runs sharing the machine.
 | pedestal | all | 9 min 23 s | 120 mismatch samples of 3.1 us over the corners and the crossing at -40 C, shared among the six workers |
 | supplyorder, holdnoise, biasstart, trackbw | each corner | 2 s or less | |
 
+The sequencer's benches were timed the same way in a later
+`signoff run signoff/watrail.toml -j 2`, in which the whole `spec` check took 1991 s.
+seqflow took 68 s, with OpenROAD on two threads (budget 15 minutes), and seqreset 3 s.
+
 The whole `spec` check of that run took 698 s on six workers. alias1g, the longest single
 run, stays under its 15-minute budget on one thread.
 
