@@ -26,5 +26,6 @@ let awake = abs(track_1k / 0.25 - 1) lt 0.01 and abs(pad_100k - 1) lt 0.01
 * an asleep macro reads no bandwidth
 let bw_mhz = awake ? f_3db / 1e6 : 0
 print awake track_1k pad_100k bw_mhz flat_db
+wrdata trackbw.txt track
 .endc
 .end
