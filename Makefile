@@ -1,7 +1,7 @@
 .SECONDEXPANSION:
 CORNER ?= tt
 CONFIG := signoff/watrail.toml
-BENCHES := alias1g alias100m release trackbw holdnoise wakeup powerdown power pedestal supplyorder bufloop biasstart driver
+BENCHES := alias1g model alias100m release trackbw holdnoise wakeup powerdown power pedestal supplyorder bufloop biasstart driver
 CROSSINGS := ss_hot_low_supply,ff_hot_low_supply_low_rail,ff_hot_low_supply_high_rail,ff_cold_high_supply,ss_cold_high_supply,ss_passives_low,ff_passives_high
 CROSSING_BENCHES := trackbw driver bufloop biasstart pedestal powerdown
 PYTHON ?= python3

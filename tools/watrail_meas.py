@@ -8,6 +8,7 @@ release: whether READY follows an on-grid hold after the clock release, and the
         error of the held value that it presents.
 wakeup: last time OUT leaves a band around the final period's waveform.
 noise:  hold-node noise from the integrated terms of an ngspice .noise run.
+agreement: the aliased tone of the real-number model against that of the transistors.
 """
 
 import argparse
@@ -143,24 +144,33 @@ def hold_move(first, last):
     return float(last[worst] - first[worst]), worst
 
 
+def ready_hold(time, ckin, ready):
+    """The CKIN fall of the hold that READY follows, and the CKIN threshold."""
+    threshold = 0.5 * (np.max(ckin) + np.min(ckin))
+    rises = rising_edges(time, ready, threshold)
+    if not rises:
+        raise MeasureError("READY never rose")
+    start = max([edge for edge in falling_edges(time, ckin, threshold) if edge < rises[0]], default=None)
+    if start is None:
+        raise MeasureError("no hold starts before READY")
+    return start, threshold
+
+
+def whole_fit(time, out, start, tone):
+    """Amplitude of the aliased tone fitted to OUT over whole periods from start, and the grid."""
+    grid, resampled = whole_periods(time, out, tone, start)
+    return sine_fit(grid, resampled, tone)[0], grid
+
+
 def alias(arguments):
     time, wave = read_columns(arguments.data, ["out", "hold", "ckin", "ready"])
     gain = arguments.gain if arguments.gain is not None else read_figure(arguments.log, "ac_gain")
     reference = arguments.amplitude * gain
-    threshold = 0.5 * (wave["ckin"].max() + wave["ckin"].min())
-    ready = rising_edges(time, wave["ready"], threshold)
-    if not ready:
-        raise MeasureError("READY never rose")
-    start = ready[0]
     # READY follows the first on-grid hold, so the fit starts at that hold
-    falls = falling_edges(time, wave["ckin"], threshold)
-    fit_start = max([edge for edge in falls if edge < start], default=None)
-    if fit_start is None:
-        raise MeasureError("no hold starts before READY")
-    falls = [edge for edge in falls if edge >= fit_start]
+    fit_start, threshold = ready_hold(time, wave["ckin"], wave["ready"])
+    falls = [edge for edge in falling_edges(time, wave["ckin"], threshold) if edge >= fit_start]
     rises = [edge for edge in rising_edges(time, wave["ckin"], threshold) if edge > fit_start]
-    grid, resampled = whole_periods(time, wave["out"], arguments.tone, fit_start)
-    whole, _, _ = sine_fit(grid, resampled, arguments.tone)
+    whole, grid = whole_fit(time, wave["out"], fit_start, arguments.tone)
     held_time, held = samples_before(time, wave["out"], rises, arguments.lead)
     ends, _, _ = sine_fit(held_time, held, arguments.tone)
     holds = [(fall, next(rise for rise in rises if rise > fall)) for fall in falls if any(rise > fall for rise in rises)]
@@ -180,6 +190,24 @@ def alias(arguments):
     print(f"hold_move_at_us = {1e6 * edges[worst]:.4f}")
     print(f"periods_fitted = {round((grid[-1] - grid[0]) * arguments.tone)}")
     print(f"error_db = {20 * math.log10(whole / reference):.4f}")
+
+
+def aliased_amplitude(path, tone):
+    """The aliased tone on OUT of a run that writes OUT, CKIN and READY, fitted as in alias."""
+    time, wave = read_columns(path, ["out", "ckin", "ready"])
+    start, _ = ready_hold(time, wave["ckin"], wave["ready"])
+    amplitude, _ = whole_fit(time, wave["out"], start, tone)
+    if not amplitude > 0:
+        raise MeasureError(f"{path}: no aliased tone on OUT")
+    return amplitude
+
+
+def agreement(arguments):
+    model = aliased_amplitude(arguments.model, arguments.tone)
+    transistors = aliased_amplitude(arguments.transistors, arguments.tone)
+    print(f"model_mv = {1e3 * model:.5g}")
+    print(f"transistors_mv = {1e3 * transistors:.5g}")
+    print(f"error_db = {20 * math.log10(model / transistors):.4f}")
 
 
 def release_figures(time, wave, tone, lead, grid_window=10e-9):
@@ -309,6 +337,11 @@ def main(argv=None):
     one.add_argument("--lead", type=float, default=1e-9, help="end-of-hold sample before the track edge, s")
     one.add_argument("--settle", type=float, default=10e-9, help="hold-start sample after the hold edge, s")
     one.set_defaults(run=alias)
+    five = commands.add_parser("agreement", help="the model's aliased tone against the transistors'")
+    five.add_argument("model")
+    five.add_argument("transistors")
+    five.add_argument("--tone", type=float, default=100e3, help="aliased tone, Hz")
+    five.set_defaults(run=agreement)
     four = commands.add_parser("release")
     four.add_argument("data")
     four.add_argument("--tone", type=float, default=100e3, help="aliased tone, Hz")

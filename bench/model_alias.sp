@@ -1,0 +1,22 @@
+watrail model_alias: the model's rail tone on the transistors
+.include header.spice
+.include cells.spice
+.include $ROOT/netlist/watrail.spice
+
+.param tone = 400meg
+.param settle = 24
+.param ck_period = {1 / 0.99975meg}
+.param ck_delay = 100n
+.param t_enable = 200n
+.param t_disable = 1
+.param clk_cycles = 1e6
+.include $ROOT/bench/watrail_wake.inc
+
+vrailsrc rail_src 0 dc {vrail} sin({vrail} 50m {tone})
+
+.control
+save v(out) v(ckin) v(ready)
+tran 50p 11.4u 0 50p
+wrdata alias_transistors.txt v(out) v(ckin) v(ready)
+.endc
+.end

@@ -1,0 +1,218 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import watrail_meas as meas  # noqa: E402
+import watrail_params as params  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def pole(frequency, gain, corner):
+    return gain / np.sqrt(1 + (frequency / corner) ** 2)
+
+
+def save_pairs(path, time, *columns):
+    np.savetxt(path, np.column_stack([part for column in columns for part in (time, column)]), fmt="%.10e")
+
+
+def test_corner_of_a_single_pole():
+    frequency = np.logspace(3, 10, 351)
+    assert params.corner(frequency, pole(frequency, 0.25, 1.8e9), 0.25) == pytest.approx(1.8e9, rel=0.01)
+
+
+def test_corner_needs_a_fall():
+    frequency = np.logspace(3, 8, 100)
+    with pytest.raises(meas.MeasureError):
+        params.corner(frequency, pole(frequency, 0.25, 1.8e9), 0.25)
+    with pytest.raises(meas.MeasureError):
+        params.level_frequency(frequency, np.full_like(frequency, 0.1), 0.2)
+
+
+def test_value_at_must_lie_in_the_sweep():
+    frequency = np.logspace(3, 8, 100)
+    assert params.value_at(frequency, pole(frequency, 0.25, 1e7), 1e7) == pytest.approx(0.25 / math.sqrt(2), rel=1e-3)
+    with pytest.raises(meas.MeasureError):
+        params.value_at(frequency, frequency, 1e9)
+
+
+@pytest.mark.parametrize("size", [0.01, -0.01])
+def test_step_time_constant_either_way(size):
+    time = np.linspace(0, 1e-6, 20001)
+    value = 0.45 + size * (1 - np.exp(-np.clip(time - 0.2e-6, 0, None) / 5e-9))
+    assert params.step_time_constant(time, value, 0.2e-6, 0.8e-6) == pytest.approx(5e-9, rel=0.01)
+
+
+def test_step_time_constant_needs_a_step():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(meas.MeasureError):
+        params.step_time_constant(time, np.full_like(time, 0.45), 0.2e-6, 0.8e-6)
+
+
+def ramps(rise, fall):
+    # 0.2 V to 0.7 V at 3 us and back at 3.5 us, each edge a ramp of the given rate
+    time = np.linspace(2.9e-6, 4e-6, 110001)
+    up = np.clip(0.2 + rise * (time - 3e-6), 0.2, 0.7)
+    down = np.clip(0.7 - fall * (time - 3.5e-6), 0.2, 0.7)
+    return time, np.where(time < 3.5e-6, up, down)
+
+
+@pytest.mark.parametrize("rise, fall", [(40e6, 90e6), (90e6, 40e6)])
+def test_slew_takes_the_slower_edge(rise, fall):
+    time, value = ramps(rise, fall)
+    slew, up, down = params.slew_rate(time, value, (3e-6, 3.5e-6), (3.5e-6, 4e-6))
+    assert slew == pytest.approx(40e6, rel=1e-3)
+    assert up == pytest.approx(rise, rel=1e-3)
+    assert down == pytest.approx(fall, rel=1e-3)
+
+
+def test_slew_needs_both_edges():
+    time, value = ramps(40e6, 90e6)
+    with pytest.raises(meas.MeasureError):
+        params.slew_rate(time, np.minimum(value, 0.2), (3e-6, 3.5e-6), (3.5e-6, 4e-6))
+    with pytest.raises(meas.MeasureError):
+        params.slew_rate(time, value, (3.5e-6, 4e-6), (3e-6, 3.5e-6))
+
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 2e-6, 200001)
+    value = 10e-6 * (1 - np.exp(-np.clip(time - 0.1e-6, 0, None) / 30e-9))
+    assert params.settle_time(time, value, 0.1e-6, 10e-6, 0.05) == pytest.approx(30e-9 * math.log(20), rel=1e-3)
+
+
+def test_settle_time_sees_an_overshoot():
+    time = np.linspace(0, 2e-6, 200001)
+    value = 10e-6 * (1 - np.exp(-np.clip(time - 0.1e-6, 0, None) / 30e-9))
+    value = value + 2e-6 * ((time > 0.5e-6) & (time < 0.6e-6))
+    assert params.settle_time(time, value, 0.1e-6, 10e-6, 0.05) == pytest.approx(0.5e-6, rel=1e-3)
+
+
+def test_settle_time_fails_without_settling():
+    time = np.linspace(0, 2e-6, 2001)
+    with pytest.raises(meas.MeasureError):
+        params.settle_time(time, time, 0.1e-6, 1e-6, 0.05)
+    with pytest.raises(meas.MeasureError):
+        params.settle_time(time, np.ones_like(time), 0.1e-6, 1.0, 0.05)
+
+
+def test_fall_time_of_a_ramp():
+    time = np.arange(0, 40e-9, 5e-12)
+    value = np.interp(time, [0, 20e-9, 20.1e-9, 40e-9], [3.3, 3.3, 0, 0])
+    assert params.fall_time(time, value, 20.05e-9) == pytest.approx(80e-12, rel=0.01)
+    with pytest.raises(meas.MeasureError):
+        params.fall_time(time, 3.3 - value, 20.05e-9)
+
+
+def write_runs(folder, droop=-200.0, feedthrough=0.02, ratio=0.25):
+    # small-signal sweeps with known corners
+    frequency = np.logspace(3, 10, 351)
+    track = pole(frequency, ratio, 1.8e9)
+    pad = pole(frequency, 0.999, 3e7)
+    save_pairs(folder / "ac_track.txt", frequency, track, pad)
+    save_pairs(folder / "ac_mid.txt", frequency, pole(frequency, 3750, 1 / (2 * math.pi * 15e-9)))
+
+    # clock released: hold edges at 0.15, 1.15 and 2.15 us, PHI 3.3 V with 80 ps 90-10 falls
+    time = np.arange(0, 2.35e-6, 20e-12)
+    phase = np.mod(time - 0.1e-6, 1e-6)
+    phi = np.interp(phase, [0, 0.1e-9, 50e-9, 50.1e-9, 1e-6], [0, 3.3, 3.3, 0, 0])
+    mid = 0.45 + 0.0125 * (time > params.RAIL_STEP_S)
+    hold = np.array(mid)
+    edge = 1.15005e-6
+    inside = (time > edge) & (time < 2.1e-6)
+    hold[inside] = 0.45 + 0.002 + droop * (time[inside] - edge) + feedthrough * 0.0125 * (time[inside] > params.RAIL_STEP_S)
+    out = 0.999 * hold + 0.001
+    save_pairs(folder / "hold.txt", time, out, hold, mid, phi)
+
+    # buffer: 10 mV step at 2 us with a 5 ns pole, 0.5 V edges at 40 and 90 V/us, bias settling
+    time = np.arange(0, 4e-6, 50e-12)
+    after = np.clip(time - params.SMALL_STEP_S, 0, None)
+    slow = np.clip(0.2 + 40e6 * (time - params.RISE_S), 0.2, 0.7)
+    fast = np.clip(0.7 - 90e6 * (time - params.FALL_S), 0.2, 0.7)
+    out = np.where(time < params.SMALL_STEP_S + 0.6e-6, 0.45 - 0.01 * (1 - np.exp(-after / 5e-9)),
+                   np.where(time < params.FALL_S, slow, fast))
+    copy = 10e-6 * (1 - np.exp(-np.clip(time - params.ENABLE_S, 0, None) / 30e-9))
+    save_pairs(folder / "buffer.txt", time, out, out, copy)
+
+
+def test_parameters_of_known_runs(tmp_path, capsys):
+    write_runs(tmp_path)
+    assert params.main([str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    values = {name: float(value) for name, value in printed.items()}
+    assert list(values) == params.ORDER
+    written = dict(line.split(" = ") for line in (tmp_path / "watrail_model.params").read_text().splitlines())
+    assert {name: float(value) for name, value in written.items()} == values
+    assert values["ratio_dc"] == pytest.approx(0.25, rel=1e-4)
+    assert values["ratio_hf"] == pytest.approx(0.25 / math.sqrt(1 + (50e6 / 1.8e9) ** 2), rel=1e-4)
+    assert values["f_track_hz"] == pytest.approx(1.8e9, rel=0.01)
+    assert values["tau_divider_s"] == pytest.approx(15e-9, rel=0.01)
+    assert values["buffer_gain"] == pytest.approx(0.999, rel=1e-4)
+    assert values["pedestal_v"] == pytest.approx(0.002, rel=0.05)
+    assert values["droop_v_per_s"] == pytest.approx(-200, rel=1e-3)
+    assert values["feedthrough"] == pytest.approx(0.02, rel=1e-3)
+    assert values["buffer_offset_v"] == pytest.approx(0.001, abs=1e-5)
+    assert values["t_aperture_s"] == pytest.approx(80e-12, rel=0.01)
+    assert values["f_buffer_hz"] == pytest.approx(1 / (2 * math.pi * 5e-9), rel=0.01)
+    assert values["slew_v_per_s"] == pytest.approx(40e6, rel=1e-3)
+    assert values["t_bias_s"] == pytest.approx(30e-9 * math.log(20), rel=0.01)
+
+
+def test_droop_and_feedthrough_keep_their_sign(tmp_path, capsys):
+    write_runs(tmp_path, droop=300.0, feedthrough=-0.03)
+    assert params.main([str(tmp_path)]) == 0
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(values["droop_v_per_s"]) == pytest.approx(300, rel=1e-3)
+    assert float(values["feedthrough"]) == pytest.approx(-0.03, rel=1e-3)
+
+
+@pytest.mark.parametrize("spoilt", ["ac_track.txt", "ac_mid.txt", "hold.txt", "buffer.txt"])
+def test_a_garbled_or_missing_run_fails(tmp_path, capsys, spoilt):
+    write_runs(tmp_path)
+    shutil.copy(CASES / "garbled.txt", tmp_path / spoilt)
+    assert params.main([str(tmp_path)]) == 1
+    assert "error" in capsys.readouterr().err
+    (tmp_path / spoilt).unlink()
+    assert params.main([str(tmp_path)]) == 1
+    assert not (tmp_path / "watrail_model.params").exists()
+
+
+def test_a_rail_step_that_never_reaches_mid_fails(tmp_path, capsys):
+    write_runs(tmp_path)
+    time, wave = meas.read_columns(tmp_path / "hold.txt", ["out", "hold", "mid", "phi"])
+    save_pairs(tmp_path / "hold.txt", time, wave["out"], wave["hold"], np.full_like(time, 0.45), wave["phi"])
+    assert params.main([str(tmp_path)]) == 1
+
+
+def aliased_run(path, amplitude):
+    # OUT holds a 100 kHz tone from each CKIN fall of a 0.99975 MHz clock, READY at 1.2 us
+    time = np.arange(0, 11.4e-6, 0.5e-9)
+    period = 1 / 0.99975e6
+    ckin = np.where(np.mod(time - 100e-9, period) < 50e-9, 1.8, 0.0)
+    falls = 150e-9 + period * np.floor((time - 150e-9) / period)
+    out = 0.45 + amplitude * np.sin(2 * math.pi * 100e3 * falls + 0.4)
+    save_pairs(path, time, out, ckin, np.where(time > 1.2e-6, 1.8, 0.0))
+
+
+@pytest.mark.parametrize("model, transistors", [(0.9, 1.0), (1.0, 0.9)])
+def test_agreement_in_either_order(tmp_path, capsys, model, transistors):
+    aliased_run(tmp_path / "model.txt", 0.0125 * model)
+    aliased_run(tmp_path / "transistors.txt", 0.0125 * transistors)
+    assert meas.main(["agreement", str(tmp_path / "model.txt"), str(tmp_path / "transistors.txt")]) == 0
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(values["error_db"]) == pytest.approx(20 * math.log10(model / transistors), abs=1e-3)
+    assert float(values["model_mv"]) / float(values["transistors_mv"]) == pytest.approx(model / transistors, rel=1e-4)
+
+
+def test_agreement_fails_without_ready_or_data(tmp_path, capsys):
+    aliased_run(tmp_path / "model.txt", 0.0125)
+    time, wave = meas.read_columns(tmp_path / "model.txt", ["out", "ckin", "ready"])
+    save_pairs(tmp_path / "asleep.txt", time, wave["out"], wave["ckin"], np.zeros_like(time))
+    assert meas.main(["agreement", str(tmp_path / "model.txt"), str(tmp_path / "asleep.txt")]) == 1
+    assert meas.main(["agreement", str(tmp_path / "model.txt"), str(CASES / "garbled.txt")]) == 1
+    assert meas.main(["agreement", str(tmp_path / "absent.txt"), str(tmp_path / "model.txt")]) == 1
