@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 LAYOUTS := watrail_sampler watrail_buffer watrail_bias
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout pictures test test-meas test-rtl signoff crossings ci clean $(BENCHES)
+.PHONY: all rtl layout pictures test test-meas test-rtl signoff crossings model-sweep model-droop model-plots ci clean $(BENCHES)
 
 all: rtl layout
 
@@ -54,6 +54,17 @@ signoff: rtl layout
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: rtl layout
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# records of the model at tt, outside CI, and their pictures in doc/
+model-sweep: rtl layout
+	signoff sim bench/model_records.toml model_sweep --corner tt -j 1 --out build/model/sweep
+
+model-droop: rtl layout
+	signoff sim bench/model_records.toml model_droop --corner tt -j 1 --out build/model/droop
+
+model-plots:
+	$(PYTHON_EXE) -c "import matplotlib" 2>/dev/null || $(PYTHON_EXE) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON_EXE) tools/model_plots.py build/model/sweep/spec/model_sweep/tt/sweep.csv build/model/droop/spec/model_droop/tt/droop.csv doc
 
 ci:
 	bash .ci/run

@@ -32,20 +32,20 @@ module watrail_model #(
       .READY(READY)
   );
 
-  // parameters from block simulations
-  real ratio_dc;         // RAIL to HOLD at 1 kHz, trackbw
-  real ratio_hf;         // RAIL to HOLD above the divider's corner, trackbw
-  real tau_divider_s;    // divider's mismatch time constant
-  real f_track_hz;       // track-mode bandwidth, trackbw
-  real t_aperture_s;     // PHI fall, over which the switch closes, driver
-  real pedestal_v;       // HOLD step at the hold edge, pedestal
-  real droop_v_per_s;    // HOLD slope in hold with a DC rail
-  real feedthrough;      // HOLD change per MID change in hold
-  real buffer_gain;      // OUT over HOLD at 100 kHz, trackbw
-  real buffer_offset_v;  // bufloop
-  real f_buffer_hz;      // closed-loop bandwidth, bufloop
-  real slew_v_per_s;     // buffer slew rate
-  real t_bias_s;         // bias start after ENA, biasstart
+  // parameters from block simulations (bench/model_params.sh)
+  real ratio_dc;         // RAIL to HOLD at 1 kHz, model_ac
+  real ratio_hf;         // RAIL to HOLD at 50 MHz, above the divider's corner, model_ac
+  real tau_divider_s;    // corner of the impedance at MID, model_ac
+  real f_track_hz;       // track-mode bandwidth, model_ac
+  real t_aperture_s;     // PHI fall, over which the switch closes, model_hold
+  real pedestal_v;       // HOLD step at the hold edge, model_hold
+  real droop_v_per_s;    // HOLD slope in hold with a DC rail, model_hold
+  real feedthrough;      // HOLD change per MID change in hold, model_hold
+  real buffer_gain;      // OUT over HOLD at 100 kHz, model_ac
+  real buffer_offset_v;  // OUT less buffer_gain HOLD in hold, model_hold
+  real f_buffer_hz;      // closed-loop bandwidth from a small step, model_buffer
+  real slew_v_per_s;     // slower of rise and fall, model_buffer
+  real t_bias_s;         // bias start after ENA, model_buffer
 
   function automatic real lookup(input string name);
     int file;

@@ -216,3 +216,50 @@ def test_agreement_fails_without_ready_or_data(tmp_path, capsys):
     assert meas.main(["agreement", str(tmp_path / "model.txt"), str(tmp_path / "asleep.txt")]) == 1
     assert meas.main(["agreement", str(tmp_path / "model.txt"), str(CASES / "garbled.txt")]) == 1
     assert meas.main(["agreement", str(tmp_path / "absent.txt"), str(tmp_path / "model.txt")]) == 1
+
+
+def test_held_samples_follow_ready(tmp_path):
+    aliased_run(tmp_path / "run.txt", 0.0125)
+    time, wave = meas.read_columns(tmp_path / "run.txt", ["out", "ckin", "ready"])
+    edges, held = meas.held_samples(time, wave["out"], wave["ckin"], wave["ready"], 1e-9)
+    period = 1 / 0.99975e6
+    assert edges[0] == pytest.approx(150e-9 + period, abs=1e-9)
+    assert np.diff(edges) == pytest.approx(period, abs=1e-9)
+    assert held == pytest.approx(0.45 + 0.0125 * np.sin(2 * math.pi * 100e3 * (edges - 0.25e-9) + 0.4), abs=2e-5)
+
+
+def test_fold_keeps_the_lead():
+    phase = meas.fold([5.18e-6 - 30e-9, 15.18e-6 + 20e-9, 25.18e-6 + 6e-6], 10e-6, 5.18e-6)
+    assert phase == pytest.approx([-30e-9, 20e-9, -4e-6], abs=1e-12)
+
+
+def raised_cosine(phase, depth, width, start):
+    inside = (phase >= start) & (phase < start + width)
+    return np.where(inside, -depth * 0.5 * (1 - np.cos(2 * math.pi * (phase - start) / width)), 0.0)
+
+
+def test_dip_of_a_raised_cosine():
+    rng = np.random.default_rng(5)
+    phase = rng.uniform(-100e-9, 200e-9, 400)
+    depth, width, centre = meas.dip(phase, 0.45 + raised_cosine(phase, 0.02, 50e-9, 0), 0.45)
+    assert depth == pytest.approx(0.02, rel=0.01)
+    assert width == pytest.approx(25e-9, rel=0.02)
+    assert centre == pytest.approx(25e-9, abs=0.5e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_dip_takes_the_deeper_in_either_order(order):
+    phase = np.linspace(-100e-9, 400e-9, 2001)
+    starts = [0, 200e-9][::order]
+    value = raised_cosine(phase, 0.02, 50e-9, starts[0]) + raised_cosine(phase, 0.01, 50e-9, starts[1])
+    depth, _, centre = meas.dip(phase, value, 0.0)
+    assert depth == pytest.approx(0.02, rel=1e-3)
+    assert centre == pytest.approx(starts[0] + 25e-9, abs=0.5e-9)
+
+
+def test_a_bump_or_an_open_dip_fails():
+    phase = np.linspace(-100e-9, 200e-9, 601)
+    with pytest.raises(meas.MeasureError):
+        meas.dip(phase, -raised_cosine(phase, 0.02, 50e-9, 0), 0.0)
+    with pytest.raises(meas.MeasureError):
+        meas.dip(phase, raised_cosine(phase, 0.02, 50e-9, -120e-9), 0.0)

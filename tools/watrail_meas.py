@@ -202,6 +202,42 @@ def aliased_amplitude(path, tone):
     return amplitude
 
 
+def held_samples(time, out, ckin, ready, lead):
+    """CKIN falls from the hold that READY follows, and OUT at the end of each of those holds."""
+    start, threshold = ready_hold(time, ckin, ready)
+    falls = [edge for edge in falling_edges(time, ckin, threshold) if edge >= start]
+    rises = np.array(rising_edges(time, ckin, threshold))
+    pairs = [(fall, rises[rises > fall][0]) for fall in falls if np.any(rises > fall)]
+    if len(pairs) < 2:
+        raise MeasureError("fewer than two whole holds after READY")
+    edges, ends = np.array(pairs).T
+    return edges, np.interp(ends - lead, time, out)
+
+
+def fold(times, period, origin):
+    """Phase of each time within a periodic event that starts at origin, from -period/2 to period/2."""
+    return np.mod(np.asarray(times, float) - origin + period / 2, period) - period / 2
+
+
+def dip(phase, value, baseline):
+    """Depth, width at half depth and centre of the deepest dip below baseline, in phase order."""
+    order = np.argsort(phase)
+    phase, deviation = np.asarray(phase, float)[order], np.asarray(value, float)[order] - baseline
+    bottom = int(np.argmin(deviation))
+    depth = -deviation[bottom]
+    if not depth > 0:
+        raise MeasureError("no dip below the baseline")
+    half = -depth / 2
+    left = np.nonzero(deviation[:bottom] > half)[0]
+    right = np.nonzero(deviation[bottom:] > half)[0]
+    if left.size == 0 or right.size == 0:
+        raise MeasureError("the dip does not come back to half its depth on both sides")
+    crossing = lambda a, b: phase[a] + (half - deviation[a]) * (phase[b] - phase[a]) / (deviation[b] - deviation[a])
+    start = crossing(left[-1], left[-1] + 1)
+    stop = crossing(bottom + right[0] - 1, bottom + right[0])
+    return depth, stop - start, 0.5 * (start + stop)
+
+
 def agreement(arguments):
     model = aliased_amplitude(arguments.model, arguments.tone)
     transistors = aliased_amplitude(arguments.transistors, arguments.tone)

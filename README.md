@@ -103,6 +103,14 @@ and the runs at the crossings of the specification's ranges:
     make pictures
     make crossings
 
+Run the real-number model's records at tt (its aliased gain from 10 MHz to 2 GHz with
+transistor points, and a periodic rail droop rebuilt in equivalent time), and draw their
+pictures in `doc/`. `doc/model.md` describes the model and gives the results:
+
+    make model-sweep
+    make model-droop
+    make model-plots
+
 `.ci/run` installs what it needs, builds the sequencer and the layouts, calls `make test`
 and then runs `signoff run` on every configuration in `signoff/`: the macro and the three
 drawn blocks.
@@ -117,10 +125,12 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pend
 |---|---|
 | `netlist/` | one subcircuit a block, and `watrail.spice`, the analog macro with its wire loads |
 | `layout/` | one Magic script a drawn block (sampler, buffer, bias); `make layout` builds them into `build/layout/` |
-| `rtl/` | `watrail_seq.sv`, the wake-up sequencer |
+| `rtl/` | `watrail_seq.sv`, the wake-up sequencer, and `watrail_model.sv`, the real-number model of the macro around it |
 | `bench/` | ngspice benches, one a row, and the two harnesses they include |
-| `tools/watrail_meas.py` | the sine fit, wake-up time, release check and noise sum that ngspice cannot make |
+| `tools/watrail_meas.py` | the sine fit, wake-up time, release check, noise sum and model agreement that ngspice cannot make |
+| `tools/watrail_params.py` | the model's values from its block simulations (`bench/model_params.sh`) |
+| `tools/model_records.py`, `tools/model_plots.py` | the model's sweep and droop records and their pictures |
 | `tools/layout_png.py` | renders a layout's GDS to the small PNG in `doc/` (`make pictures`) |
 | `tests/` | unit tests, their inputs in `tests/cases/`, the sequencer's directed test, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and corners, and the pending list |
-| `doc/` | design review, blocks and sequencer, design failures and run times |
+| `doc/` | design review, blocks and sequencer, the real-number model, design failures and run times |
