@@ -57,10 +57,10 @@ def droop(source, path):
     window = [index for index, value in enumerate(phase) if -60 <= value <= 120]
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot([phase[index] for index in window], [float(table[index]["input_mv"]) for index in window], "-",
-              linewidth=1, label="RAIL droop")
+              linewidth=1, label="RAIL")
     axes.plot([phase[index] for index in window], [float(table[index]["rail_mv"]) for index in window], "o",
-              markersize=3, label="from OUT, equivalent time")
-    axes.set_xlabel("time from droop start (ns)")
+              markersize=3, label="from OUT")
+    axes.set_xlabel("time from droop start, equivalent time (ns)")
     axes.set_ylabel("RAIL change (mV)")
     axes.grid(True, linewidth=0.3)
     axes.legend(frameon=False, loc="lower left")
