@@ -21,12 +21,13 @@ rckin ckin_src ckin 50
 xmacro vdda 0 vddd rail ckin ckrel enin out watrail
 cpad out 0 1p
 
-* DC rail, then 50 mV up at 1.6 us, in the second hold (tools/watrail_params.py knows the time)
+* DC rail, then 50 mV up at 1.6 us, in the second hold, so the third hold edge samples
+* a higher level (tools/watrail_params.py knows the times)
 vrailsrc rail_src 0 pwl(0 {vrail} 1.6u {vrail} 1.601u {vrail + 0.05})
 
 .control
 save v(out) v(xmacro.hold) v(xmacro.mid) v(xmacro.phi)
-tran 20p 2.35u 0 20p
+tran 20p 2.4u 0 20p
 wrdata hold.txt v(out) v(xmacro.hold) v(xmacro.mid) v(xmacro.phi)
 .endc
 .end

@@ -35,10 +35,13 @@ module watrail_model #(
   // parameters from block simulations (bench/model_params.sh)
   real ratio_dc;         // RAIL to HOLD at 1 kHz, model_ac
   real ratio_hf;         // RAIL to HOLD at 50 MHz, above the divider's corner, model_ac
+  real ratio_hold;       // RAIL to MID at 200 MHz in hold, model_ac
   real tau_divider_s;    // corner of the impedance at MID, model_ac
   real f_track_hz;       // track-mode bandwidth, model_ac
   real t_aperture_s;     // PHI fall, over which the switch closes, model_hold
   real pedestal_v;       // HOLD step at the hold edge, model_hold
+  real pedestal_at_v;    // HOLD where pedestal_v was measured, model_hold
+  real pedestal_slope;   // change of the step per volt of HOLD, model_hold
   real droop_v_per_s;    // HOLD slope in hold with a DC rail, model_hold
   real feedthrough;      // HOLD change per MID change in hold, model_hold
   real buffer_gain;      // OUT over HOLD at 100 kHz, model_ac
@@ -71,10 +74,13 @@ module watrail_model #(
   initial begin
     ratio_dc = lookup("ratio_dc");
     ratio_hf = lookup("ratio_hf");
+    ratio_hold = lookup("ratio_hold");
     tau_divider_s = lookup("tau_divider_s");
     f_track_hz = lookup("f_track_hz");
     t_aperture_s = lookup("t_aperture_s");
     pedestal_v = lookup("pedestal_v");
+    pedestal_at_v = lookup("pedestal_at_v");
+    pedestal_slope = lookup("pedestal_slope");
     droop_v_per_s = lookup("droop_v_per_s");
     feedthrough = lookup("feedthrough");
     buffer_gain = lookup("buffer_gain");
@@ -89,46 +95,64 @@ module watrail_model #(
   assign phi = EN_ANALOG & (CKIN | ~CK_RELEASE);
 
   real step_s;
-  real rail_slow;      // RAIL through the divider's mismatch pole
+  real rail_last;      // RAIL one step earlier
   real mid;            // divider output
   real hold;           // hold capacitor
-  real aperture_sum;   // HOLD averaged while the switch closes
-  real aperture_left;
+  real ratio;          // C1 over the capacitance at MID
+  real tau_s;          // R1 parallel R2 times the capacitance at MID
+  real share;          // Chold's part of the capacitance at MID in track
+  real aperture_sum;   // HOLD integrated while the switch closes
+  real aperture_time;
   real mid_at_hold;
   real out_target;
   real out_value = 0.0;
   real awake_s = 0.0;
+  logic switch_on = 1'b0;
   logic holding = 1'b0;
 
   initial step_s = STEP_NS * 1e-9;
 
   always #(STEP_NS) begin
-    // divider: MID = ratio_hf RAIL + (ratio_dc - ratio_hf) RAIL through the mismatch pole
-    rail_slow = rail_slow + (RAIL - rail_slow) * (1.0 - $exp(-step_s / tau_divider_s));
-    mid = ratio_hf * RAIL + (ratio_dc - ratio_hf) * rail_slow;
-
+    share = 1.0 - ratio_hf / ratio_hold;
     awake_s = EN_ANALOG ? awake_s + step_s : 0.0;
 
+    // the switch conducts while PHI is high and over the aperture of its fall
+    if (phi) aperture_time = 0.0;
+    else if (switch_on && aperture_time < t_aperture_s) aperture_time = aperture_time + step_s;
+
+    // sampler closes: MID and HOLD share their charge
+    if (phi && !switch_on) mid = (1.0 - share) * mid + share * hold;
+
+    // divider: C dMID/dt = C1 dRAIL/dt + (ratio_dc RAIL - MID) / (R1 parallel R2),
+    // where C takes in Chold while the switch conducts
+    ratio = switch_on ? ratio_hf : ratio_hold;
+    tau_s = switch_on ? tau_divider_s : tau_divider_s * ratio_hf / ratio_hold;
+    mid = mid + ratio * (RAIL - rail_last) + (ratio_dc * RAIL - mid) * (1.0 - $exp(-step_s / tau_s));
+    rail_last = RAIL;
+
     if (!EN_ANALOG) begin
-      // asleep: footswitch open, buffer output clamped
+      // asleep: buffer output clamped
       hold = mid;
+      switch_on = 1'b0;
       holding = 1'b0;
       out_value = 0.0;
     end else begin
       if (phi) begin
         // track: first-order pole of Ron and Chold
         hold = hold + (mid - hold) * (1.0 - $exp(-2.0 * PI * f_track_hz * step_s));
+        switch_on = 1'b1;
         holding = 1'b0;
-        aperture_left = t_aperture_s;
         aperture_sum = 0.0;
-      end else if (aperture_left > 0.0) begin
-        // the switch closes over the PHI fall, so the held value is the average over it
+      end else if (switch_on) begin
+        // the switch closes over the PHI fall, so the held value is the average over it,
+        // and its channel charge, which follows the gate drive, steps HOLD
         hold = hold + (mid - hold) * (1.0 - $exp(-2.0 * PI * f_track_hz * step_s));
         aperture_sum = aperture_sum + hold * step_s;
-        aperture_left = aperture_left - step_s;
-        if (aperture_left <= 0.0) begin
-          hold = aperture_sum / t_aperture_s + pedestal_v;
+        if (aperture_time >= t_aperture_s) begin
+          hold = aperture_sum / aperture_time;
+          hold = hold + pedestal_v + pedestal_slope * (hold - pedestal_at_v);
           mid_at_hold = mid;
+          switch_on = 1'b0;
           holding = 1'b1;
         end
       end else if (holding) begin
@@ -151,10 +175,11 @@ module watrail_model #(
   end
 
   initial begin
-    rail_slow = 0.0;
+    rail_last = 0.0;
+    mid = 0.0;
     hold = 0.0;
-    aperture_left = 0.0;
     aperture_sum = 0.0;
+    aperture_time = 0.0;
     mid_at_hold = 0.0;
   end
 

@@ -109,16 +109,17 @@ def test_fall_time_of_a_ramp():
         params.fall_time(time, 3.3 - value, 20.05e-9)
 
 
-def write_runs(folder, droop=-200.0, feedthrough=0.02, ratio=0.25):
+def write_runs(folder, droop=-200.0, feedthrough=0.02, ratio=0.25, slope=0.03):
     # small-signal sweeps with known corners
     frequency = np.logspace(3, 10, 351)
     track = pole(frequency, ratio, 1.8e9)
     pad = pole(frequency, 0.999, 3e7)
     save_pairs(folder / "ac_track.txt", frequency, track, pad)
     save_pairs(folder / "ac_mid.txt", frequency, pole(frequency, 3750, 1 / (2 * math.pi * 15e-9)))
+    save_pairs(folder / "ac_hold.txt", frequency, pole(frequency, 0.35, 1.8e10))
 
     # clock released: hold edges at 0.15, 1.15 and 2.15 us, PHI 3.3 V with 80 ps 90-10 falls
-    time = np.arange(0, 2.35e-6, 20e-12)
+    time = np.arange(0, 2.4e-6, 20e-12)
     phase = np.mod(time - 0.1e-6, 1e-6)
     phi = np.interp(phase, [0, 0.1e-9, 50e-9, 50.1e-9, 1e-6], [0, 3.3, 3.3, 0, 0])
     mid = 0.45 + 0.0125 * (time > params.RAIL_STEP_S)
@@ -126,6 +127,8 @@ def write_runs(folder, droop=-200.0, feedthrough=0.02, ratio=0.25):
     edge = 1.15005e-6
     inside = (time > edge) & (time < 2.1e-6)
     hold[inside] = 0.45 + 0.002 + droop * (time[inside] - edge) + feedthrough * 0.0125 * (time[inside] > params.RAIL_STEP_S)
+    later = time > 2.15005e-6
+    hold[later] = 0.4625 + 0.002 + slope * 0.0125 + droop * (time[later] - 2.15005e-6)
     out = 0.999 * hold + 0.001
     save_pairs(folder / "hold.txt", time, out, hold, mid, phi)
 
@@ -150,10 +153,13 @@ def test_parameters_of_known_runs(tmp_path, capsys):
     assert {name: float(value) for name, value in written.items()} == values
     assert values["ratio_dc"] == pytest.approx(0.25, rel=1e-4)
     assert values["ratio_hf"] == pytest.approx(0.25 / math.sqrt(1 + (50e6 / 1.8e9) ** 2), rel=1e-4)
+    assert values["ratio_hold"] == pytest.approx(0.35, rel=1e-4)
     assert values["f_track_hz"] == pytest.approx(1.8e9, rel=0.01)
     assert values["tau_divider_s"] == pytest.approx(15e-9, rel=0.01)
     assert values["buffer_gain"] == pytest.approx(0.999, rel=1e-4)
     assert values["pedestal_v"] == pytest.approx(0.002, rel=0.05)
+    assert values["pedestal_at_v"] == pytest.approx(0.45, abs=1e-4)
+    assert values["pedestal_slope"] == pytest.approx(0.03, rel=0.05)
     assert values["droop_v_per_s"] == pytest.approx(-200, rel=1e-3)
     assert values["feedthrough"] == pytest.approx(0.02, rel=1e-3)
     assert values["buffer_offset_v"] == pytest.approx(0.001, abs=1e-5)
@@ -164,14 +170,15 @@ def test_parameters_of_known_runs(tmp_path, capsys):
 
 
 def test_droop_and_feedthrough_keep_their_sign(tmp_path, capsys):
-    write_runs(tmp_path, droop=300.0, feedthrough=-0.03)
+    write_runs(tmp_path, droop=300.0, feedthrough=-0.03, slope=-0.05)
     assert params.main([str(tmp_path)]) == 0
     values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(values["droop_v_per_s"]) == pytest.approx(300, rel=1e-3)
     assert float(values["feedthrough"]) == pytest.approx(-0.03, rel=1e-3)
+    assert float(values["pedestal_slope"]) == pytest.approx(-0.05, rel=0.05)
 
 
-@pytest.mark.parametrize("spoilt", ["ac_track.txt", "ac_mid.txt", "hold.txt", "buffer.txt"])
+@pytest.mark.parametrize("spoilt", ["ac_track.txt", "ac_mid.txt", "ac_hold.txt", "hold.txt", "buffer.txt"])
 def test_a_garbled_or_missing_run_fails(tmp_path, capsys, spoilt):
     write_runs(tmp_path)
     shutil.copy(CASES / "garbled.txt", tmp_path / spoilt)

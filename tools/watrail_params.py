@@ -136,12 +136,14 @@ def hold_edges(time, phi):
     return falling_edges(time, phi, level), rising_edges(time, phi, level)
 
 
-def small_signal(track_path, mid_path):
+def small_signal(track_path, mid_path, hold_path):
     frequency, track = read_columns(track_path, ["track", "pad"])
     mid_frequency, mid = read_columns(mid_path, ["impedance"])
+    hold_frequency, hold = read_columns(hold_path, ["hold_ratio"])
     values = {
         "ratio_dc": value_at(frequency, track["track"], 1e3),
         "ratio_hf": value_at(frequency, track["track"], 50e6),
+        "ratio_hold": value_at(hold_frequency, hold["hold_ratio"], 200e6),
         "buffer_gain": value_at(frequency, track["pad"], 100e3),
     }
     values["f_track_hz"] = corner(frequency, track["track"], values["ratio_hf"])
@@ -157,19 +159,31 @@ def held(hold_path, buffer_gain):
     edge = next((fall for fall in falls if 0.5e-6 < fall < RAIL_STEP_S), None)
     if edge is None:
         raise MeasureError(f"{hold_path}: no hold starts between 0.5 us and the rail step")
+    later = next((fall for fall in falls if RAIL_STEP_S < fall), None)
+    if later is None or time[-1] < later + 200e-9:
+        raise MeasureError(f"{hold_path}: no hold after the rail step is measured")
     mean = lambda name, start, stop: window_mean(time, wave[name], start, stop)
+    level = mean("hold", edge - 10e-9, edge - 2e-9)
+    level_change = mean("hold", later - 10e-9, later - 2e-9) - level
+    if abs(level_change) < 1e-3:
+        raise MeasureError(f"{hold_path}: HOLD moved by {1e3 * level_change:.3g} mV between the hold edges")
     quiet = (edge + 150e-9, RAIL_STEP_S - 50e-9)
     before = (RAIL_STEP_S - 150e-9, RAIL_STEP_S - 50e-9)
     after = (RAIL_STEP_S + 100e-9, RAIL_STEP_S + 200e-9)
     if time[-1] < after[1]:
         raise MeasureError(f"{hold_path}: the run ends before the hold after the rail step is measured")
     droop = line_slope(time, wave["hold"], *quiet)
+    # the step across each hold edge, less the droop between the two windows
+    step_at = lambda fall: (mean("hold", fall + 100e-9, fall + 200e-9) - mean("hold", fall - 10e-9, fall - 2e-9)
+                            - droop * 156e-9)
     mid_step = mean("mid", *after) - mean("mid", *before)
     if abs(mid_step) < 1e-3:
         raise MeasureError(f"{hold_path}: MID moved by {1e3 * mid_step:.3g} mV at the rail step")
     hold_step = mean("hold", *after) - mean("hold", *before) - droop * (after[0] - before[0])
     return {
-        "pedestal_v": mean("hold", edge + 100e-9, edge + 200e-9) - mean("hold", edge - 10e-9, edge - 2e-9),
+        "pedestal_v": step_at(edge),
+        "pedestal_at_v": level,
+        "pedestal_slope": (step_at(later) - step_at(edge)) / level_change,
         "droop_v_per_s": droop,
         "feedthrough": hold_step / mid_step,
         "buffer_offset_v": window_mean(time, wave["out"] - buffer_gain * wave["hold"], *before),
@@ -190,13 +204,14 @@ def buffer(buffer_path):
     }
 
 
-ORDER = ["ratio_dc", "ratio_hf", "tau_divider_s", "f_track_hz", "t_aperture_s", "pedestal_v", "droop_v_per_s",
+ORDER = ["ratio_dc", "ratio_hf", "ratio_hold", "tau_divider_s", "f_track_hz", "t_aperture_s", "pedestal_v", "pedestal_at_v",
+         "pedestal_slope", "droop_v_per_s",
          "feedthrough", "buffer_gain", "buffer_offset_v", "f_buffer_hz", "slew_v_per_s", "t_bias_s"]
 
 
 def measure(folder):
     folder = Path(folder)
-    values = small_signal(folder / "ac_track.txt", folder / "ac_mid.txt")
+    values = small_signal(folder / "ac_track.txt", folder / "ac_mid.txt", folder / "ac_hold.txt")
     values |= held(folder / "hold.txt", values["buffer_gain"])
     values |= buffer(folder / "buffer.txt")
     for name, value in values.items():

@@ -65,7 +65,7 @@ module watrail_seqbench;
   endtask
 
   // model values
-  real ratio_dc, ratio_hf, pedestal_v, t_aperture_s;
+  real ratio_dc, ratio_hf, pedestal_v, pedestal_at_v, pedestal_slope, t_aperture_s;
   real buffer_gain, buffer_offset_v, f_buffer_hz, slew_v_per_s;
   real aperture_ns, settle_ns;
 
@@ -101,7 +101,9 @@ module watrail_seqbench;
 
   // the divider's mismatch pole is left out, an error of (ratio_dc - ratio_hf) times the tone at most
   function automatic real hold_at(input realtime time_ns);
-    return ratio_dc * RAIL_DC + ratio_hf * (rail_at(time_ns) - RAIL_DC) + pedestal_v;
+    real track;
+    track = ratio_dc * RAIL_DC + ratio_hf * (rail_at(time_ns) - RAIL_DC);
+    return track + pedestal_v + pedestal_slope * (track - pedestal_at_v);
   endfunction
 
   initial begin
@@ -124,6 +126,8 @@ module watrail_seqbench;
     ratio_dc = lookup("ratio_dc");
     ratio_hf = lookup("ratio_hf");
     pedestal_v = lookup("pedestal_v");
+    pedestal_at_v = lookup("pedestal_at_v");
+    pedestal_slope = lookup("pedestal_slope");
     t_aperture_s = lookup("t_aperture_s");
     buffer_gain = lookup("buffer_gain");
     buffer_offset_v = lookup("buffer_offset_v");
