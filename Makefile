@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 LAYOUTS := watrail_sampler watrail_buffer watrail_bias
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout pictures test test-meas test-rtl signoff crossings model-sweep model-droop model-plots ci clean $(BENCHES)
+.PHONY: all rtl layout pictures test test-meas test-rtl signoff crossings model-sweep model-droop model-plots datasheet-plots ci clean $(BENCHES)
 
 all: rtl layout
 
@@ -61,6 +61,10 @@ model-sweep: rtl layout
 
 model-droop: rtl layout
 	signoff sim bench/model_records.toml model_droop --corner tt -j 1 --out build/model/droop
+
+# datasheet curves from the last whole sign-off run
+datasheet-plots:
+	$(PYTHON_EXE) tools/datasheet_plots.py build/signoff/watrail/spec doc
 
 model-plots:
 	$(PYTHON_EXE) -c "import matplotlib" 2>/dev/null || $(PYTHON_EXE) -m pip install -q --disable-pip-version-check matplotlib

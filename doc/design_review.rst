@@ -135,8 +135,10 @@ Budgets
      - Moderate
      - The powerdown figure is VDDA plus RAIL; VDDD and the bias block are printed apart.
      - powerdown at ff_hot: VDDA 5.8 nA, RAIL 14.8 nA, bias 0.9 nA, and VDDD 0.05 nA
-       since the driver's 1.8 V gates were resized (finding C3). The flow's leakage
-       report of the sequencer is not built and is listed.
+       since the driver's 1.8 V gates were resized (finding C3). The sequencer's own
+       leakage, from OpenSTA's power report on its routed layout at the fast corner
+       (ff, 100 C, 1.95 V), is 1454 nW, about 0.75 uA from VDDD (seqflow). The
+       datasheet gives it apart. Open: it is far above the rest of the macro asleep.
    * - B2
      - The bias start-up fights the power-down clamps and injects all the time.
      - Serious
@@ -178,8 +180,10 @@ Second review of the plan
        own path to PHI.
      - ``make test-rtl`` sweeps the CKIN fall from 60 ns before to 60 ns after release in
        5 ns steps and checks that every READY follows a fall after release: passes, and
-       fails 8 checks with the guard removed. The sweep inside the sequencer bench
-       around the model is listed with that bench.
+       fails 8 checks with the guard removed. The sequencer bench around the model
+       (seqbench) sweeps the same range, checks that READY follows a fall after release
+       and that OUT lies within 1 mV of the held sample once READY is high: 0 failures.
+       With the guard at 0 it counts 27 failures (a mutated copy, not committed).
 
 Found in simulation
 -------------------

@@ -65,13 +65,22 @@ The project's own rows hold the fixes of the design review (`doc/design_review.r
 | release_no_late_off_grid | 0, at tt | 0 | three release points | met | extracted core | release |
 | release_first_sample | ±1 mV, at tt | -0.25 mV | release mid-way in CKIN low | 0.75 mV | extracted core | release |
 
-The sequencer's rows run on its RTL and on its own place and route with the stock
-OpenROAD flow (`doc/blocks.md` gives the test's cases and the flow's corners and
-constraints). A planted logic fault (`tests/faults/seq_sync_clear.patch`, the state
-register block without its asynchronous clear) is caught by the reset test.
+The model's row compares the real-number model, with values from block runs at each
+corner, against the transistors on one tone (`doc/model.md`). Its margin is small, and
+`doc/failures/model-agreement.md` gives the three versions run. The sequencer's rows run
+on its RTL, around the model, and on its own place and route with the stock OpenROAD flow
+(`doc/blocks.md` gives the test's cases and the flow's corners and constraints).
+
+Four planted faults are caught: the buffer layout's pair finger (LVS of the buffer), C2
+with two digits transposed (`divider_compensation`, which moves the model's ratio_hf too),
+the PHIB pull-up at a tenth of its width (`driver_skew`), and the sequencer's state
+register without its asynchronous clear (`sequencer_reset`). The patches are in
+`tests/faults/`.
 
 | row | limit | worst | where | margin | bench |
 |---|---|---|---|---|---|
+| model_agreement, model against transistors at 400 MHz | ±0.5 dB | -0.47 dB | ff_hot | 0.03 dB | model |
+| sequencer_bench, failed checks around the model | 0 | 0 | tt parameters | met | seqbench |
 | sequencer_reset, outputs unknown after reset | 0 | 0 | 640 input cases | met | seqreset |
 | sequencer_setup_slack | ≥ 0 ns | 9.247 ns | slow corner | 9.247 ns | seqflow |
 | sequencer_hold_slack | ≥ 0 ns | 0.118 ns | fast corner | 0.118 ns | seqflow |
@@ -93,6 +102,8 @@ onto MIRROR), which its LVS catches.
 The hold-node noise is an estimate. ngspice has no periodic noise analysis, and the kit
 gives a fully-on nfet_g5v0d10v5 a negative thermal term, so the estimate sums only the
 device terms that are positive and prints kT/C of the hold capacitor (64 uV) beside it.
+
+`doc/datasheet.md` is the macro's datasheet.
 
 The shortest bench of each block was also run once at seven crossings of the
 specification's ranges, outside CI, with `make crossings`. `doc/crossings.md` records the
