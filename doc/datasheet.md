@@ -1,0 +1,186 @@
+# watrail datasheet
+
+watrail is an on-die supply-noise sampler for SKY130, delivered as a hard macro. It
+watches the 1.8 V core rail and reproduces disturbances up to 1 GHz on an analog pad,
+aliased to about 100 kHz by a sampling clock near 1 MHz. A 1 GHz rail tone sampled at
+0.9999 MHz appears on the pad as a 100 kHz tone at the track-mode gain. The macro sleeps
+below 100 nA and is woken and put to sleep by a SystemVerilog sequencer on the 1.8 V
+logic supply.
+
+Each figure below names the run that made it and says whether it comes from the
+extracted layout, the schematic or the model. "Extracted core" means that the sampler,
+buffer and bias are simulated from their extracted layouts while the divider and clock
+driver are simulated as schematics with estimated wire loads. Unless a row names another
+run, figures are from the whole `signoff run signoff/watrail.toml` that `.ci/run` makes,
+as left in `build/signoff/watrail/spec/values.csv`.
+
+## Block diagram
+
+```
+ RAIL ──┬─[R1 = 3R ‖ C1]──┬── MID ──[TG sampler + dummies]── HOLD ──[buffer, unity gain]── OUT ── 1 pF pad
+        │                 │                 │ PHI, PHIB        │ Chold 1 pF
+        │            [R2 = R ‖ C2]          │                  │
+        │                 FOOT ─[NMOS footswitch, ENA]─ VSSA
+ CKIN ──[clock driver: CKIN or not CKREL, level shifter, matched PHI/PHIB drivers]── PHI, PHIB
+ ENIN ──[enable channel: level shifter, off without VDDD]── ENA, ENAB ── footswitch, bias, buffer
+ CLK_SYS, RST_N, EN, SETTLE[7:0], CKIN ──[watrail_seq]── ENIN (EN_ANALOG), CKREL (CK_RELEASE), READY
+```
+
+The divider brings RAIL to a quarter (0.405 to 0.495 V at MID). Its compensation,
+R1 C1 = R2 C2, counts the hold capacitor, the buffer input and the sampler's junctions as
+part of C2, so the ratio stays a quarter from DC to beyond 1 GHz. The sampler tracks while
+PHI is high and holds when PHI falls. The buffer is a two-stage Miller amplifier at unity
+gain into the pad. The sampler's PMOS well sits on RAIL through a 100 kΩ and 0.3 pF
+low-pass filter, so no p+ junction on MID or HOLD sits in a VDDA well and RAIL cannot
+power VDDA.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDDA, VSSA | supply | 3.0 to 3.6 V, 0 V | analog supply and common ground |
+| VDDD | supply | 1.62 to 1.98 V | logic supply of the sequencer and the driver's input gates |
+| RAIL | in | 1.62 to 1.98 V DC plus disturbance | the sensed core rail |
+| CKIN | in | VDDD logic | sampling clock, high = track (50 ns used in every run) |
+| CLK_SYS | in | VDDD logic, 50 MHz | sequencer clock, may stop while EN is low |
+| RST_N | in | VDDD logic | asynchronous reset, active low |
+| EN | in | VDDD logic | wake request, asynchronous |
+| SETTLE[7:0] | in | VDDD logic | settling count in CLK_SYS cycles |
+| READY | out | VDDD logic | samples on OUT are valid and on the CKIN grid |
+| OUT | out | 0.3 to 0.7 V | held sample, into a pad of up to 1 pF |
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| VDDA | 3.0 to 3.6 V |
+| VDDD | 1.62 to 1.98 V |
+| RAIL, DC | 1.62 to 1.98 V |
+| junction temperature | -40 to 85 C |
+| CKIN | about 1 MHz, 50 ns high |
+| CLK_SYS | 50 MHz |
+| OUT load | 1 pF |
+
+The sign-off corners are tt (3.3 V, 27 C, rail and VDDD 1.8 V), ss_cold (ss, 3.0 V,
+-40 C, resistors and capacitors high, rail and VDDD 1.62 V) and ff_hot (ff, 3.6 V, 85 C,
+resistors and capacitors low, rail and VDDD 1.98 V). Seven crossings of these ranges are
+recorded in `doc/crossings.md`.
+
+## Electrical characteristics
+
+| quantity | tt | ss_cold | ff_hot | limit | source |
+|---|---|---|---|---|---|
+| 1 GHz alias against the AC gain (dB) | -0.34 | | | ±1 | extracted core, alias1g |
+| 100 MHz alias against a quarter of the input (dB) | -0.29 | -0.24 | -0.34 | ±1 | extracted core, alias100m |
+| track-mode bandwidth, RAIL to HOLD (MHz) | 1854 | 1888 | 1905 | ≥ 400 (1000 stretch) | extracted core, trackbw |
+| track-mode bandwidth at ss, 3.0 V, 85 C, rail 1.98 V (MHz) | | 1165 | | ≥ 1000, project row | extracted core, trackbw |
+| ratio at 50 MHz against 1 kHz (dB) | -0.001 | +0.045 | -0.046 | ±0.1, project row | extracted core, trackbw |
+| pedestal, mean ± 3 sigma of 30 samples (mV) | -7.9 to 15.2 | -8.5 to 15.0 | -7.3 to 15.7 | ±25 | extracted core, pedestal |
+| pedestal at ff, 3.6 V, -40 C (mV) | | | -7.0 to 16.6 | ±25, project row | extracted core, pedestal |
+| HOLD move over one hold under a 1 GHz tone (mV) | 0.042 | | | ±0.3, project row | extracted core, alias1g |
+| hold-node coupling (%) | 0.25 | | | ≤ 3.5, project row | extracted core, alias1g |
+| hold-node noise, estimate (uV rms) | 33.2 | 27.7 | 38.4 | ≤ 64 stretch, reported | extracted core, holdnoise |
+| buffer phase margin at unity gain, 1 pF (deg) | 79.9 | 87.7 | 73.0 | ≥ 60 | extracted, bufloop |
+| buffer unity-gain frequency (MHz) | 29.0 | 25.5 | 32.9 | | extracted, bufloop |
+| buffer offset (mV) | 0.07 | 0.22 | -0.13 | | extracted, bufloop |
+| wake-up, EN to OUT within 2 mV (us) | 0.53 | 0.53 | 0.53 | ≤ 2 (1 stretch) | extracted core, wakeup |
+| bias current 1 us after enable (uA) | 10.0 | 7.0 | 14.0 | ≥ 4 | extracted, biasstart |
+| active power at 1 MHz (mW) | 0.61 | | | ≤ 2 | extracted core, power |
+| model against transistors, 400 MHz alias (dB) | -0.38 | -0.31 | -0.47 | ±0.5 | model against extracted core, model |
+
+The hold-node noise is an estimate from .noise. ngspice has no periodic noise analysis,
+and the kit gives a fully-on nfet_g5v0d10v5 a negative thermal term, so the estimate sums
+only the positive device terms and prints kT/C of the hold capacitor (64 uV) beside it.
+
+![Track-mode response](datasheet_track.png)
+
+![Pedestal spread](datasheet_pedestal.png)
+
+## Aliased gain against frequency
+
+The aliased gain falls with the tone's frequency as the track-mode response and the
+aperture of the PHI fall take their share. The curve below is from the real-number model
+with tt parameters, with transistor points beside it. `doc/model.md` gives the runs.
+
+MODEL_SWEEP
+
+## Wake-up and EN-to-READY timing
+
+EN high starts the wake-up. The sequencer synchronises EN to CLK_SYS in two cycles,
+raises EN_ANALOG (ENIN), which closes the footswitch and starts the bias and buffer, and
+counts max(SETTLE, MIN_SETTLE) cycles of CLK_SYS with MIN_SETTLE = 24. It then raises
+CK_RELEASE (CKREL), which lets CKIN through to the sampler, and raises READY after the
+first synchronised CKIN fall after release, so that every sample READY marks is on the
+CKIN grid. Falls of CKIN in the first three CLK_SYS cycles after release are ignored.
+
+| quantity | value | source |
+|---|---|---|
+| EN to EN_ANALOG | 2 to 3 CLK_SYS cycles | RTL, seqbench |
+| EN_ANALOG to CK_RELEASE | max(SETTLE, 24) CLK_SYS cycles | RTL, seqbench |
+| CK_RELEASE to READY | up to one CKIN period plus 3 to 4 CLK_SYS cycles | RTL, seqbench |
+| EN to OUT within 2 mV, SETTLE = 24 at 50 MHz | 0.53 us at every corner | extracted core, wakeup |
+| EN to READY in the wakeup bench | 1.57 us | extracted core, wakeup |
+| EN to OUT within 2 mV with SETTLE = 0 (MIN_SETTLE applies) | 0.53 us at ss_cold | extracted core, wakeup |
+
+The wake-up figure is the same at every corner because it is set by the settling count,
+so at another CLK_SYS frequency the wake-up time is about (2 + max(SETTLE, 24)) cycles of
+CLK_SYS plus one track phase. MIN_SETTLE covers the analog
+settling at ss_cold (bias start-up and buffer settling) at 50 MHz. With a slower CLK_SYS
+the count takes longer and the wake-up grows in proportion; a faster CLK_SYS needs a larger
+SETTLE so that the count still covers about 0.5 us.
+
+The settling count against the CLK_SYS frequency, from the RTL's count (arithmetic, not
+simulated away from 50 MHz):
+
+| CLK_SYS | EN to CK_RELEASE with SETTLE ≤ 24 | SETTLE for a 0.5 us count |
+|---|---|---|
+| 25 MHz | 1.04 us | 24 (the floor gives 0.96 us) |
+| 50 MHz | 0.52 us | 25 |
+| 100 MHz | 0.26 us | 50 |
+
+Only the 50 MHz case has been run on the transistors. A count shorter than about 0.5 us has
+not been checked against the analog settling at ss_cold.
+
+![Wake-up at tt](datasheet_wakeup.png)
+
+EN low clears the sequencer at once, without CLK_SYS, and the macro sleeps. Power-down
+needs no CLK_SYS edge.
+
+## Supply currents
+
+| state | VDDA | RAIL | VDDD | source |
+|---|---|---|---|---|
+| awake, tt, 1 MHz sampling | 136 uA (0.450 mW) | 89 uA (0.161 mW) | 0.03 uA (0.06 uW) for the clock driver | extracted core, power |
+| asleep, ff_hot, CKIN running | 5.8 nA | 14.8 nA | 0.05 nA for the clock driver | extracted core, powerdown |
+| sequencer leakage, ff at 100 C and 1.95 V | | | 0.75 uA (1454 nW) | sequencer's place and route, seqflow |
+
+The power-down row of the specification sums VDDA and RAIL (20.6 nA at ff_hot against
+100 nA). VDDD is given apart. Note that the sequencer's standard cells leak about 0.75 uA
+from VDDD at the fast, hot corner, far more than the rest of the macro asleep. The
+d_cosim sequencer in the transistor benches draws no current, so this figure comes from
+OpenSTA's power report on the routed sequencer. The bias block draws 0.93 nA asleep at
+ff_hot and is included in VDDA.
+
+## Layout
+
+| block | size (um) | matching |
+|---|---|---|
+| watrail_sampler | 56.0 × 29.5 | pass gate and dummy halves mirrored about HOLD |
+| watrail_buffer | 52.0 × 36.6 | input pair dummy, INN, INP, INP, INN, dummy in one well on TAIL |
+| watrail_bias | 56.6 × 30.7 | pair row dummy, B B A B B, dummy |
+
+The divider and the clock driver are not drawn yet.
+
+![Sampler](watrail_sampler.png) ![Buffer](watrail_buffer.png) ![Bias](watrail_bias.png)
+
+## Known limits
+
+- The divider and clock driver are simulated as schematics with estimated wire loads.
+- Magic extracts about 45 fF between the plates of the 1 pF hold capacitor beyond the
+  device, which looks like metal4 over the top plate counted against the bottom plate.
+  The divider's trim includes it. If the silicon lacks it, the gain above the divider's
+  corner is about 0.09 dB high (from the capacitance ratio, not simulated).
+- The hold-node noise is an estimate, not a periodic noise analysis.
+- The sequencer leaks about 0.75 uA from VDDD at the fast, hot corner.
+- The pass gate's PMOS never conducts at the 0.4 to 0.5 V input and serves only charge
+  balance.
