@@ -64,7 +64,7 @@ model-droop: rtl layout
 
 # datasheet curves from the last whole sign-off run
 datasheet-plots:
-	$(PYTHON_EXE) tools/datasheet_plots.py build/signoff/watrail/spec doc
+	$(PYTHON) tools/datasheet_plots.py build/signoff/watrail/spec doc
 
 model-plots:
 	$(PYTHON_EXE) -c "import matplotlib" 2>/dev/null || $(PYTHON_EXE) -m pip install -q --disable-pip-version-check matplotlib

@@ -57,7 +57,7 @@ def wakeup(spec, out):
     axes.plot(time_us, data[:, 1], label="OUT")
     axes.plot(time_us, data[:, 5] / 4, label="EN / 4", linewidth=0.8)
     axes.plot(time_us, data[:, 7] / 4, label="READY / 4", linewidth=0.8)
-    axes.set_xlim(0, 1.5)
+    axes.set_xlim(0.9, 2.8)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V")
     axes.set_title("Wake-up at tt, SETTLE = 24 (wakeup)")

@@ -100,9 +100,18 @@ only the positive device terms and prints kT/C of the hold capacitor (64 uV) bes
 
 The aliased gain falls with the tone's frequency as the track-mode response and the
 aperture of the PHI fall take their share. The curve below is from the real-number model
-with tt parameters, with transistor points beside it. `doc/model.md` gives the runs.
+with tt parameters (`make model-sweep`), with transistor points (extracted core) beside it.
+The gain is the 100 kHz amplitude at OUT over a quarter of the tone, so it includes the
+pad's share of the 50 ns track phase.
 
-MODEL_SWEEP
+| tone (MHz) | 100 | 400 | 1000 | 2000 |
+|---|---|---|---|---|
+| transistors (dB) | -0.29 | -0.45 | -1.48 | -4.13 |
+| model (dB) | -0.62 | -0.84 | -1.91 | -4.70 |
+
+The model reads 0.33 to 0.57 dB low over this range (`doc/model.md`).
+
+![Aliased gain against frequency](model_sweep.png)
 
 ## Wake-up and EN-to-READY timing
 
@@ -143,6 +152,10 @@ not been checked against the analog settling at ss_cold.
 
 ![Wake-up at tt](datasheet_wakeup.png)
 
+About 65 ns after EN, as the enable reaches the buffer, OUT steps to 1.16 to 1.29 V over
+the corners for under 5 ns before it settles (the wakeup bench's OUT waveform). READY is low
+then, and OUT must be ignored until READY.
+
 EN low clears the sequencer at once, without CLK_SYS, and the macro sleeps. Power-down
 needs no CLK_SYS edge.
 
@@ -181,6 +194,9 @@ The divider and the clock driver are not drawn yet.
   The divider's trim includes it. If the silicon lacks it, the gain above the divider's
   corner is about 0.09 dB high (from the capacitance ratio, not simulated).
 - The hold-node noise is an estimate, not a periodic noise analysis.
+- OUT spikes to about 1.2 V for under 5 ns at wake-up, before READY.
+- The model reads 0.31 to 0.47 dB low at 400 MHz against the transistors, inside its
+  ±0.5 dB row, and 0.57 dB low at 2 GHz.
 - The sequencer leaks about 0.75 uA from VDDD at the fast, hot corner.
 - The pass gate's PMOS never conducts at the 0.4 to 0.5 V input and serves only charge
   balance.

@@ -2,7 +2,7 @@
 
 `rtl/watrail_model.sv` models the analog macro in SystemVerilog reals around the sequencer
 `rtl/watrail_seq.sv`, with the sequencer's ports plus RAIL (a real input) and OUT (a real
-output). It advances its equations every 10 ps. Its 13 analog values are read by name from
+output). It advances its equations every 10 ps. Its 16 analog values are read by name from
 a file of `name = value` lines (parameter PARAMS, by default `watrail_model.params`), and
 the model stops if one is missing. Every value comes from block simulations of the
 transistors at the corner in question, and none is typed in.
@@ -13,9 +13,10 @@ PHI is CKIN or not CK_RELEASE while EN_ANALOG is asserted, as in the clock drive
 
 | stage | equation |
 |---|---|
-| divider | MID = ratio_hf · RAIL + (ratio_dc − ratio_hf) · RAIL', where RAIL' is RAIL through a single pole of time constant tau_divider_s |
+| divider | C dMID/dt = C1 dRAIL/dt + (ratio_dc · RAIL − MID) / (R1 ‖ R2). While the switch conducts, C includes Chold, so C1/C = ratio_hf and the time constant is tau_divider_s. With the switch open, C1/C = ratio_hold and the time constant is tau_divider_s · ratio_hf / ratio_hold |
+| track edge (PHI rises) | MID and HOLD share their charge: MID becomes (1 − k) MID + k HOLD, with k = 1 − ratio_hf / ratio_hold, Chold's part of C |
 | track (PHI high) | HOLD follows MID through a single pole at f_track_hz |
-| hold edge (PHI falls) | HOLD keeps tracking for t_aperture_s, and the held value is its mean over that time plus pedestal_v |
+| hold edge (PHI falls) | HOLD keeps tracking for t_aperture_s, and the held value is its mean over that time, plus pedestal_v + pedestal_slope · (mean − pedestal_at_v) |
 | hold (PHI low) | HOLD moves at droop_v_per_s, plus feedthrough times each change of MID |
 | buffer | OUT approaches buffer_gain · HOLD + buffer_offset_v through a single pole at f_buffer_hz, at no more than slew_v_per_s, from t_bias_s after EN_ANALOG |
 | asleep (EN_ANALOG low) | HOLD equals MID and OUT is 0 V |
@@ -30,10 +31,13 @@ values from the decks' waveforms.
 |---|---|---|
 | ratio_dc | model_ac.sp | HOLD over RAIL at 1 kHz, awake and tracking |
 | ratio_hf | model_ac.sp | HOLD over RAIL at 50 MHz |
+| ratio_hold | model_ac.sp | MID over RAIL at 200 MHz with the clock released and CKIN low (hold) |
 | f_track_hz | model_ac.sp | where HOLD over RAIL is 3 dB below ratio_hf |
 | tau_divider_s | model_ac.sp | 1/(2π f) at the 3 dB corner of the impedance at MID, with RAIL quiet |
 | buffer_gain | model_ac.sp | OUT over HOLD at 100 kHz |
-| pedestal_v | model_hold.sp | HOLD 100 to 200 ns after the hold edge less HOLD in the last 10 ns of track, DC rail, clock released |
+| pedestal_v | model_hold.sp | HOLD 100 to 200 ns after the hold edge less HOLD in the last 10 ns of track, the droop taken out, DC rail, clock released |
+| pedestal_at_v | model_hold.sp | HOLD in the last 10 ns of that track |
+| pedestal_slope | model_hold.sp | change of the pedestal between that hold edge and the next, after a 50 mV rail step, over the change of HOLD |
 | droop_v_per_s | model_hold.sp | slope of HOLD in the same hold, fitted from 150 ns after the edge to 50 ns before the rail step |
 | feedthrough | model_hold.sp | change of HOLD over the change of MID across a 50 mV rail step in hold, the droop taken out |
 | buffer_offset_v | model_hold.sp | mean of OUT − buffer_gain · HOLD in hold |
@@ -49,11 +53,14 @@ sampler, buffer and bias extracted.
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | ratio_dc | 0.24994 | 0.24990 | 0.24999 |
-| ratio_hf | 0.24991 | 0.25121 | 0.24865 |
+| ratio_hf | 0.24991 | 0.25121 | 0.24866 |
+| ratio_hold | 0.35404 | 0.35482 | 0.35315 |
 | tau_divider_s (ns) | 15.18 | 18.72 | 11.91 |
 | f_track_hz (MHz) | 1854 | 1868 | 1926 |
 | t_aperture_s (ps) | 125 | 115 | 134 |
 | pedestal_v (mV) | 2.08 | 1.21 | 3.14 |
+| pedestal_at_v (V) | 0.4508 | 0.4062 | 0.4955 |
+| pedestal_slope | 0.0085 | 0.0134 | 0.0035 |
 | droop_v_per_s (V/s) | 2.6 | 1.6 | −10.0 |
 | feedthrough (%) | 2.52 | 2.33 | 2.70 |
 | buffer_gain | 0.99961 | 0.99958 | 0.99966 |
@@ -72,21 +79,20 @@ waveform over whole periods from the hold that READY follows, by the fit of the 
 bench (`tools/watrail_meas.py agreement`). The row model_agreement holds
 error_db = 20 log10(model / transistors) within ±0.5 dB at every corner.
 
-| corner | model (mV) | transistors (mV) | error_db | bench run time |
-|---|---|---|---|---|
-| tt | 11.517 | 11.868 | −0.261 | 279 s |
-| ss_cold | 11.746 | 12.010 | −0.193 | 255 s |
-| ff_hot | 11.519 | 11.783 | −0.197 | 261 s |
+| corner | model (mV) | transistors (mV) | error_db |
+|---|---|---|---|
+| tt | 11.354 | 11.868 | −0.385 |
+| ss_cold | 11.593 | 12.010 | −0.307 |
+| ff_hot | 11.166 | 11.783 | −0.467 |
 
-The run times are wall times on one thread while other simulations shared the machine. The
-transistor run takes about 150 s of each, and the three parameter decks about 90 s.
+Each corner's run takes about 4 to 5 minutes on one thread, of which the transistor run
+takes about 150 s and the three parameter decks about 90 s.
 
-The model reads low by about 0.2 dB at every corner. Most of the gap is in the held values
-themselves, since an end-of-hold fit of the same runs at tt reads the model 0.13 dB low at
-100 MHz and 0.22 dB low at 400 MHz. The model leaves out how the divider changes between
-track and hold (C2 counts the hold capacitor only in track) and how the switch captures its
-sample as PHI falls, so it follows the small-signal track bandwidth where the transistors
-hold a little more.
+The model reads 0.31 to 0.47 dB low, inside the row but with little margin at ff_hot.
+`doc/failures/model-agreement.md` gives the three versions of the model that were run and
+what each changed. The held samples of the transistors come out at about 0.252 of a 400 MHz
+tone at tt, above the small-signal track-mode gain there (0.2435), and the model does not
+reproduce that last 3 %.
 
 ## Aliased gain against frequency
 
@@ -99,23 +105,26 @@ run of the design as committed.
 
 | tone (MHz) | clock (MHz) | model (dB) | transistors (dB) | model − transistors (dB) |
 |---|---|---|---|---|
-| 10 | 0.990000 | −0.396 | | |
-| 20 | 0.995000 | −0.444 | | |
-| 50 | 0.998000 | −0.491 | | |
-| 100 | 0.999000 | −0.487 | −0.290 | −0.198 |
-| 200 | 0.999500 | −0.537 | | |
-| 300 | 0.999667 | −0.603 | | |
-| 400 | 0.999750 | −0.711 | −0.451 | −0.261 |
-| 500 | 0.999800 | −0.837 | | |
-| 700 | 0.999857 | −1.137 | | |
-| 1000 | 0.999900 | −1.785 | −1.479 | −0.306 |
-| 1400 | 0.999929 | −2.865 | | |
-| 2000 | 0.999950 | −4.613 | −4.131 | −0.482 |
+| 10 | 0.990000 | −0.410 | | |
+| 20 | 0.995000 | −0.649 | | |
+| 50 | 0.998000 | −0.599 | | |
+| 100 | 0.999000 | −0.617 | −0.289 | −0.328 |
+| 200 | 0.999500 | −0.662 | | |
+| 300 | 0.999667 | −0.726 | | |
+| 400 | 0.999750 | −0.836 | −0.451 | −0.385 |
+| 500 | 0.999800 | −0.959 | | |
+| 700 | 0.999857 | −1.260 | | |
+| 1000 | 0.999900 | −1.911 | −1.479 | −0.432 |
+| 1400 | 0.999929 | −2.983 | | |
+| 2000 | 0.999950 | −4.702 | −4.131 | −0.570 |
 
-About −0.45 dB of the gain at low tones is the pad's share of the track time, because OUT
-leaves the held value for 50 ns of each microsecond. The gap to the transistors grows with
-the tone, to −0.48 dB at 2 GHz. There the model's aperture average alone takes 0.9 dB (a
-sinc over 125 ps), so PHI's 90 % to 10 % fall time may overstate the switch's aperture.
+About −0.4 dB of the gain at low tones is the pad's share of the track time, because OUT
+leaves the held value for 50 ns of each microsecond. The model reads 0.33 dB low at
+100 MHz, and the gap grows with the tone to −0.57 dB at 2 GHz, which is outside the ±0.5 dB
+that the model's row holds at 400 MHz. Above 1 GHz the model's aperture average takes a
+sinc over 125 ps (0.9 dB at 2 GHz), so PHI's 90 % to 10 % fall time may overstate the
+switch's aperture. Between 10 and 50 MHz the model shows a dip of about 0.2 dB. Its cause
+was not examined, and no transistor point was run there.
 
 ![Aliased gain against the tone frequency at tt](model_sweep.png)
 

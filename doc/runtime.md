@@ -18,13 +18,21 @@ in the bench's run folder, so it is wall time with six runs sharing the machine.
 | pedestal | all | 9 min 23 s | 120 mismatch samples of 3.1 us over the corners and the crossing at -40 C, shared among the six workers |
 | supplyorder, holdnoise, biasstart, trackbw | each corner | 2 s or less | |
 
-The sequencer's benches were timed the same way in a later
-`signoff run signoff/watrail.toml -j 2`, in which the whole `spec` check took 1991 s.
-seqflow took 68 s, with OpenROAD on two threads (budget 15 minutes), and seqreset 3 s.
+The benches of the model and the sequencer were timed the same way in the whole CI run
+below (eight workers, while the model's records ran beside it).
 
-The whole `spec` check of that run took 698 s on six workers. alias1g, the longest single
-run, stays under its 15-minute budget on one thread.
+| bench | corner | time | note |
+|---|---|---|---|
+| alias1g | tt | 5 min 44 s | for comparison with the table above |
+| model | each corner | 287 to 296 s | three parameter decks, the model in Icarus and the transistors at 400 MHz |
+| seqbench | tt | 155 s | the parameter decks at tt, then the bench around the model |
+| seqflow | tt | 97 s | OpenROAD on two threads (budget 15 minutes) |
+| seqreset | tt | 4 s | |
+
+alias1g, the longest single run, stays under its 15-minute budget on one thread.
 
 The whole CI (`bash .ci/run` on a fresh clone, with an empty HOME, running `signoff run` on
-all four configurations) took 9 min 39 s of wall time on 8 cores, of which the `spec` check
-of `signoff/watrail.toml` took 546 s. It stays under its 30-minute budget.
+all four configurations) took 13 min 39 s of wall time on 8 cores, while `make model-sweep`
+and then `make model-droop` ran beside it. The `spec`
+check of `signoff/watrail.toml` took 718 s and its `faults` check 60 s. It stays under its
+30-minute budget.
