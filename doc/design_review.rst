@@ -212,6 +212,13 @@ Found in simulation
      - Wells on MID; C2 trimmed for the junctions that left the C1 side. The wells later
        moved to a filtered RAIL node (finding C2).
      - alias1g -0.34 dB, alias100m -0.24 to -0.34 dB over the corners. Met.
+   * - S3
+     - About 65 ns after EN, as the enable reaches the buffer, OUT steps to 1.16 to
+       1.29 V over the corners for under 5 ns (wakeup bench waveform, extracted core).
+     - Minor
+     - None yet. READY is low then, and the datasheet says that OUT must be ignored
+       until READY.
+     - Drawn in the datasheet's wake-up curve. Open.
 
 Review of the first circuit
 ---------------------------
