@@ -139,15 +139,15 @@ and placed at the CKIN fall that started its hold. The figures are from one
 
 | figure | input | rebuilt from OUT |
 |---|---|---|
-| depth | 20 mV | 20.21 mV |
+| depth | 20 mV | 19.67 mV |
 | width at half depth | 25 ns | 25.00 ns |
 | centre after the droop start | 25 ns | 24.87 ns |
-| rms error within 50 ns of the centre | | 0.13 mV |
-| rms of the flat part | | 0.017 mV |
+| rms error within 50 ns of the centre | | 0.17 mV |
+| rms of the flat part | | 0.037 mV |
 
-Of the 403 holds after READY, 20 fall on the droop. The rebuilt waveform is within 0.31 mV
-of the input shape at every point, since the model's track pole and aperture are far too
-fast to blur a 50 ns droop.
+Of the 403 holds after READY, 20 fall on the droop. The rebuilt waveform is within 0.40 mV
+of the input shape at every point (computed from the record's rebuilt and input columns),
+since the model's track pole and aperture are far too fast to blur a 50 ns droop.
 
 ![Droop rebuilt from OUT in equivalent time at tt](model_droop.png)
 
