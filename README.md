@@ -139,6 +139,13 @@ pictures in `doc/`. `doc/model.md` describes the model and gives the results:
     make model-droop
     make model-plots
 
+Run the model's agreement with the transistors and the sequencer's bench around the model,
+and draw the datasheet's curves from the last whole `signoff run` (matplotlib):
+
+    make model CORNER=ss_cold
+    make seqbench
+    make datasheet-plots
+
 `.ci/run` installs what it needs, builds the sequencer and the layouts, calls `make test`
 and then runs `signoff run` on every configuration in `signoff/`: the macro and the three
 drawn blocks.
