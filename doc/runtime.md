@@ -19,7 +19,7 @@ in the bench's run folder, so it is wall time with six runs sharing the machine.
 | supplyorder, holdnoise, biasstart, trackbw | each corner | 2 s or less | |
 
 The benches of the model and the sequencer were timed the same way in the whole CI run
-below (eight workers, while the model's records ran beside it).
+below (eight workers, while the model's records ran beside it), one run before the last.
 
 | bench | corner | time | note |
 |---|---|---|---|
@@ -32,7 +32,6 @@ below (eight workers, while the model's records ran beside it).
 alias1g, the longest single run, stays under its 15-minute budget on one thread.
 
 The whole CI (`bash .ci/run` on a fresh clone, with an empty HOME, running `signoff run` on
-all four configurations) took 13 min 39 s of wall time on 8 cores, while `make model-sweep`
-and then `make model-droop` ran beside it. The `spec`
-check of `signoff/watrail.toml` took 718 s and its `faults` check 60 s. It stays under its
-30-minute budget.
+all four configurations) took 13 min 27 s of wall time on 8 cores with nothing else
+running. The `spec` check of `signoff/watrail.toml` took 686 s and its `faults` check 71 s.
+It stays under its 30-minute budget.
