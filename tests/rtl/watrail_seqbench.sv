@@ -64,32 +64,8 @@ module watrail_seqbench;
     $display("failures = %0d", failures);
   endtask
 
-  // model values
-  real ratio_dc, ratio_hf, pedestal_v, pedestal_at_v, pedestal_slope, t_aperture_s;
-  real buffer_gain, buffer_offset_v, f_buffer_hz, slew_v_per_s;
+  // the model's values, read by the model from its own params file
   real aperture_ns, settle_ns;
-
-  // the model's own params file, named by its parameter
-  function automatic real lookup(input string name);
-    int file;
-    int count;
-    string key;
-    real value;
-    begin
-      file = $fopen(dut.PARAMS, "r");
-      if (file == 0) $fatal(1, "seqbench: cannot open %s", dut.PARAMS);
-      while (!$feof(file)) begin
-        count = $fscanf(file, "%s = %f\n", key, value);
-        if (count == 2 && key == name) begin
-          $fclose(file);
-          return value;
-        end
-      end
-      $fclose(file);
-      $fatal(1, "seqbench: %s has no %s", dut.PARAMS, name);
-      return 0.0;
-    end
-  endfunction
 
   function automatic real magnitude(input real value);
     return value < 0.0 ? -value : value;
@@ -102,8 +78,8 @@ module watrail_seqbench;
   // the divider's mismatch pole is left out, an error of (ratio_dc - ratio_hf) times the tone at most
   function automatic real hold_at(input realtime time_ns);
     real track;
-    track = ratio_dc * RAIL_DC + ratio_hf * (rail_at(time_ns) - RAIL_DC);
-    return track + pedestal_v + pedestal_slope * (track - pedestal_at_v);
+    track = dut.ratio_dc * RAIL_DC + dut.ratio_hf * (rail_at(time_ns) - RAIL_DC);
+    return track + dut.pedestal_v + dut.pedestal_slope * (track - dut.pedestal_at_v);
   endfunction
 
   initial begin
@@ -123,22 +99,14 @@ module watrail_seqbench;
       fails[kind] = 0;
     end
 
-    ratio_dc = lookup("ratio_dc");
-    ratio_hf = lookup("ratio_hf");
-    pedestal_v = lookup("pedestal_v");
-    pedestal_at_v = lookup("pedestal_at_v");
-    pedestal_slope = lookup("pedestal_slope");
-    t_aperture_s = lookup("t_aperture_s");
-    buffer_gain = lookup("buffer_gain");
-    buffer_offset_v = lookup("buffer_offset_v");
-    f_buffer_hz = lookup("f_buffer_hz");
-    slew_v_per_s = lookup("slew_v_per_s");
+    // the model reads its values at time 0
+    #0.001;
 
     // OUT is judged ten buffer time constants after the hold edge, plus the time to slew
     // the pedestal and the whole tone swing at MID
-    aperture_ns = t_aperture_s * 1.0e9;
-    settle_ns = 1.0e9 * (10.0 / (2.0 * PI * f_buffer_hz)
-        + (magnitude(pedestal_v) + 2.0 * ratio_hf * TONE_AMPLITUDE) / slew_v_per_s);
+    aperture_ns = dut.t_aperture_s * 1.0e9;
+    settle_ns = 1.0e9 * (10.0 / (2.0 * PI * dut.f_buffer_hz)
+        + (magnitude(dut.pedestal_v) + 2.0 * dut.ratio_hf * TONE_AMPLITUDE) / dut.slew_v_per_s);
     $display("seqbench: OUT within %0.1f mV of the held sample %0.1f ns after the hold edge",
              TOLERANCE * 1.0e3, settle_ns);
   end
@@ -199,9 +167,9 @@ module watrail_seqbench;
     settled_at = held_valid ? held_fall + settle_ns : $realtime;
     wait_until(settled_at);
     check(OUT_BAND, ready === 1'b1 && held_valid
-          && magnitude(out - (buffer_gain * held + buffer_offset_v)) < TOLERANCE,
+          && magnitude(out - (dut.buffer_gain * held + dut.buffer_offset_v)) < TOLERANCE,
           $sformatf("OUT %0.4f V against %0.4f V from the held sample (valid %0d, READY %0d)",
-                    out, buffer_gain * held + buffer_offset_v, held_valid, ready));
+                    out, dut.buffer_gain * held + dut.buffer_offset_v, held_valid, ready));
   end
 
   // outputs agree with EN and with each other at every change
