@@ -23,13 +23,17 @@ build/rtl/watrail_seq_test.vvp: rtl/watrail_seq.sv tests/rtl/watrail_seq_test.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
-# each drawn block in its own folder, as .mag cells and one GDS
-layout: $(foreach cell,$(LAYOUTS),build/layout/$(cell)/$(cell).gds)
+# each drawn block in its own folder, as .mag cells and one GDS, and the project's
+# extraction of it, which the sign-off simulates
+layout: $(foreach cell,$(LAYOUTS),build/layout/$(cell)/$(cell).gds build/layout/$(cell)/$(cell).extracted.spice)
 
 build/layout/%.gds: layout/$$(notdir $$*).tcl
 	rm -rf $(dir $@) && mkdir -p $(dir $@)
 	cd $(dir $@) && $(MAGIC) $(CURDIR)/$< < /dev/null > magic.log 2>&1
 	test -s $@ || { cat $(dir $@)magic.log; exit 1; }
+
+build/layout/%.extracted.spice: build/layout/%.gds tools/watrail_extract.py netlist/$$(notdir $$*).spice
+	$(PYTHON) tools/watrail_extract.py $(notdir $*) $(dir $@) netlist/$(notdir $*).spice > $(dir $@)extract.txt
 
 # the layout pictures of the documents
 pictures: layout

@@ -12,8 +12,8 @@ watrail alias100m: 100 MHz rail tone sampled at 0.999 MHz
 vrailsrc rail_src 0 dc {vrail} sin({vrail} 50m 100meg)
 
 .control
-save v(out) v(xmacro.hold) v(ckin) v(ready)
+save v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(vssa)
 tran 100p 11.4u 0 100p
-wrdata alias.txt v(out) v(xmacro.hold) v(ckin) v(ready)
+wrdata alias.txt v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(vssa)
 .endc
 .end

@@ -15,9 +15,9 @@ vrailsrc rail_src 0 dc {vrail} sin({vrail} 50m 1g)
 
 .control
 * transient, woken by the sequencer
-save v(out) v(xmacro.hold) v(ckin) v(ready)
+save v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(vssa)
 tran 25p 11.4u 0 25p
-wrdata alias.txt v(out) v(xmacro.hold) v(ckin) v(ready)
+wrdata alias.txt v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(vssa)
 
 * Icarus can run only once in a process, so the ac reference is a second
 * circuit without the sequencer, awake and tracking from bench sources

@@ -1,8 +1,13 @@
-* supplies through their package and grid resistance
+* supplies through their package and grid impedance
 vvdda vdda_src 0 {vdd}
-rvdda vdda_src vdda 1
+rvdda vdda_src vdda_pkg 1
+lvdda vdda_pkg vdda 0.5n
+vvssa vssa_src 0 0
+rvssa vssa_src vssa_pkg 0.5
+lvssa vssa_pkg vssa 0.5n
 vvddd vddd_src 0 {vlogic}
-rvddd vddd_src vddd 1
+rvddd vddd_src vddd_pkg 1
+lvddd vddd_pkg vddd 0.5n
 rrail rail_src rail 1
 
 * bench clocks and controls, 50 ohm and 100 ps edges
@@ -39,5 +44,5 @@ renin enin_cell enin 300
 rckrel ckrel_cell ckrel 300
 
 * macro and pad
-xmacro vdda 0 vddd rail ckin ckrel enin out watrail
+xmacro vdda vssa vddd rail ckin ckrel enin out watrail
 cpad out 0 1p

@@ -9,7 +9,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import watrail_meas as meas  # noqa: E402
 
-CASES = ROOT / "tests" / "cases"
 
 
 def run(capsys, *argv):
@@ -51,8 +50,8 @@ def test_whole_periods_needs_one_period():
         meas.whole_periods(time, time, 100e3, 0.0)
 
 
-def test_alias_half_amplitude_reads_minus_six_db(capsys):
-    code, values, _ = run(capsys, "alias", CASES / "alias_half.txt", CASES / "alias_half.log")
+def test_alias_half_amplitude_reads_minus_six_db(capsys, cases):
+    code, values, _ = run(capsys, "alias", cases / "alias_half.txt", cases / "alias_half.log")
     assert code == 0
     assert values["error_end_of_hold_db"] == pytest.approx(-6.0206, abs=0.01)
     assert values["error_start_of_hold_db"] == pytest.approx(-6.0206, abs=0.01)
@@ -61,40 +60,40 @@ def test_alias_half_amplitude_reads_minus_six_db(capsys):
     assert values["hold_coupling_pct"] == pytest.approx(2.0, abs=0.05)
 
 
-def test_alias_fixed_gain(capsys):
-    code, values, _ = run(capsys, "alias", CASES / "alias_half.txt", CASES / "alias_no_gain.log", "--gain", 0.115)
+def test_alias_fixed_gain(capsys, cases):
+    code, values, _ = run(capsys, "alias", cases / "alias_half.txt", cases / "alias_no_gain.log", "--gain", 0.115)
     assert code == 0
     assert values["error_end_of_hold_db"] == pytest.approx(0.0, abs=0.01)
 
 
 @pytest.mark.parametrize("log", ["alias_no_gain.log", "alias_two_gains.log", "absent.log"])
-def test_alias_fails_without_one_gain(capsys, log):
-    code, _, err = run(capsys, "alias", CASES / "alias_half.txt", CASES / log)
+def test_alias_fails_without_one_gain(capsys, log, cases):
+    code, _, err = run(capsys, "alias", cases / "alias_half.txt", cases / log)
     assert code == 1 and "error" in err
 
 
 @pytest.mark.parametrize("data", ["garbled.txt", "absent.txt"])
-def test_alias_fails_on_bad_waveform(capsys, data):
-    code, _, err = run(capsys, "alias", CASES / data, CASES / "alias_half.log")
+def test_alias_fails_on_bad_waveform(capsys, data, cases):
+    code, _, err = run(capsys, "alias", cases / data, cases / "alias_half.log")
     assert code == 1 and "error" in err
 
 
 @pytest.mark.parametrize("case", ["wakeup_big_first.txt", "wakeup_big_last.txt"])
-def test_wakeup_takes_the_last_disturbance_in_either_order(capsys, case):
-    code, values, _ = run(capsys, "wakeup", CASES / case, "--period", 1e-6)
+def test_wakeup_takes_the_last_disturbance_in_either_order(capsys, case, cases):
+    code, values, _ = run(capsys, "wakeup", cases / case, "--period", 1e-6)
     assert code == 0
     assert values["t_wake_us"] == pytest.approx(2.6, abs=0.003)
     assert values["en_to_ready_us"] == pytest.approx(3.2, abs=0.001)
 
 
-def test_wakeup_band_matters(capsys):
-    code, values, _ = run(capsys, "wakeup", CASES / "wakeup_big_first.txt", "--period", 1e-6, "--band", 4e-3)
+def test_wakeup_band_matters(capsys, cases):
+    code, values, _ = run(capsys, "wakeup", cases / "wakeup_big_first.txt", "--period", 1e-6, "--band", 4e-3)
     assert code == 0
     assert values["t_wake_us"] == pytest.approx(1.6, abs=0.003)
 
 
-def test_wakeup_fails_on_garbled_input(capsys):
-    code, _, err = run(capsys, "wakeup", CASES / "garbled.txt", "--period", 1e-6)
+def test_wakeup_fails_on_garbled_input(capsys, cases):
+    code, _, err = run(capsys, "wakeup", cases / "garbled.txt", "--period", 1e-6)
     assert code == 1 and "error" in err
 
 
@@ -141,16 +140,16 @@ def test_hold_move_needs_a_hold():
         meas.hold_move(np.array([]), np.array([]))
 
 
-def test_noise_drops_negative_terms(capsys):
-    code, values, _ = run(capsys, "noise", CASES / "noise_terms.txt", "--temp", 27)
+def test_noise_drops_negative_terms(capsys, cases):
+    code, values, _ = run(capsys, "noise", cases / "noise_terms.txt", "--temp", 27)
     assert code == 0
     assert values["noise_uv"] == pytest.approx(60.0, rel=1e-6)
     assert values["terms_left_out"] == 1
     assert values["ktc_uv"] == pytest.approx(64.36, abs=0.05)
 
 
-def test_noise_fails_on_garbled_input(capsys):
-    code, _, err = run(capsys, "noise", CASES / "garbled.txt")
+def test_noise_fails_on_garbled_input(capsys, cases):
+    code, _, err = run(capsys, "noise", cases / "garbled.txt")
     assert code == 1 and "error" in err
 
 
@@ -209,6 +208,50 @@ def test_release_needs_ready_after_the_release():
 
 
 @pytest.mark.parametrize("data", ["garbled.txt", "absent.txt"])
-def test_release_fails_on_bad_waveform(capsys, data):
-    code, _, err = run(capsys, "release", CASES / data)
+def test_release_fails_on_bad_waveform(capsys, data, cases):
+    code, _, err = run(capsys, "release", cases / data)
+    assert code == 1 and "error" in err
+
+
+def kick_waves(share, phi_lag=1.5e-9):
+    # eight holds of 1 us; HOLD steps to a new level at each PHI fall and then moves by
+    # share of HOLD less OUT, while OUT follows HOLD 20 ns later
+    edges = (np.arange(8) * 1e-6)[:, None] + np.arange(0, 30e-9, 0.05e-9)[None, :]
+    time = np.unique(np.concatenate([np.arange(0, 8e-6, 1e-9), edges.ravel()]))
+    levels = 0.45 + 0.01 * np.array([0, 1, -1, 2, -2, 0.5, 1.5, -0.5])
+    index = np.clip(np.floor((time - phi_lag) / 1e-6).astype(int), 0, 7)
+    since = time - (index * 1e-6 + phi_lag)
+    previous = levels[np.maximum(index - 1, 0)]
+    step = levels[index] - previous
+    hold = levels[index] + share * step * np.clip((since - 5e-9) / 100e-9, 0, 1)
+    out = np.where(since < 20e-9, previous, hold)
+    ckin = np.where(np.mod(time + 50e-9, 1e-6) < 50e-9, 1.8, 0.0)
+    phi = np.where(np.mod(time + 50e-9 - phi_lag, 1e-6) < 50e-9, 3.3, 0.0)
+    return time, {"out": out, "hold": hold, "ckin": ckin, "ready": np.full_like(time, 1.8), "phi": phi,
+                  "held": hold, "output": out}
+
+
+@pytest.mark.parametrize("share", [0.03, -0.02])
+def test_kickback_reads_its_share_either_sign(share):
+    time, wave = kick_waves(share)
+    holds = [(k * 1e-6, (k + 1) * 1e-6 - 50e-9) for k in range(1, 7)]
+    assert meas.kickback(time, wave, holds, 1e-9, 1e-9) == pytest.approx(share, rel=0.01)
+
+
+def test_kickback_needs_the_phi_fall():
+    time, wave = kick_waves(0.03)
+    wave["phi"] = np.full_like(time, 3.3)
+    with pytest.raises(meas.MeasureError):
+        meas.kickback(time, wave, [(1e-6, 1.95e-6), (2e-6, 2.95e-6), (3e-6, 3.95e-6)], 1e-9, 1e-9)
+
+
+def test_holdstep_reads_the_coupling_of_the_alias_case(capsys, cases):
+    code, values, _ = run(capsys, "holdstep", cases / "alias_half.txt")
+    assert code == 0
+    assert values["hold_coupling_pct"] == pytest.approx(2.0, abs=0.05)
+
+
+@pytest.mark.parametrize("data", ["garbled.txt", "absent.txt"])
+def test_holdstep_fails_on_bad_waveform(capsys, cases, data):
+    code, _, err = run(capsys, "holdstep", cases / data)
     assert code == 1 and "error" in err

@@ -11,7 +11,6 @@ sys.path.insert(0, str(ROOT / "tools"))
 import watrail_meas as meas  # noqa: E402
 import watrail_params as params  # noqa: E402
 
-CASES = ROOT / "tests" / "cases"
 
 
 def pole(frequency, gain, corner):
@@ -179,9 +178,9 @@ def test_droop_and_feedthrough_keep_their_sign(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("spoilt", ["ac_track.txt", "ac_mid.txt", "ac_hold.txt", "hold.txt", "buffer.txt"])
-def test_a_garbled_or_missing_run_fails(tmp_path, capsys, spoilt):
+def test_a_garbled_or_missing_run_fails(tmp_path, capsys, spoilt, cases):
     write_runs(tmp_path)
-    shutil.copy(CASES / "garbled.txt", tmp_path / spoilt)
+    shutil.copy(cases / "garbled.txt", tmp_path / spoilt)
     assert params.main([str(tmp_path)]) == 1
     assert "error" in capsys.readouterr().err
     (tmp_path / spoilt).unlink()
@@ -216,12 +215,12 @@ def test_agreement_in_either_order(tmp_path, capsys, model, transistors):
     assert float(values["model_mv"]) / float(values["transistors_mv"]) == pytest.approx(model / transistors, rel=1e-4)
 
 
-def test_agreement_fails_without_ready_or_data(tmp_path, capsys):
+def test_agreement_fails_without_ready_or_data(tmp_path, capsys, cases):
     aliased_run(tmp_path / "model.txt", 0.0125)
     time, wave = meas.read_columns(tmp_path / "model.txt", ["out", "ckin", "ready"])
     save_pairs(tmp_path / "asleep.txt", time, wave["out"], wave["ckin"], np.zeros_like(time))
     assert meas.main(["agreement", str(tmp_path / "model.txt"), str(tmp_path / "asleep.txt")]) == 1
-    assert meas.main(["agreement", str(tmp_path / "model.txt"), str(CASES / "garbled.txt")]) == 1
+    assert meas.main(["agreement", str(tmp_path / "model.txt"), str(cases / "garbled.txt")]) == 1
     assert meas.main(["agreement", str(tmp_path / "absent.txt"), str(tmp_path / "model.txt")]) == 1
 
 

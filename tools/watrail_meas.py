@@ -136,6 +136,33 @@ def hold_coupling(first, last, out_at_edge):
     return float(slope)
 
 
+def switch_opens(time, phi, holds, reach=20e-9):
+    """The PHI fall that starts each hold, the first within reach after its CKIN fall."""
+    level = 0.5 * (np.max(phi) + np.min(phi))
+    falls = np.array(falling_edges(time, phi, level))
+    opens = []
+    for start, _ in holds:
+        found = falls[(falls >= start) & (falls <= start + reach)]
+        if found.size == 0:
+            raise MeasureError(f"PHI does not fall within {1e9 * reach:g} ns of the CKIN fall at {1e6 * start:.4f} us")
+        opens.append(found[0])
+    return np.array(opens)
+
+
+def kickback(time, wave, holds, delay, lead, window=10e-9):
+    """HOLD's move from delay after PHI falls to the end of each hold, against HOLD less OUT
+    at that instant, by regression over the holds.
+
+    HOLD less OUT is averaged over the nanosecond from delay, because the clock edge couples
+    a spike of a few mV onto OUT while PHI falls, and VSSA carries a 1 GHz tone's current.
+    """
+    opens = switch_opens(time, wave["phi"], holds) + delay
+    end = np.array([window_mean(time, wave["held"], stop - lead - window, stop - lead) for _, stop in holds])
+    start = np.interp(opens, time, wave["held"])
+    step = np.array([window_mean(time, wave["held"] - wave["output"], at, at + 1e-9) for at in opens])
+    return hold_coupling(start, end, start - step)
+
+
 def hold_move(first, last):
     """The largest move of HOLD over one hold, either sign, and the index of that hold."""
     if len(first) == 0:
@@ -162,21 +189,39 @@ def whole_fit(time, out, start, tone):
     return sine_fit(grid, resampled, tone)[0], grid
 
 
+def held_columns(path):
+    """OUT, HOLD, CKIN, READY, PHI and VSSA, with HOLD also taken against VSSA as "held".
+
+    The hold capacitor returns to VSSA, which bounces on its package inductance with the
+    divider's current, so HOLD's own move is read against VSSA.
+    """
+    time, wave = read_columns(path, ["out", "hold", "ckin", "ready", "phi", "vssa"])
+    wave["held"] = wave["hold"] - wave["vssa"]
+    wave["output"] = wave["out"] - wave["vssa"]
+    return time, wave
+
+
+def holds_after_ready(time, wave):
+    """(CKIN fall, next CKIN rise) of every whole hold from the one that READY follows."""
+    start, threshold = ready_hold(time, wave["ckin"], wave["ready"])
+    falls = [edge for edge in falling_edges(time, wave["ckin"], threshold) if edge >= start]
+    rises = [edge for edge in rising_edges(time, wave["ckin"], threshold) if edge > start]
+    return [(fall, next(rise for rise in rises if rise > fall)) for fall in falls if any(rise > fall for rise in rises)]
+
+
 def alias(arguments):
-    time, wave = read_columns(arguments.data, ["out", "hold", "ckin", "ready"])
+    time, wave = held_columns(arguments.data)
     gain = arguments.gain if arguments.gain is not None else read_figure(arguments.log, "ac_gain")
     reference = arguments.amplitude * gain
     # READY follows the first on-grid hold, so the fit starts at that hold
-    fit_start, threshold = ready_hold(time, wave["ckin"], wave["ready"])
-    falls = [edge for edge in falling_edges(time, wave["ckin"], threshold) if edge >= fit_start]
-    rises = [edge for edge in rising_edges(time, wave["ckin"], threshold) if edge > fit_start]
+    fit_start, _ = ready_hold(time, wave["ckin"], wave["ready"])
     whole, grid = whole_fit(time, wave["out"], fit_start, arguments.tone)
-    held_time, held = samples_before(time, wave["out"], rises, arguments.lead)
-    ends, _, _ = sine_fit(held_time, held, arguments.tone)
-    holds = [(fall, next(rise for rise in rises if rise > fall)) for fall in falls if any(rise > fall for rise in rises)]
+    holds = holds_after_ready(time, wave)
     edges = np.array([start for start, _ in holds])
-    first, last = hold_ends(time, wave["hold"], holds, arguments.settle, arguments.lead)
-    coupling = hold_coupling(first, last, np.interp(edges, time, wave["out"]))
+    held_time, held = samples_before(time, wave["out"], [stop for _, stop in holds], arguments.lead)
+    ends, _, _ = sine_fit(held_time, held, arguments.tone)
+    first, last = hold_ends(time, wave["held"], holds, arguments.settle, arguments.lead)
+    coupling = kickback(time, wave, holds, arguments.kick_delay, arguments.lead)
     starts, _, _ = sine_fit(edges + arguments.settle, first, arguments.tone)
     move, worst = hold_move(first, last)
     print(f"reference_mv = {1e3 * reference:.5g}")
@@ -190,6 +235,13 @@ def alias(arguments):
     print(f"hold_move_at_us = {1e6 * edges[worst]:.4f}")
     print(f"periods_fitted = {round((grid[-1] - grid[0]) * arguments.tone)}")
     print(f"error_db = {20 * math.log10(whole / reference):.4f}")
+
+
+def holdstep(arguments):
+    time, wave = held_columns(arguments.data)
+    holds = holds_after_ready(time, wave)
+    print(f"holds = {len(holds)}")
+    print(f"hold_coupling_pct = {100 * kickback(time, wave, holds, arguments.kick_delay, arguments.lead):.3f}")
 
 
 def aliased_amplitude(path, tone):
@@ -372,7 +424,13 @@ def main(argv=None):
     one.add_argument("--amplitude", type=float, default=0.05, help="rail tone, V")
     one.add_argument("--lead", type=float, default=1e-9, help="end-of-hold sample before the track edge, s")
     one.add_argument("--settle", type=float, default=10e-9, help="hold-start sample after the hold edge, s")
+    one.add_argument("--kick-delay", type=float, default=1e-9, help="start of the coupling's move after PHI falls, s")
     one.set_defaults(run=alias)
+    six = commands.add_parser("holdstep", help="HOLD's move in hold against HOLD less OUT at the edge")
+    six.add_argument("data")
+    six.add_argument("--lead", type=float, default=1e-9, help="end-of-hold window before the track edge, s")
+    six.add_argument("--kick-delay", type=float, default=1e-9, help="start of the move after PHI falls, s")
+    six.set_defaults(run=holdstep)
     five = commands.add_parser("agreement", help="the model's aliased tone against the transistors'")
     five.add_argument("model")
     five.add_argument("transistors")

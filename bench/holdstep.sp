@@ -1,0 +1,22 @@
+watrail holdstep: HOLD's move in hold after a rail step just before the hold edge
+.include ../netlist/watrail.spice
+
+.param settle = 24
+.param ck_period = 1u
+.param ck_delay = 100n
+.param t_enable = 200n
+.param t_disable = 1
+.param clk_cycles = 1e6
+.include watrail_wake.inc
+
+* steps of +50, -100 and +50 mV, each 5 ns before a CKIN fall, so that HOLD
+* tracks them and OUT has not followed at the hold edge
+vrailsrc rail_src 0 pwl(0 {vrail} 2.145u {vrail} 2.146u {vrail + 0.05} 4.145u {vrail + 0.05}
++ 4.146u {vrail - 0.05} 6.145u {vrail - 0.05} 6.146u {vrail})
+
+.control
+save v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(vssa)
+tran 50p 8.1u 0 50p
+wrdata holdstep.txt v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(vssa)
+.endc
+.end
