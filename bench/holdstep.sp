@@ -9,10 +9,10 @@ watrail holdstep: HOLD's move in hold after a rail step just before the hold edg
 .param clk_cycles = 1e6
 .include watrail_wake.inc
 
-* steps of +50, -100 and +50 mV, each 5 ns before a CKIN fall, so that HOLD
-* tracks them and OUT has not followed at the hold edge
-vrailsrc rail_src 0 pwl(0 {vrail} 2.145u {vrail} 2.146u {vrail + 0.05} 4.145u {vrail + 0.05}
-+ 4.146u {vrail - 0.05} 6.145u {vrail - 0.05} 6.146u {vrail})
+* steps of +50, -100 and +50 mV, each ending 1 ns before a CKIN fall (2.5 ns before
+* PHI falls), so that HOLD has tracked them and OUT has barely followed at the hold edge
+vrailsrc rail_src 0 pwl(0 {vrail} 2.149u {vrail} 2.150u {vrail + 0.05} 4.149u {vrail + 0.05}
++ 4.150u {vrail - 0.05} 6.149u {vrail - 0.05} 6.150u {vrail})
 
 .control
 save v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(vssa)
