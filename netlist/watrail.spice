@@ -9,7 +9,11 @@ xbias ENA ENAB VBP VBN VDDA VSSA watrail_bias
 xbuffer HOLD OUT OUT VBP ENA ENAB VDDA VSSA watrail_buffer
 
 * estimated wire loads
-* HOLD and VBP join drawn blocks that abut, so their extraction holds their wiring
+* The sampler's HOLD (metal 4) and the buffer's INP (metal 2), and the bias's VBP and the
+* buffer's, sit at other heights in the drawn blocks, so the wires that join them are
+* estimated until the macro's own layout draws them.
+cwire_hold HOLD VSSA 10f
+cwire_vbp VBP VSSA 20f
 * MID is a short met2 run from the divider to the sampler
 cwire_mid MID VSSA 20f
 cwire_phi PHI VSSA 15f
