@@ -13,8 +13,8 @@ watrail wakeup: enable to OUT within 2 mV of final
 vrailsrc rail_src 0 dc {vrail}
 
 .control
-save v(out) v(ckin) v(en) v(ready)
+save v(out) v(ckin) v(en) v(ready) v(xmacro.hold) v(xmacro.ena) v(xmacro.vbp) v(vssa)
 tran 100p 6.5u 0 100p
-wrdata wakeup.txt v(out) v(ckin) v(en) v(ready)
+wrdata wakeup.txt v(out) v(ckin) v(en) v(ready) v(xmacro.hold) v(xmacro.ena) v(xmacro.vbp) v(vssa)
 .endc
 .end

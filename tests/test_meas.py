@@ -92,8 +92,36 @@ def test_wakeup_band_matters(capsys, cases):
     assert values["t_wake_us"] == pytest.approx(1.6, abs=0.003)
 
 
-def test_wakeup_fails_on_garbled_input(capsys, cases):
-    code, _, err = run(capsys, "wakeup", cases / "garbled.txt", "--period", 1e-6)
+@pytest.mark.parametrize("case, at", [("wakeup_big_first.txt", 450), ("wakeup_big_last.txt", 750)])
+def test_wakeup_excess_takes_the_largest_in_either_order(capsys, case, at, cases):
+    # decoys: 100 mV before ENA, 90 mV after READY, and 80 mV of VSSA ringing under HOLD
+    code, values, _ = run(capsys, "wakeup", cases / case, "--period", 1e-6)
+    assert code == 0
+    assert values["out_excess_mv"] == pytest.approx(30.0, abs=0.05)
+    assert values["out_excess_at_ns"] == pytest.approx(at, abs=1)
+
+
+@pytest.mark.parametrize("case, at", [("wakeup_big_first.txt", 100), ("wakeup_big_last.txt", 250)])
+def test_wakeup_vbp_undershoot_takes_the_deepest_in_either_order(capsys, case, at, cases):
+    # the settled level is the mean over the last period, not its last value (1.80 V),
+    # and the 1 V dip before ENA is not counted
+    code, values, _ = run(capsys, "wakeup", cases / case, "--period", 1e-6)
+    assert code == 0
+    assert values["vbp_settled_v"] == pytest.approx(1.78, abs=0.0005)
+    assert values["vbp_undershoot_v"] == pytest.approx(0.25, abs=0.001)
+    assert values["vbp_lowest_at_ns"] == pytest.approx(at, abs=1)
+
+
+def test_out_excess_may_be_negative():
+    time = np.linspace(0, 1e-6, 1001)
+    hold = np.full_like(time, 0.5)
+    excess, _ = meas.out_excess(time, hold - 0.01, hold, np.zeros_like(time), 0.1e-6, 0.9e-6)
+    assert excess == pytest.approx(-0.01)
+
+
+@pytest.mark.parametrize("data", ["garbled.txt", "absent.txt", "wakeup_four_columns.txt", "wakeup_no_ena.txt"])
+def test_wakeup_fails_on_bad_input(capsys, data, cases):
+    code, _, err = run(capsys, "wakeup", cases / data, "--period", 1e-6)
     assert code == 1 and "error" in err
 
 

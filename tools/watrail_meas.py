@@ -6,7 +6,8 @@ alias:  least-squares fit of the aliased tone to the whole OUT waveform, to OUT 
         and the largest move of HOLD over one hold.
 release: whether READY follows an on-grid hold after the clock release, and the
         error of the held value that it presents.
-wakeup: last time OUT leaves a band around the final period's waveform.
+wakeup: last time OUT leaves a band around the final period's waveform, OUT's largest
+        excess over HOLD from ENA to READY, and VBP's undershoot of its settled level.
 noise:  hold-node noise from the integrated terms of an ngspice .noise run.
 agreement: the aliased tone of the real-number model against that of the transistors.
 """
@@ -96,6 +97,25 @@ def rising_edges(time, value, threshold):
 
 def falling_edges(time, value, threshold):
     return rising_edges(time, -np.asarray(value), -threshold)
+
+
+def clean_rises(time, value):
+    """Rising edges at half the swing, each counted once however much it rings.
+
+    A rise counts when the value passes 70 % of its swing after it was last below 30 %,
+    and it is timed at its first crossing of 50 % after that.
+    """
+    value = np.asarray(value, float)
+    bottom, swing = value.min(), np.ptp(value)
+    below, above = value < bottom + 0.3 * swing, value > bottom + 0.7 * swing
+    edges, armed = [], None
+    for index in np.nonzero(below | above)[0]:
+        if below[index]:
+            armed = index
+        elif armed is not None:
+            edges.append(rising_edges(time[armed:index + 1], value[armed:index + 1], bottom + 0.5 * swing)[0])
+            armed = None
+    return edges
 
 
 def wake_time(time, value, period, start, band):
@@ -349,18 +369,56 @@ def release(arguments):
         print(f"{name} = {value:.5g}")
 
 
+def out_excess(time, out, hold, vssa, start, stop):
+    """Largest OUT above HOLD from start to stop, and when.
+
+    OUT is read at the pad and HOLD against VSSA, the value it holds. VSSA rings on its
+    package inductance by up to 0.1 V for a fraction of a nanosecond at each PHI edge,
+    which the pad cannot follow.
+    """
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("no samples between ENA and READY")
+    excess = (out - (hold - vssa))[inside]
+    worst = int(np.argmax(excess))
+    return float(excess[worst]), float(time[inside][worst])
+
+
+def undershoot(time, value, start, period):
+    """How far value falls below its mean over the last period, from start on, and when."""
+    last = time[-1] - period
+    if last <= start:
+        raise MeasureError("the run ends less than one period after the start")
+    settled = window_mean(time, value, last, time[-1], points=2000)
+    after = time >= start
+    lowest = int(np.argmin(value[after]))
+    return float(settled - value[after][lowest]), float(time[after][lowest]), settled
+
+
 def wakeup(arguments):
-    time, wave = read_columns(arguments.data, ["out", "ckin", "en", "ready"])
+    time, wave = read_columns(arguments.data, ["out", "ckin", "en", "ready", "hold", "ena", "vbp", "vssa"])
     logic = 0.5 * (wave["en"].max() + wave["en"].min())
     enable = rising_edges(time, wave["en"], logic)
     ready = rising_edges(time, wave["ready"], logic)
+    analog = clean_rises(time, wave["ena"])
     if len(enable) != 1:
         raise MeasureError(f"expected one EN edge, found {len(enable)}")
+    if len(analog) != 1:
+        raise MeasureError(f"expected one ENA edge, found {len(analog)}")
     if not ready:
         raise MeasureError("READY never rose")
+    if not enable[0] < analog[0] < ready[0]:
+        raise MeasureError("ENA does not rise between EN and READY")
     settled = wake_time(time, wave["out"], arguments.period, enable[0], arguments.band)
+    excess, excess_at = out_excess(time, wave["out"], wave["hold"], wave["vssa"], analog[0], ready[0])
+    drop, drop_at, vbp_settled = undershoot(time, wave["vbp"], analog[0], arguments.period)
     print(f"en_to_ready_us = {1e6 * (ready[0] - enable[0]):.4f}")
     print(f"t_wake_us = {1e6 * settled:.4f}")
+    print(f"out_excess_mv = {1e3 * excess:.2f}")
+    print(f"out_excess_at_ns = {1e9 * (excess_at - analog[0]):.1f}")
+    print(f"vbp_settled_v = {vbp_settled:.4f}")
+    print(f"vbp_undershoot_v = {drop:.4f}")
+    print(f"vbp_lowest_at_ns = {1e9 * (drop_at - analog[0]):.1f}")
 
 
 def noise_terms(path):

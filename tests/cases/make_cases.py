@@ -44,15 +44,42 @@ def alias_case(folder):
     (folder / "garbled.txt").write_text(f"# {NOTE}\n0.0 0.45 0.0 nan-ish\n1e-9 0.46 1e-9 0.1\n")
 
 
-def wakeup_case(folder, first, second, name):
-    # periodic track pulses plus two disturbances of given size, at 2.5 us and 3.5 us
-    time = np.linspace(0, 8e-6, 4001)
+def triangle(time, centre, height, width=20e-9):
+    return height * np.clip(1 - np.abs(time - centre) / (width / 2), 0, None)
+
+
+def wakeup_case(folder, first, second, name, columns=8, enable=True):
+    # EN at 1 us, ENA 50 ns later, READY at 4.2 us. OUT has two disturbances of the given
+    # sizes at 2.5 us and 3.5 us, so it settles 2.6 us after EN, and two excursions above
+    # HOLD at 1.5 us and 1.8 us (30 mV and 18 mV, larger one first when first > second).
+    # VBP settles to 1.78 V with dips of 0.25 V and 0.12 V at 1.15 us and 1.3 us in the same
+    # order. Decoys lie outside the windows, and VSSA rings under HOLD.
+    time = np.linspace(0, 8e-6, 32001)
+    after = time >= 1.05e-6
+    big = first > second
     ckin = np.where(np.mod(time - 100e-9, 1e-6) < 50e-9, 1.8, 0.0)
     en = np.where(time > 1e-6, 1.8, 0.0)
+    # ENA rises in 4 ns and rings back through half its swing on the way
+    ena = 3.3 * np.clip((time - 1.0481e-6) / 4e-9, 0, 1) - triangle(time, 1.0506e-6, 1.0, 0.6e-9)
+    ena = ena * enable
     ready = np.where(time > 4.2e-6, 1.8, 0.0)
-    out = 0.45 + 0.004 * np.sin(math.pi * time / 1e-6) ** 2
-    out = out + first * (np.abs(time - 2.5e-6) < 0.1e-6) + second * (np.abs(time - 3.5e-6) < 0.1e-6)
-    np.savetxt(folder / name, np.column_stack([time, out, time, ckin, time, en, time, ready]), fmt="%.7e", header=NOTE)
+    base = 0.45 + 0.004 * np.sin(math.pi * time / 1e-6) ** 2
+    out = base + first * (np.abs(time - 2.5e-6) < 0.1e-6) + second * (np.abs(time - 3.5e-6) < 0.1e-6)
+    out = out + triangle(time, 1.5e-6, 0.030 if big else 0.018) + triangle(time, 1.8e-6, 0.018 if big else 0.030)
+    held = np.where(after, base + 1.35 * np.exp(-np.clip(time - 1.05e-6, 0, None) / 15e-9), 1.8)
+    # OUT 100 mV above HOLD after EN but before ENA, and HOLD 90 mV low after READY
+    out = np.where(after, out, np.where(np.abs(time - 1.02e-6) < 10e-9, 1.9, 0.0))
+    held = held - triangle(time, 5e-6, 0.09)
+    vssa = 0.08 * np.exp(-np.clip(time - 2e-6, 0, None) / 5e-9) * np.sin(2 * math.pi * 1.7e9 * (time - 2e-6)) * (time >= 2e-6)
+    # VBP rests at 3.3 V asleep, with a decoy dip to 1 V before EN, and carries a 20 mV
+    # ripple over the last period whose mean is the settled level
+    vbp = np.where(after, 1.78 + 1.52 * np.exp(-np.clip(time - 1.05e-6, 0, None) / 10e-9), 3.3)
+    vbp = vbp - triangle(time, 0.5e-6, 2.3) - triangle(time, 1.15e-6, 0.25 if big else 0.12)
+    vbp = vbp - triangle(time, 1.3e-6, 0.12 if big else 0.25)
+    vbp = vbp + 0.02 * np.cos(2 * math.pi * 1e6 * time) * (time >= 7e-6)
+    waves = [out, ckin, en, ready, held + vssa, ena, vbp, vssa][:columns]
+    np.savetxt(folder / name, np.column_stack([value for wave in waves for value in (time, wave)]),
+               fmt="%.9e", header=NOTE)
 
 
 def noise_case(folder):
@@ -77,6 +104,8 @@ def write_all(folder):
     alias_case(folder)
     wakeup_case(folder, 0.005, 0.003, "wakeup_big_first.txt")
     wakeup_case(folder, 0.003, 0.005, "wakeup_big_last.txt")
+    wakeup_case(folder, 0.005, 0.003, "wakeup_four_columns.txt", columns=4)
+    wakeup_case(folder, 0.005, 0.003, "wakeup_no_ena.txt", enable=False)
     noise_case(folder)
     return folder
 
