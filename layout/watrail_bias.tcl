@@ -123,7 +123,7 @@ foreach {name nf extra} {
 # small nmos row
 set ys 16.0
 set x 2.0
-foreach {name w l} {xsc 0.42 0.5 xinj 1 1 xis 1 0.5 xpd 1 0.5} {
+foreach {name w l} {xsc 0.42 0.5 xinj 0.42 10 xis 1 0.5 xpd 1 0.5} {
     set x [expr {[device $name nfet $x $ys $w $l 1] + ($name eq "xsc" ? 0.8 : 0.7)}]
 }
 
@@ -202,16 +202,19 @@ foreach x [list [centre xsc] [centre xinj] [centre xis] [expr {[centre xpd] + 0.
 foreach {name k} {xsc 1 xis 1 xpd 0} {
     vwire locali [strip $name $k] $ys [expr {[bottom $name] + 0.1}] 0.17
 }
-rect metal1 [strip xinj 1] 16.9 [strip xis 0] 17.3
+rect metal1 [strip xinj 1] [expr {[bottom xinj] + 0.1}] [strip xis 0] [expr {[top xinj] - 0.1}]
 vwire metal1 [strip xpd 1] [expr {$ystrap - 0.1}] [expr {[bottom xpd] + 0.2}] 0.23
 
 # sense
 set xsense [strip xsn 0]
 stack $xsense 13.8
 stack $xsense [expr {[bottom xsc] + 0.13}]
-via2 $xsense [pad xinj]
-hwire metal2 [pad xinj] $xsense [gate xinj 0] 0.3
+# the injector's gate pad is level with the enab pad of xsc, so sense crosses above it
+set ygate [expr {[pad xinj] + 0.58}]
+via2 $xsense $ygate
+hwire metal2 $ygate $xsense [gate xinj 0] 0.3
 via1 [gate xinj 0] [pad xinj]
+vwire metal2 [gate xinj 0] [pad xinj] $ygate 0.3
 set ysense [expr {($yl + 0.655) + 0.21}]
 stack $xsense $ysense
 vwire metal3 $xsense 13.8 $ysense
@@ -243,8 +246,9 @@ vwire metal2 [gate xpd 0] [pad xpd] $yenab 0.3
 stack [gate xis 0] [pad xis]
 vwire metal3 [gate xis 0] [pad xis] $yena
 via2 [gate xis 0] $yena
-stack [strip xinj 0] 17.1
-vwire metal3 [strip xinj 0] 17.1 $yvbp2
+set yinj [expr {[bottom xinj] + 0.21}]
+stack [strip xinj 0] $yinj
+vwire metal3 [strip xinj 0] $yinj $yvbp2
 via2 [strip xinj 0] $yvbp2
 
 # pmos bridges

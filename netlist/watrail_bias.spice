@@ -42,8 +42,9 @@ xsn sense VBN VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.3
 xsc sense ENAB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start-up injector
-* 1/1 pulls VBP and its 0.3 pF of mirror gates down in about 10 ns
-xinj VBP sense ij VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.42/10 sinks 7 to 10 uA, about the reference current. The 1/1 it replaces sank over 100 uA
+* until sense fell and pulled VBP 1 V past its operating point.
+xinj VBP sense ij VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xis ij ENA VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends watrail_bias

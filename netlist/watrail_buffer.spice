@@ -18,8 +18,8 @@ xmdummy2 TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1.5 nf=1 ad=2.9
 * 15/5 runs at a lower gm/Id than a 1 um load, so its threshold mismatch adds about 1.2 mV rms
 * at the input, against 3.2 mV from the input pair
 * W/L of 3 holds the overdrive near 0.25 V, which keeps the input pair saturated at ff_hot
-xmload1 MIRROR MIRROR VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=15 l=5 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
-xmload2 STAGE1 MIRROR VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=15 l=5 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+xmload1 MIRROR MIRROR LOADS VSSA sky130_fd_pr__nfet_g5v0d10v5 w=15 l=5 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+xmload2 STAGE1 MIRROR LOADS VSSA sky130_fd_pr__nfet_g5v0d10v5 w=15 l=5 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
 
 * second stage
 * nine times the load's W/L at nine times its current, so a balanced pair leaves STAGE1 at the
@@ -39,9 +39,16 @@ xrnull STAGE1 COMP VSSA sky130_fd_pr__res_high_po w=0.69 l=20
 xcc COMP OUT sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * power-down clamps
-* ENA is not needed inside, because the bias block takes VBP to VDDA and every pmos is then off
-* 1/0.5 discharges OUT and STAGE1 within a few ns and adds little leakage while awake
+* the bias block takes VBP to VDDA, so every pmos on VBP is off
+* 1/0.5 discharges OUT within a few ns and adds little leakage while awake
 xmclampout OUT ENAB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmclampgate STAGE1 ENAB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* STAGE1 goes to VDDA rather than VSSA, so the drive holds OUT low asleep and is already
+* conducting when the buffer wakes. Released with the drive off, OUT overshot HOLD by 0.4 V.
+* 1/0.5 lifts STAGE1 within a few ns and carries only leakage once the footswitch is open
+xmclampgate STAGE1 ENA VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* with STAGE1 at VDDA the input pair conducts backwards into the loads, about 100 uA, so a
+* footswitch opens their common source asleep
+* 8/0.5 drops 5 to 8 mV, which lifts STAGE1's balance point and moves the offset by under 0.2 mV
+xmfoot LOADS ENA VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 .ends watrail_buffer
