@@ -215,10 +215,17 @@ Found in simulation
    * - S3
      - About 65 ns after EN, as the enable reaches the buffer, OUT steps to 1.16 to
        1.29 V over the corners for under 5 ns (wakeup bench waveform, extracted core).
+       The start-up injector pulls VBP 1 V past its operating point, so the output
+       source runs at four times its current, while STAGE1 is clamped to VSSA and the
+       output sink cannot conduct.
      - Minor
-     - None yet. READY is low then, and the datasheet says that OUT must be ignored
-       until READY.
-     - Drawn in the datasheet's wake-up curve. Open.
+     - Injector cut from 1/1 to 0.42/10, about the reference current. STAGE1 clamped to
+       VDDA instead, so the sink holds OUT low asleep and conducts at wake-up, with a
+       footswitch under the mirror loads to stop the input pair conducting backwards.
+       Notes in ``doc/failures/``: bias injector overshoot, buffer wake-up clamp.
+     - Project rows ``wakeup_out_excess``: 24.0, 21.7 and 28.0 mV at tt, ss_cold and
+       ff_hot, against 50 mV, and ``wakeup_vbp_undershoot``: 0.149, 0.169 and 0.118 V,
+       against 0.3 V (wakeup, extracted sampler and bias, buffer schematic). Met.
 
 Review of the first circuit
 ---------------------------

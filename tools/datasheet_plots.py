@@ -55,13 +55,14 @@ def wakeup(spec, out):
     time_us = data[:, 0] * 1e6
     figure, axes = plt.subplots()
     axes.plot(time_us, data[:, 1], label="OUT")
+    axes.plot(time_us, data[:, 9] - data[:, 15], label="HOLD", linewidth=0.8)
     axes.plot(time_us, data[:, 5] / 4, label="EN / 4", linewidth=0.8)
     axes.plot(time_us, data[:, 7] / 4, label="READY / 4", linewidth=0.8)
     axes.set_xlim(0.9, 2.8)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V")
     axes.set_title("Wake-up at tt, SETTLE = 24 (wakeup)")
-    axes.legend(loc="lower right")
+    axes.legend(loc="upper right")
     save(figure, out / "datasheet_wakeup.png")
 
 

@@ -9,11 +9,20 @@ reason for each device size beside the device.
 | watrail_divider | RAIL MID FOOT ENA VSSA | R1 of three 5 kΩ res_high_po units, R2 of one, each 2.85 um wide; C1 and C2 on cap_mim_m3_1 with C2 reduced by the load on MID in track, trimmed on the extracted sampler and buffer; 400/0.5 footswitch; ENA keeper gated from RAIL |
 | watrail_clkdrv | CKIN CKREL ENIN VDDD VDDA VSSA PHI PHIB ENA ENAB | CKIN or not CKREL in 1.8 V gates, cross-coupled shifter, PHI and PHIB from one shifter output; enable shifter that defaults off without VDDD |
 | watrail_sampler | RAIL MID HOLD PHI PHIB VSSA | 24/0.5 NMOS and 4/0.5 PMOS pass gate, half-size dummies on the HOLD side, PMOS well on RAIL through a 100 kΩ and 0.3 pF filter, 1 pF MIM hold capacitor |
-| watrail_buffer | INP INN OUT VBP ENA ENAB VDDA VSSA | two-stage Miller op-amp, PMOS input pair of 30 um² a device, 0.45 pF Miller capacitor with a res_high_po nulling resistor, output pulled to VSSA in power-down |
-| watrail_bias | ENA ENAB VBP VBN VDDA VSSA | 10 uA beta multiplier with a res_high_po source resistor, start-up with series switches, power-down clamps |
+| watrail_buffer | INP INN OUT VBP ENA ENAB VDDA VSSA | two-stage Miller op-amp, PMOS input pair of 30 um² a device, 0.45 pF Miller capacitor with a res_high_po nulling resistor; in power-down STAGE1 is held at VDDA so that the output stage's sink holds OUT at VSSA, and an 8/0.5 footswitch opens the mirror loads' common source |
+| watrail_bias | ENA ENAB VBP VBN VDDA VSSA | 10 uA beta multiplier with a res_high_po source resistor, start-up with series switches and a 0.42/10 injector that sinks about the reference current, power-down clamps |
 
 The buffer brings its inverting input out as INN. The macro ties INN to OUT, so the buffer
 senses at the pad, and the bufloop bench breaks the loop there with Tian's method.
+
+At wake-up HOLD falls from RAIL to its track level with the divider's time constant, while
+the bias starts and the buffer's output comes up from VSSA. The bias injector sinks only
+about the reference current, so VBP falls at most 0.17 V below its settled level. The
+buffer's output sink is already on when ENA rises, because STAGE1 starts at VDDA, so OUT
+comes up to HOLD with the loop closed and rises at most 25 mV above it before the clock
+release (wakeup bench at tt, ss_cold and ff_hot, extracted sampler and bias with the
+buffer's schematic). The rows `wakeup_out_excess` and `wakeup_vbp_undershoot` hold both. The
+bias and buffer notes in `doc/failures/` give the earlier behaviour.
 
 The sampler's PMOS well sits on RAIL through a low-pass filter (100 kΩ of res_high_po and
 0.3 pF of MIM, a corner near 5 kHz). The well is then quiet at the tone's frequency, so its
@@ -34,6 +43,10 @@ HOLD and VBP join blocks that abut, so their estimates were removed.
 | watrail_sampler | 56.0 × 29.5 | pass gate and dummy halves mirrored about HOLD |
 | watrail_buffer | 52.0 × 36.6 | input pair of 10/1.5 fingers in the order dummy, INN, INP, INP, INN, dummy in one well on TAIL, mirror loads side by side under it |
 | watrail_bias | 56.6 × 30.7 | pair row of dummy, B B A B B, dummy over the source resistor |
+
+The buffer's drawing predates its footswitch (xmfoot) and the PMOS clamp on STAGE1, which
+replaced an NMOS clamp to VSSA, so its LVS fails until it is redrawn. The wake-up figures
+above were therefore run on the buffer's schematic.
 
 C2 was trimmed on the extracted sampler and buffer so that RAIL to HOLD at 50 MHz equals
 the 1 kHz gain at tt. The trackbw bench prints that ratio (`flat_db`), and the project row

@@ -152,9 +152,14 @@ not been checked against the analog settling at ss_cold.
 
 ![Wake-up at tt](datasheet_wakeup.png)
 
-About 65 ns after EN, as the enable reaches the buffer, OUT steps to 1.16 to 1.29 V over
-the corners for under 5 ns before it settles (the wakeup bench's OUT waveform). READY is low
-then, and OUT must be ignored until READY.
+Asleep, OUT is held at VSSA and HOLD sits at RAIL. When the enable reaches the analog
+blocks (ENA, about 48 ns after EN), HOLD falls to its track level with the divider's time constant (about 15 ns) while the bias
+starts, and OUT comes up to HOLD about 120 to 170 ns after ENA. From ENA to READY, OUT
+rises at most 28.0 mV above HOLD, at ff_hot, and that largest excess comes at a hold edge
+after the clock release. VBP falls at most 0.169 V below its settled level, at ss_cold.
+These figures are from the wakeup bench at tt, ss_cold and ff_hot with the sampler and bias
+extracted and the buffer's schematic, and so is the curve above. OUT must still be ignored
+until READY.
 
 EN low clears the sequencer at once, without CLK_SYS, and the macro sleeps. Power-down
 needs no CLK_SYS edge.
@@ -194,7 +199,6 @@ The divider and the clock driver are not drawn yet.
   The divider's trim includes it. If the silicon lacks it, the gain above the divider's
   corner is about 0.09 dB high (from the capacitance ratio, not simulated).
 - The hold-node noise is an estimate, not a periodic noise analysis.
-- OUT spikes to about 1.2 V for under 5 ns at wake-up, before READY.
 - The model reads 0.31 to 0.47 dB low at 400 MHz against the transistors, inside its
   ±0.5 dB row, and 0.57 dB low at 2 GHz.
 - The sequencer leaks about 0.75 uA from VDDD at the fast, hot corner.
