@@ -15,8 +15,10 @@ vrailsrc rail_src 0 pwl(0 {vrail} 2.145u {vrail} 2.146u {vrail + 0.05} 4.145u {v
 + 4.146u {vrail - 0.05} 6.145u {vrail - 0.05} 6.146u {vrail})
 
 .control
-save v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(vssa)
+save v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(vssa) v(xmacro.mid) v(xmacro.xsampler.well)
 tran 50p 8.1u 0 50p
 wrdata holdstep.txt v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(vssa)
+* MID and the well, for the model's kickback without its feedthrough (tools/watrail_params.py)
+wrdata holdstep_paths.txt v(xmacro.mid) v(xmacro.xsampler.well) v(vssa)
 .endc
 .end

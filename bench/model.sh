@@ -6,6 +6,7 @@ root=$PWD
 cd "$SIGNOFF_DIR"
 
 bash "$root/bench/model_params.sh"
+python3 "$root/tools/watrail_params.py" flatness watrail_model.params
 
 # model on the rail tone
 iverilog -g2012 -o model_tb.vvp "$root/bench/model_tb.sv" "$root/rtl/watrail_model.sv" "$root/rtl/watrail_seq.sv"

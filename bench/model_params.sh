@@ -7,15 +7,29 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 [ "$SIGNOFF_HEADER" -ef header.spice ] || cp "$SIGNOFF_HEADER" header.spice
 [ "$SIGNOFF_NETLIST" -ef cells.spice ] || cp "$SIGNOFF_NETLIST" cells.spice
 
-# block simulations
+# decks of the model's own
 for deck in model_ac model_hold model_buffer; do
     sed "s#\$ROOT#$root#g" "$root/bench/$deck.sp" > "$deck.sp"
+done
+
+# the holdstep row's bench, which wakes the macro through the sequencer, for the kickback
+sed "1a .include header.spice\n.include cells.spice" "$root/bench/holdstep.sp" \
+    | sed "s#\.\./netlist/#$root/netlist/#; s#\$ROOT#$root#g" > holdstep.sp
+sed "s#\"[^\"]*watrail_seq.vvp\"#\"./watrail_seq.vvp\"#; s#\$ROOT#$root#g" "$root/bench/watrail_wake.inc" > watrail_wake.inc
+if [ ! -f "$root/build/rtl/watrail_seq.vvp" ]; then
+    echo "model_params: $root/build/rtl/watrail_seq.vvp is missing (make rtl)" >&2
+    exit 1
+fi
+ln -sf "$root/build/rtl/watrail_seq.vvp" watrail_seq.vvp
+
+# block simulations
+for deck in model_ac model_hold model_buffer holdstep; do
     status=0
     ngspice -b "$deck.sp" > "$deck.log" 2>&1 || status=$?
-    if [ "$status" -ne 0 ] || grep -qiE "^error|error:|cannot open|timestep too small|aborted" "$deck.log"; then
+    if [ "$status" -ne 0 ] || grep -qiE "^error|error:|cannot open|failed to|mismatched|timestep too small|aborted" "$deck.log"; then
         echo "model_params: $deck failed, see $PWD/$deck.log" >&2
         exit 1
     fi
 done
 
-python3 "$root/tools/watrail_params.py" .
+python3 "$root/tools/watrail_params.py" measure .

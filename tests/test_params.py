@@ -71,6 +71,15 @@ def test_slew_takes_the_slower_edge(rise, fall):
     assert down == pytest.approx(fall, rel=1e-3)
 
 
+def test_slew_leaves_out_the_spike_at_the_edge():
+    time, value = ramps(40e6, 90e6)
+    spike = (time >= 3e-6) & (time < 3.0002e-6)
+    value = np.where(spike, value + 150e6 * (time - 3e-6), value)
+    slew, up, _ = params.slew_rate(time, value, (3e-6, 3.5e-6), (3.5e-6, 4e-6))
+    assert up == pytest.approx(40e6, rel=1e-3)
+    assert slew == pytest.approx(40e6, rel=1e-3)
+
+
 def test_slew_needs_both_edges():
     time, value = ramps(40e6, 90e6)
     with pytest.raises(meas.MeasureError):
@@ -92,6 +101,15 @@ def test_settle_time_sees_an_overshoot():
     assert params.settle_time(time, value, 0.1e-6, 10e-6, 0.05) == pytest.approx(0.5e-6, rel=1e-3)
 
 
+def test_settle_time_ends_at_stop():
+    time = np.linspace(0, 2e-6, 200001)
+    value = 10e-6 * (1 - np.exp(-np.clip(time - 0.1e-6, 0, None) / 30e-9))
+    value = value + 2e-6 * ((time > 1.5e-6) & (time < 1.6e-6))
+    assert params.settle_time(time, value, 0.1e-6, 10e-6, 0.05, 1e-6) == pytest.approx(30e-9 * math.log(20), rel=1e-3)
+    with pytest.raises(meas.MeasureError):
+        params.settle_time(time, value, 0.1e-6, 10e-6, 0.05, 1.55e-6)
+
+
 def test_settle_time_fails_without_settling():
     time = np.linspace(0, 2e-6, 2001)
     with pytest.raises(meas.MeasureError):
@@ -108,30 +126,70 @@ def test_fall_time_of_a_ramp():
         params.fall_time(time, 3.3 - value, 20.05e-9)
 
 
-def write_runs(folder, droop=-200.0, feedthrough=0.02, ratio=0.25, slope=0.03):
-    # small-signal sweeps with known corners
+def write_small_signal(folder, ratio=0.25, from_mid=0.003, from_well=0.006):
     frequency = np.logspace(3, 10, 351)
     track = pole(frequency, ratio, 1.8e9)
     pad = pole(frequency, 0.999, 3e7)
-    save_pairs(folder / "ac_track.txt", frequency, track, pad)
+    well = pole(frequency, 1.0, 5e6)
+    save_pairs(folder / "ac_track.txt", frequency, track, pad, well)
     save_pairs(folder / "ac_mid.txt", frequency, pole(frequency, 3750, 1 / (2 * math.pi * 15e-9)))
     save_pairs(folder / "ac_hold.txt", frequency, pole(frequency, 0.35, 1.8e10))
+    # coupling ratios that fall away only far above the frequency they are read at
+    save_pairs(folder / "ac_from_mid.txt", frequency, pole(frequency, from_mid, 1e9))
+    save_pairs(folder / "ac_from_well.txt", frequency, pole(frequency, from_well, 1e9))
 
-    # clock released: hold edges at 0.15, 1.15 and 2.15 us, PHI 3.3 V with 80 ps 90-10 falls
+
+def write_hold(folder, droop=-200.0, slope=0.03):
+    # clock released: hold edges at 0.15, 1.15 and 2.15 us, PHI 3.3 V with 80 ps 90-10 falls,
+    # VSSA bouncing a little, which HOLD carries
     time = np.arange(0, 2.4e-6, 20e-12)
     phase = np.mod(time - 0.1e-6, 1e-6)
     phi = np.interp(phase, [0, 0.1e-9, 50e-9, 50.1e-9, 1e-6], [0, 3.3, 3.3, 0, 0])
-    mid = 0.45 + 0.0125 * (time > params.RAIL_STEP_S)
-    hold = np.array(mid)
+    vssa = 2e-4 * np.sin(2 * math.pi * 7e6 * time)
+    held = 0.45 + 0.0125 * (time > params.RAIL_STEP_S)
     edge = 1.15005e-6
     inside = (time > edge) & (time < 2.1e-6)
-    hold[inside] = 0.45 + 0.002 + droop * (time[inside] - edge) + feedthrough * 0.0125 * (time[inside] > params.RAIL_STEP_S)
+    held[inside] = 0.45 + 0.002 + droop * (time[inside] - edge)
     later = time > 2.15005e-6
-    hold[later] = 0.4625 + 0.002 + slope * 0.0125 + droop * (time[later] - 2.15005e-6)
-    out = 0.999 * hold + 0.001
-    save_pairs(folder / "hold.txt", time, out, hold, mid, phi)
+    held[later] = 0.4625 + 0.002 + slope * 0.0125 + droop * (time[later] - 2.15005e-6)
+    out = 0.999 * held + 0.001
+    save_pairs(folder / "hold.txt", time, out, held + vssa, phi, vssa)
 
-    # buffer: 10 mV step at 2 us with a 5 ns pole, 0.5 V edges at 40 and 90 V/us, bias settling
+
+# holdstep: rail steps 5 ns before the CKIN falls at 2.15, 4.15 and 6.15 us, READY at 1.2 us
+STEP_EDGES = {2.15e-6: 0.05, 4.15e-6: -0.1, 6.15e-6: 0.05}
+HOLD_GAPS = {2.15e-6: 0.0011, 4.15e-6: -0.0098}
+
+
+def write_holdstep(folder, kick=0.03, from_mid=0.003, from_well=0.006, settle=5e-9, well_pole=30e-9):
+    time = np.arange(0, 8.2e-6, 0.1e-9)
+    phase = np.mod(time - 0.1e-6, 1e-6)
+    ckin = np.interp(phase, [0, 0.1e-9, 50e-9, 50.1e-9, 1e-6], [0, 1.8, 1.8, 0, 0])
+    phi = np.interp(np.mod(time - 0.101e-6, 1e-6), [0, 0.1e-9, 50e-9, 50.1e-9, 1e-6], [0, 3.3, 3.3, 0, 0])
+    ready = np.where(time > 1.2e-6, 1.8, 0.0)
+    vssa = 3e-4 * np.sin(2 * math.pi * 3e6 * time)
+    mid = np.full_like(time, 0.45)
+    well = np.full_like(time, 1.8)
+    for fall, step in STEP_EDGES.items():
+        after = time > fall - 5e-9
+        mid[after] += step / 4
+        well[after] += step * (1 - np.exp(-(time[after] - fall + 5e-9) / well_pole))
+    held, out = np.array(mid), np.array(mid)
+    for fall in 0.15e-6 + 1e-6 * np.arange(1, 8):
+        opens = fall + 1.1e-9
+        gap = HOLD_GAPS.get(round(fall, 8), -0.0025)
+        inside = (time >= opens) & (time < fall + 0.95e-6)
+        # OUT stays gap below HOLD for the first 2 ns, then settles while HOLD takes its kickback
+        settling = np.exp(-np.clip(time[inside] - opens - 2e-9, 0, None) / settle)
+        through = from_mid * (mid[inside] - np.interp(opens, time, mid)) + from_well * (well[inside] - np.interp(opens, time, well))
+        held[inside] = mid[inside] + through + kick * gap * (1 - settling)
+        out[inside] = held[inside] - gap * settling
+    save_pairs(folder / "holdstep.txt", time, out + vssa, held + vssa, ckin, ready, phi, vssa)
+    save_pairs(folder / "holdstep_paths.txt", time, mid + vssa, well + vssa, vssa)
+
+
+def write_buffer(folder):
+    # 10 mV step at 2 us with a 5 ns pole, 0.5 V edges at 40 and 90 V/us, bias settling
     time = np.arange(0, 4e-6, 50e-12)
     after = np.clip(time - params.SMALL_STEP_S, 0, None)
     slow = np.clip(0.2 + 40e6 * (time - params.RISE_S), 0.2, 0.7)
@@ -142,11 +200,22 @@ def write_runs(folder, droop=-200.0, feedthrough=0.02, ratio=0.25, slope=0.03):
     save_pairs(folder / "buffer.txt", time, out, out, copy)
 
 
+def write_runs(folder, droop=-200.0, ratio=0.25, slope=0.03, kick=0.03, from_mid=0.003, from_well=0.006):
+    write_small_signal(folder, ratio, from_mid, from_well)
+    write_hold(folder, droop, slope)
+    write_holdstep(folder, kick, from_mid, from_well)
+    write_buffer(folder)
+
+
+def measured(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
 def test_parameters_of_known_runs(tmp_path, capsys):
     write_runs(tmp_path)
-    assert params.main([str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    values = {name: float(value) for name, value in printed.items()}
+    assert params.main(["measure", str(tmp_path)]) == 0
+    values = measured(capsys)
     assert list(values) == params.ORDER
     written = dict(line.split(" = ") for line in (tmp_path / "watrail_model.params").read_text().splitlines())
     assert {name: float(value) for name, value in written.items()} == values
@@ -154,13 +223,16 @@ def test_parameters_of_known_runs(tmp_path, capsys):
     assert values["ratio_hf"] == pytest.approx(0.25 / math.sqrt(1 + (50e6 / 1.8e9) ** 2), rel=1e-4)
     assert values["ratio_hold"] == pytest.approx(0.35, rel=1e-4)
     assert values["f_track_hz"] == pytest.approx(1.8e9, rel=0.01)
+    assert values["f_well_hz"] == pytest.approx(5e6, rel=0.01)
+    assert values["feedthrough_mid"] == pytest.approx(0.003, rel=1e-3)
+    assert values["feedthrough_well"] == pytest.approx(0.006, rel=1e-3)
     assert values["tau_divider_s"] == pytest.approx(15e-9, rel=0.01)
     assert values["buffer_gain"] == pytest.approx(0.999, rel=1e-4)
     assert values["pedestal_v"] == pytest.approx(0.002, rel=0.05)
     assert values["pedestal_at_v"] == pytest.approx(0.45, abs=1e-4)
     assert values["pedestal_slope"] == pytest.approx(0.03, rel=0.05)
-    assert values["droop_v_per_s"] == pytest.approx(-200, rel=1e-3)
-    assert values["feedthrough"] == pytest.approx(0.02, rel=1e-3)
+    assert values["droop_v_per_s"] == pytest.approx(-200, rel=0.01)
+    assert values["kickback"] == pytest.approx(0.03, rel=0.01)
     assert values["buffer_offset_v"] == pytest.approx(0.001, abs=1e-5)
     assert values["t_aperture_s"] == pytest.approx(80e-12, rel=0.01)
     assert values["f_buffer_hz"] == pytest.approx(1 / (2 * math.pi * 5e-9), rel=0.01)
@@ -168,31 +240,71 @@ def test_parameters_of_known_runs(tmp_path, capsys):
     assert values["t_bias_s"] == pytest.approx(30e-9 * math.log(20), rel=0.01)
 
 
-def test_droop_and_feedthrough_keep_their_sign(tmp_path, capsys):
-    write_runs(tmp_path, droop=300.0, feedthrough=-0.03, slope=-0.05)
-    assert params.main([str(tmp_path)]) == 0
-    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(values["droop_v_per_s"]) == pytest.approx(300, rel=1e-3)
-    assert float(values["feedthrough"]) == pytest.approx(-0.03, rel=1e-3)
-    assert float(values["pedestal_slope"]) == pytest.approx(-0.05, rel=0.05)
+def test_signs_are_kept(tmp_path, capsys):
+    write_runs(tmp_path, droop=300.0, slope=-0.05, kick=-0.02, from_mid=-0.004, from_well=-0.002)
+    assert params.main(["measure", str(tmp_path)]) == 0
+    values = measured(capsys)
+    assert values["droop_v_per_s"] == pytest.approx(300, rel=0.01)
+    assert values["pedestal_slope"] == pytest.approx(-0.05, rel=0.05)
+    assert values["kickback"] == pytest.approx(-0.02, rel=0.01)
+    assert values["feedthrough_mid"] == pytest.approx(-0.004, rel=1e-3)
+    assert values["feedthrough_well"] == pytest.approx(-0.002, rel=1e-3)
 
 
-@pytest.mark.parametrize("spoilt", ["ac_track.txt", "ac_mid.txt", "ac_hold.txt", "hold.txt", "buffer.txt"])
+def test_kickback_leaves_the_feedthrough_out(tmp_path):
+    # the holdstep row's own figure, on the same waveform, takes the well's move for kickback
+    write_holdstep(tmp_path, kick=0.03, from_mid=0.003, from_well=0.006)
+    time, wave = meas.held_columns(tmp_path / "holdstep.txt")
+    holds = meas.holds_after_ready(time, wave)
+    assert meas.kickback(time, wave, holds, 1e-9, 1e-9) > 0.05
+    kick = params.kick(tmp_path / "holdstep.txt", tmp_path / "holdstep_paths.txt", 0.003, 0.006)
+    assert kick["kickback"] == pytest.approx(0.03, rel=0.01)
+    kick = params.kick(tmp_path / "holdstep.txt", tmp_path / "holdstep_paths.txt", 0.003, 0.003)
+    assert kick["kickback"] != pytest.approx(0.03, rel=0.1)
+
+
+@pytest.mark.parametrize("spoilt", ["ac_track.txt", "ac_mid.txt", "ac_hold.txt", "ac_from_mid.txt", "ac_from_well.txt",
+                                    "hold.txt", "holdstep.txt", "holdstep_paths.txt", "buffer.txt"])
 def test_a_garbled_or_missing_run_fails(tmp_path, capsys, spoilt, cases):
     write_runs(tmp_path)
     shutil.copy(cases / "garbled.txt", tmp_path / spoilt)
-    assert params.main([str(tmp_path)]) == 1
+    assert params.main(["measure", str(tmp_path)]) == 1
     assert "error" in capsys.readouterr().err
     (tmp_path / spoilt).unlink()
-    assert params.main([str(tmp_path)]) == 1
+    assert params.main(["measure", str(tmp_path)]) == 1
     assert not (tmp_path / "watrail_model.params").exists()
 
 
-def test_a_rail_step_that_never_reaches_mid_fails(tmp_path, capsys):
+def test_paths_off_the_holdstep_time_points_fail(tmp_path, capsys):
     write_runs(tmp_path)
-    time, wave = meas.read_columns(tmp_path / "hold.txt", ["out", "hold", "mid", "phi"])
-    save_pairs(tmp_path / "hold.txt", time, wave["out"], wave["hold"], np.full_like(time, 0.45), wave["phi"])
-    assert params.main([str(tmp_path)]) == 1
+    time, paths = meas.read_columns(tmp_path / "holdstep_paths.txt", ["mid", "well", "vssa"])
+    save_pairs(tmp_path / "holdstep_paths.txt", time[::2], paths["mid"][::2], paths["well"][::2], paths["vssa"][::2])
+    assert params.main(["measure", str(tmp_path)]) == 1
+    assert "time points" in capsys.readouterr().err
+
+
+def test_a_hold_run_without_a_level_change_fails(tmp_path, capsys):
+    write_runs(tmp_path)
+    time, wave = meas.read_columns(tmp_path / "hold.txt", ["out", "hold", "phi", "vssa"])
+    flat = np.where(time > 2.1e-6, wave["hold"] - 0.0125, wave["hold"])
+    save_pairs(tmp_path / "hold.txt", time, wave["out"], flat, wave["phi"], wave["vssa"])
+    assert params.main(["measure", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("ratio_hf, expected", [(0.25 * 10 ** (0.7 / 20), 0.7), (0.25 * 10 ** (-0.05 / 20), -0.05)])
+def test_flatness_of_the_model_ratios(tmp_path, capsys, ratio_hf, expected):
+    (tmp_path / "watrail_model.params").write_text(f"ratio_dc = 2.5e-01\nratio_hf = {ratio_hf:.6e}\nkickback = 3e-2\n")
+    assert params.main(["flatness", str(tmp_path / "watrail_model.params")]) == 0
+    assert measured(capsys)["flat_db"] == pytest.approx(expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("text", ["ratio_dc = 2.5e-01\n", "ratio_dc = 2.5e-01\nratio_hf = 0.25.1\n",
+                                  "ratio_dc = 0\nratio_hf = 2.5e-01\n", "ratio_dc 2.5e-01\nratio_hf = 2.5e-01\n"])
+def test_flatness_fails_on_a_missing_or_garbled_ratio(tmp_path, capsys, text):
+    (tmp_path / "watrail_model.params").write_text(text)
+    assert params.main(["flatness", str(tmp_path / "watrail_model.params")]) == 1
+    assert params.main(["flatness", str(tmp_path / "absent.params")]) == 1
+    assert "error" in capsys.readouterr().err
 
 
 def aliased_run(path, amplitude):

@@ -23,10 +23,10 @@ from watrail_meas import MeasureError, aliased_amplitude, dip, fold, held_sample
 ROOT = Path(__file__).resolve().parents[1]
 ALIAS = 100e3
 AMPLITUDE = 0.05
-WORKERS = 3
+WORKERS = 2
 
 MODEL_TONES = [10e6, 20e6, 50e6, 100e6, 200e6, 300e6, 400e6, 500e6, 700e6, 1e9, 1.4e9, 2e9]
-TRANSISTOR_TONES = [100e6, 400e6, 1e9, 2e9]
+TRANSISTOR_TONES = [100e6, 200e6, 400e6, 700e6, 1e9, 1.4e9, 2e9]
 
 DROOP = 0.02
 DROOP_WIDTH = 50e-9

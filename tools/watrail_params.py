@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Values of the real-number model (rtl/watrail_model.sv) from the block simulations that
-bench/model_params.sh runs: bench/model_ac.sp, model_hold.sp and model_buffer.sp.
+bench/model_params.sh runs: bench/model_ac.sp, model_hold.sp, holdstep.sp and model_buffer.sp.
 
-Writes FOLDER/watrail_model.params as "name = value" lines and prints the same lines.
+measure: writes FOLDER/watrail_model.params as "name = value" lines and prints the same lines.
+flatness: the divider's flatness that the model's ratios give, 50 MHz against 1 kHz.
 """
 
 import argparse
@@ -12,10 +13,18 @@ from pathlib import Path
 
 import numpy as np
 
-from watrail_meas import MeasureError, falling_edges, read_columns, rising_edges, window_mean
+from watrail_meas import (MeasureError, falling_edges, held_columns, holds_after_ready, kickback, read_columns,
+                          rising_edges, window_mean)
 
 # timeline of bench/model_hold.sp
 RAIL_STEP_S = 1.6e-6
+
+# feedthrough in hold, where the buffer still follows HOLD and the probe's current leaves VSSA quiet
+FEEDTHROUGH_HZ = 1e6
+
+# kickback from 1 ns after PHI falls to 1 ns before the track edge, as the holdstep row takes it
+KICK_DELAY_S = 1e-9
+KICK_LEAD_S = 1e-9
 
 # timeline of bench/model_buffer.sp
 ENABLE_S = 100e-9
@@ -73,36 +82,47 @@ def step_time_constant(time, value, start, stop, window=50e-9):
     return (times[1] - times[0]) / math.log(9)
 
 
-def slope_extreme(time, value, start, stop, sign):
-    """Steepest slope of one sign (+1 rising, -1 falling) between start and stop, as a magnitude."""
+def edge_slew(time, value, start, stop, sign, window=50e-9):
+    """Steepest slope of the edge of one sign (+1 rising, -1 falling) between start and stop, as a
+    magnitude, taken between its 10 % and 90 % crossings.
+
+    The input step couples a spike of a few mV straight onto OUT, steeper than the slew, so the
+    first 10 % of the swing is left out.
+    """
     time, value = np.asarray(time, float), np.asarray(value, float)
-    inside = np.nonzero((time >= start) & (time <= stop))[0]
-    if inside.size < 3:
-        raise MeasureError(f"too few points between {start:g} s and {stop:g} s")
-    rate = sign * np.diff(value[inside]) / np.diff(time[inside])
-    steepest = float(np.max(rate))
-    if steepest <= 0:
+    initial = window_mean(time, value, start - window, start)
+    final = window_mean(time, value, stop - window, stop)
+    if sign * (final - initial) <= 0:
         raise MeasureError(f"no {'rising' if sign > 0 else 'falling'} edge between {start:g} s and {stop:g} s")
-    return steepest
+    inside = (time >= start) & (time <= stop)
+    crossings = rising_edges if sign > 0 else falling_edges
+    low = crossings(time[inside], value[inside], initial + 0.1 * (final - initial))
+    high = crossings(time[inside], value[inside], initial + 0.9 * (final - initial))
+    if not low or not high or high[-1] <= low[0]:
+        raise MeasureError(f"the edge after {start:g} s does not pass 10 % and then 90 % of its swing")
+    between = np.nonzero((time >= low[0]) & (time <= high[-1]))[0]
+    if between.size < 3:
+        raise MeasureError(f"too few points on the edge after {start:g} s")
+    return float(np.max(sign * np.diff(value[between]) / np.diff(time[between])))
 
 
 def slew_rate(time, value, rise, fall):
     """The lower of the rising slew in window rise and the falling slew in window fall."""
-    up = slope_extreme(time, value, *rise, +1)
-    down = slope_extreme(time, value, *fall, -1)
+    up = edge_slew(time, value, *rise, +1)
+    down = edge_slew(time, value, *fall, -1)
     return min(up, down), up, down
 
 
-def settle_time(time, value, start, final, band):
-    """Time from start until value stays within a relative band around final."""
+def settle_time(time, value, start, final, band, stop=None):
+    """Time from start until value stays within a relative band around final, up to stop."""
     time, value = np.asarray(time, float), np.asarray(value, float)
     if final == 0:
         raise MeasureError("the final value is zero, so a relative band means nothing")
-    after = time >= start
-    outside = np.nonzero(after & (np.abs(value / final - 1) > band))[0]
+    within = (time >= start) & (time <= (time[-1] if stop is None else stop))
+    outside = np.nonzero(within & (np.abs(value / final - 1) > band))[0]
     if outside.size == 0:
         raise MeasureError(f"the waveform is already settled at {start:g} s, so no start is seen")
-    if outside[-1] == time.size - 1:
+    if outside[-1] == np.nonzero(within)[0][-1]:
         raise MeasureError("the waveform never settles")
     return float(time[outside[-1] + 1] - start)
 
@@ -136,25 +156,31 @@ def hold_edges(time, phi):
     return falling_edges(time, phi, level), rising_edges(time, phi, level)
 
 
-def small_signal(track_path, mid_path, hold_path):
-    frequency, track = read_columns(track_path, ["track", "pad"])
+def small_signal(track_path, mid_path, hold_path, from_mid_path, from_well_path):
+    frequency, track = read_columns(track_path, ["track", "pad", "well"])
     mid_frequency, mid = read_columns(mid_path, ["impedance"])
     hold_frequency, hold = read_columns(hold_path, ["hold_ratio"])
+    from_mid_frequency, from_mid = read_columns(from_mid_path, ["from_mid"])
+    from_well_frequency, from_well = read_columns(from_well_path, ["from_well"])
     values = {
         "ratio_dc": value_at(frequency, track["track"], 1e3),
         "ratio_hf": value_at(frequency, track["track"], 50e6),
         "ratio_hold": value_at(hold_frequency, hold["hold_ratio"], 200e6),
         "buffer_gain": value_at(frequency, track["pad"], 100e3),
+        "feedthrough_mid": value_at(from_mid_frequency, from_mid["from_mid"], FEEDTHROUGH_HZ),
+        "feedthrough_well": value_at(from_well_frequency, from_well["from_well"], FEEDTHROUGH_HZ),
     }
     values["f_track_hz"] = corner(frequency, track["track"], values["ratio_hf"])
+    values["f_well_hz"] = corner(frequency, track["well"], value_at(frequency, track["well"], 1e3))
     impedance = mid["impedance"]
     values["tau_divider_s"] = 1 / (2 * math.pi * corner(mid_frequency, impedance, value_at(mid_frequency, impedance, 1e3)))
     return values
 
 
 def held(hold_path, buffer_gain):
-    """Values of the sampler in hold, from the second hold of bench/model_hold.sp."""
-    time, wave = read_columns(hold_path, ["out", "hold", "mid", "phi"])
+    """Values of the sampler in hold, from the second hold of bench/model_hold.sp, HOLD against VSSA."""
+    time, wave = read_columns(hold_path, ["out", "hold", "phi", "vssa"])
+    wave["held"] = wave["hold"] - wave["vssa"]
     falls, _ = hold_edges(time, wave["phi"])
     edge = next((fall for fall in falls if 0.5e-6 < fall < RAIL_STEP_S), None)
     if edge is None:
@@ -162,33 +188,43 @@ def held(hold_path, buffer_gain):
     later = next((fall for fall in falls if RAIL_STEP_S < fall), None)
     if later is None or time[-1] < later + 200e-9:
         raise MeasureError(f"{hold_path}: no hold after the rail step is measured")
-    mean = lambda name, start, stop: window_mean(time, wave[name], start, stop)
-    level = mean("hold", edge - 10e-9, edge - 2e-9)
-    level_change = mean("hold", later - 10e-9, later - 2e-9) - level
+    mean = lambda start, stop: window_mean(time, wave["held"], start, stop)
+    level = mean(edge - 10e-9, edge - 2e-9)
+    level_change = mean(later - 10e-9, later - 2e-9) - level
     if abs(level_change) < 1e-3:
         raise MeasureError(f"{hold_path}: HOLD moved by {1e3 * level_change:.3g} mV between the hold edges")
     quiet = (edge + 150e-9, RAIL_STEP_S - 50e-9)
-    before = (RAIL_STEP_S - 150e-9, RAIL_STEP_S - 50e-9)
-    after = (RAIL_STEP_S + 100e-9, RAIL_STEP_S + 200e-9)
-    if time[-1] < after[1]:
-        raise MeasureError(f"{hold_path}: the run ends before the hold after the rail step is measured")
-    droop = line_slope(time, wave["hold"], *quiet)
+    droop = line_slope(time, wave["held"], *quiet)
     # the step across each hold edge, less the droop between the two windows
-    step_at = lambda fall: (mean("hold", fall + 100e-9, fall + 200e-9) - mean("hold", fall - 10e-9, fall - 2e-9)
-                            - droop * 156e-9)
-    mid_step = mean("mid", *after) - mean("mid", *before)
-    if abs(mid_step) < 1e-3:
-        raise MeasureError(f"{hold_path}: MID moved by {1e3 * mid_step:.3g} mV at the rail step")
-    hold_step = mean("hold", *after) - mean("hold", *before) - droop * (after[0] - before[0])
+    step_at = lambda fall: mean(fall + 100e-9, fall + 200e-9) - mean(fall - 10e-9, fall - 2e-9) - droop * 156e-9
     return {
         "pedestal_v": step_at(edge),
         "pedestal_at_v": level,
         "pedestal_slope": (step_at(later) - step_at(edge)) / level_change,
         "droop_v_per_s": droop,
-        "feedthrough": hold_step / mid_step,
-        "buffer_offset_v": window_mean(time, wave["out"] - buffer_gain * wave["hold"], *before),
+        "buffer_offset_v": window_mean(time, wave["out"] - buffer_gain * wave["held"], *quiet),
         "t_aperture_s": fall_time(time, wave["phi"], edge),
     }
+
+
+def kick(step_path, paths_path, feedthrough_mid, feedthrough_well):
+    """The buffer's kickback from bench/holdstep.sp, by the holdstep row's own measurement, once
+    MID's and the well's feedthrough are taken out of HOLD.
+
+    Each rail step moves the well through the hold, so the row's figure holds both paths as well.
+    The same waveform is taken out of OUT, so that HOLD less OUT at the edge stays as measured.
+    """
+    time, wave = held_columns(step_path)
+    paths_time, paths = read_columns(paths_path, ["mid", "well", "vssa"])
+    if paths_time.shape != time.shape or not np.allclose(paths_time, time, rtol=0, atol=1e-15):
+        raise MeasureError(f"{paths_path}: not on the time points of {step_path}")
+    through = feedthrough_mid * (paths["mid"] - paths["vssa"]) + feedthrough_well * (paths["well"] - paths["vssa"])
+    wave["held"] = wave["held"] - through
+    wave["output"] = wave["output"] - through
+    holds = holds_after_ready(time, wave)
+    if len(holds) < 3:
+        raise MeasureError(f"{step_path}: {len(holds)} whole holds after READY, too few for the kickback")
+    return {"kickback": kickback(time, wave, holds, KICK_DELAY_S, KICK_LEAD_S)}
 
 
 def buffer(buffer_path):
@@ -200,19 +236,22 @@ def buffer(buffer_path):
     return {
         "f_buffer_hz": 1 / (2 * math.pi * tau),
         "slew_v_per_s": slew,
-        "t_bias_s": settle_time(time, wave["copy"], ENABLE_S, final, 0.05),
+        "t_bias_s": settle_time(time, wave["copy"], ENABLE_S, final, 0.05, SMALL_STEP_S),
     }
 
 
-ORDER = ["ratio_dc", "ratio_hf", "ratio_hold", "tau_divider_s", "f_track_hz", "t_aperture_s", "pedestal_v", "pedestal_at_v",
-         "pedestal_slope", "droop_v_per_s",
-         "feedthrough", "buffer_gain", "buffer_offset_v", "f_buffer_hz", "slew_v_per_s", "t_bias_s"]
+ORDER = ["ratio_dc", "ratio_hf", "ratio_hold", "tau_divider_s", "f_track_hz", "f_well_hz", "feedthrough_mid",
+         "feedthrough_well", "t_aperture_s", "pedestal_v", "pedestal_at_v", "pedestal_slope", "droop_v_per_s", "kickback",
+         "buffer_gain", "buffer_offset_v", "f_buffer_hz", "slew_v_per_s", "t_bias_s"]
 
 
 def measure(folder):
     folder = Path(folder)
-    values = small_signal(folder / "ac_track.txt", folder / "ac_mid.txt", folder / "ac_hold.txt")
+    values = small_signal(folder / "ac_track.txt", folder / "ac_mid.txt", folder / "ac_hold.txt",
+                          folder / "ac_from_mid.txt", folder / "ac_from_well.txt")
     values |= held(folder / "hold.txt", values["buffer_gain"])
+    values |= kick(folder / "holdstep.txt", folder / "holdstep_paths.txt", values["feedthrough_mid"],
+                   values["feedthrough_well"])
     values |= buffer(folder / "buffer.txt")
     for name, value in values.items():
         if not math.isfinite(value):
@@ -220,19 +259,60 @@ def measure(folder):
     return {name: values[name] for name in ORDER}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("folder", help="folder holding the simulations' wrdata files")
-    parser.add_argument("--out", help="parameter file, by default FOLDER/watrail_model.params")
-    arguments = parser.parse_args(argv)
-    try:
-        values = measure(arguments.folder)
-    except MeasureError as error:
-        print(f"watrail_params: error: {error}", file=sys.stderr)
-        return 1
+def read_params(path):
+    """The model's values from a file of "name = value" lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        name, equals, value = line.partition("=")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a line of name = value") from None
+        if not equals or not math.isfinite(values[name.strip()]):
+            raise MeasureError(f"{path}:{number}: not a line of name = value")
+    return values
+
+
+def flatness_db(values):
+    """The divider's gain above its corner against its DC gain, in dB."""
+    missing = [name for name in ("ratio_dc", "ratio_hf") if name not in values]
+    if missing:
+        raise MeasureError(f"no {' or '.join(missing)} among the model's values")
+    if not (values["ratio_dc"] > 0 and values["ratio_hf"] > 0):
+        raise MeasureError("the divider's ratios must be positive")
+    return 20 * math.log10(values["ratio_hf"] / values["ratio_dc"])
+
+
+def run_measure(arguments):
+    values = measure(arguments.folder)
     lines = "".join(f"{name} = {value:.6e}\n" for name, value in values.items())
     Path(arguments.out or Path(arguments.folder) / "watrail_model.params").write_text(lines)
     print(lines, end="")
+
+
+def run_flatness(arguments):
+    print(f"flat_db = {flatness_db(read_params(arguments.params)):.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("measure", help="the model's values from the block runs in FOLDER")
+    one.add_argument("folder", help="folder holding the simulations' wrdata files")
+    one.add_argument("--out", help="parameter file, by default FOLDER/watrail_model.params")
+    one.set_defaults(run=run_measure)
+    two = commands.add_parser("flatness", help="20 log10(ratio_hf / ratio_dc) of a parameter file")
+    two.add_argument("params")
+    two.set_defaults(run=run_flatness)
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except MeasureError as error:
+        print(f"watrail_params: error: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
