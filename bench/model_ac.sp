@@ -8,8 +8,16 @@ vrailsrc rail_src 0 dc {vrail} ac 1
 iprobe 0 xmacro.mid dc 0 ac 0
 iwell 0 xmacro.xsampler.well dc 0 ac 0
 
+* HOLD kept at its track level in hold, where leakage alone would float it hundreds of mV away
+* and move the junction and gate capacitances that the coupling ratios depend on
+vlevel level 0 0
+rlevel level xmacro.hold 1e15
+
 .control
 save xmacro.hold rail out xmacro.mid xmacro.xsampler.well vssa
+op
+let track_level = v(xmacro.hold)
+alter @vlevel[dc] = $&track_level
 
 * rail to hold, pad and the sampler's well
 * Inner nodes are taken against VSSA, which bounces on its package inductance with the
@@ -32,6 +40,7 @@ alter @iprobe[acmag] = 0
 alter @vrailsrc[acmag] = 1
 let logic_level = @vvddd[dc]
 alter @vckrel[dc] = $&logic_level
+alter @rlevel[resistance] = 10meg
 ac dec 50 1k 10g
 let hold_ratio = mag((v(xmacro.mid) - v(vssa)) / v(rail))
 wrdata ac_hold.txt hold_ratio

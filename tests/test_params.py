@@ -34,6 +34,30 @@ def test_corner_needs_a_fall():
         params.level_frequency(frequency, np.full_like(frequency, 0.1), 0.2)
 
 
+@pytest.mark.parametrize("corner", [0.9e9, 2.1e9])
+def test_fitted_pole_of_a_single_pole(corner):
+    frequency = np.logspace(3, 10, 351)
+    assert params.fitted_pole(frequency, pole(frequency, 0.25, corner), 0.25, 100e6, 2e9) == pytest.approx(corner, rel=1e-3)
+
+
+def test_fitted_pole_lies_between_the_poles_of_two():
+    frequency = np.logspace(3, 10, 351)
+    magnitude = pole(frequency, 0.25, 1.5e9) * pole(frequency, 1.0, 6e9)
+    fitted = params.fitted_pole(frequency, magnitude, 0.25, 100e6, 2e9)
+    assert 1.5e9 * 0.9 < fitted < 1.5e9
+    assert params.corner(frequency, magnitude, 0.25) < 1.5e9 * 0.99
+
+
+def test_fitted_pole_needs_a_fall():
+    frequency = np.logspace(3, 10, 351)
+    with pytest.raises(meas.MeasureError):
+        params.fitted_pole(frequency, np.full_like(frequency, 0.25), 0.25, 100e6, 2e9)
+    with pytest.raises(meas.MeasureError):
+        params.fitted_pole(frequency, 0.25 * (1 + frequency / 1e9), 0.25, 100e6, 2e9)
+    with pytest.raises(meas.MeasureError):
+        params.fitted_pole(frequency[:100], pole(frequency[:100], 0.25, 2e9), 0.25, 100e6, 2e9)
+
+
 def test_value_at_must_lie_in_the_sweep():
     frequency = np.logspace(3, 8, 100)
     assert params.value_at(frequency, pole(frequency, 0.25, 1e7), 1e7) == pytest.approx(0.25 / math.sqrt(2), rel=1e-3)

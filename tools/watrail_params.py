@@ -19,6 +19,10 @@ from watrail_meas import (MeasureError, falling_edges, held_columns, holds_after
 # timeline of bench/model_hold.sp
 RAIL_STEP_S = 1.6e-6
 
+# the track pole is fitted over the band that the model's sweep covers, because MID rises there
+# while the switch rolls HOLD off, so no single pole fits the whole response
+TRACK_BAND_HZ = (100e6, 2e9)
+
 # feedthrough in hold, where the buffer still follows HOLD and the probe's current leaves VSSA quiet
 FEEDTHROUGH_HZ = 1e6
 
@@ -59,6 +63,29 @@ def level_frequency(frequency, magnitude, level):
 def corner(frequency, magnitude, reference):
     """Where the magnitude is 3 dB below reference."""
     return level_frequency(frequency, magnitude, reference / math.sqrt(2))
+
+
+def fitted_pole(frequency, magnitude, reference, low, high):
+    """The single pole, over reference, that fits the magnitude best in dB from low to high."""
+    frequency, magnitude = np.asarray(frequency, float), np.asarray(magnitude, float)
+    band = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(band) < 3 or np.any(magnitude[band] <= 0):
+        raise MeasureError(f"too few points between {low:g} and {high:g} Hz to fit a pole")
+    loss = 20 * np.log10(magnitude[band] / reference)
+    error = lambda pole: float(np.sum((loss + 10 * np.log10(1 + (frequency[band] / pole) ** 2)) ** 2))
+    # golden-section search on a log axis, from a tenth of low to a hundred times high
+    ratio = (math.sqrt(5) - 1) / 2
+    left, right = math.log(low / 10), math.log(100 * high)
+    for _ in range(200):
+        inner = right - ratio * (right - left), left + ratio * (right - left)
+        if error(math.exp(inner[0])) < error(math.exp(inner[1])):
+            right = inner[1]
+        else:
+            left = inner[0]
+    pole = math.exp(0.5 * (left + right))
+    if not low / 10 * 1.01 < pole < 100 * high * 0.99:
+        raise MeasureError(f"no pole between {low / 10:g} and {100 * high:g} Hz fits the magnitude")
+    return pole
 
 
 def step_time_constant(time, value, start, stop, window=50e-9):
@@ -170,7 +197,7 @@ def small_signal(track_path, mid_path, hold_path, from_mid_path, from_well_path)
         "feedthrough_mid": value_at(from_mid_frequency, from_mid["from_mid"], FEEDTHROUGH_HZ),
         "feedthrough_well": value_at(from_well_frequency, from_well["from_well"], FEEDTHROUGH_HZ),
     }
-    values["f_track_hz"] = corner(frequency, track["track"], values["ratio_hf"])
+    values["f_track_hz"] = fitted_pole(frequency, track["track"], values["ratio_hf"], *TRACK_BAND_HZ)
     values["f_well_hz"] = corner(frequency, track["well"], value_at(frequency, track["well"], 1e3))
     impedance = mid["impedance"]
     values["tau_divider_s"] = 1 / (2 * math.pi * corner(mid_frequency, impedance, value_at(mid_frequency, impedance, 1e3)))
