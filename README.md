@@ -65,21 +65,25 @@ The project's own rows hold the fixes of the design review (`doc/design_review.r
 | release_no_late_off_grid | 0, at tt | 0 | three release points | met | extracted core | release |
 | release_first_sample | ±1 mV, at tt | -0.25 mV | release mid-way in CKIN low | 0.75 mV | extracted core | release |
 
-The model's row compares the real-number model, with values from block runs at each
-corner, against the transistors on one tone (`doc/model.md`). Its margin is small, and
-`doc/failures/model-agreement.md` gives the three versions run. The sequencer's rows run
-on its RTL, around the model, and on its own place and route with the stock OpenROAD flow
+The model's rows compare the real-number model, with values from block runs at each
+corner, against the transistors on one tone, and hold the divider's flatness that the
+model's own values give (`doc/model.md`). Their figures come from
+`signoff sim signoff/watrail.toml model --corner tt,ss_cold,ff_hot` on the model as
+committed, not from the last whole run, and `doc/failures/model-agreement.md` gives the
+versions run. The sequencer's rows run on its RTL, around the model, and on its own place and route with the stock OpenROAD flow
 (`doc/blocks.md` gives the test's cases and the flow's corners and constraints).
 
 Four planted faults are caught: the buffer layout's pair finger (LVS of the buffer), C2
-with two digits transposed (`divider_compensation`, which moves the model's ratio_hf too),
-the PHIB pull-up at a tenth of its width (`driver_skew`), and the sequencer's state
+with two digits transposed (`divider_compensation`, and `model_divider_flatness` through the
+model's ratio_hf), the PHIB pull-up at a tenth of its width (`driver_skew`), and the sequencer's state
 register without its asynchronous clear (`sequencer_reset`). The patches are in
 `tests/faults/`.
 
 | row | limit | worst | where | margin | bench |
 |---|---|---|---|---|---|
-| model_agreement, model against transistors at 400 MHz | ±0.5 dB | -0.47 dB | ff_hot | 0.03 dB | model |
+| model_agreement, model against transistors at 400 MHz | ±0.5 dB | +0.129 dB | ff_hot | 0.371 dB | model |
+| model_agreement_tight, the same against the model's budget | ±0.2 dB | +0.129 dB | ff_hot | 0.071 dB | model |
+| model_divider_flatness, model's ratio_hf against ratio_dc | ±0.1 dB | -0.046 dB | ff_hot | 0.054 dB | model |
 | sequencer_bench, failed checks around the model | 0 | 0 | tt parameters | met | seqbench |
 | sequencer_reset, outputs unknown after reset | 0 | 0 | 640 input cases | met | seqreset |
 | sequencer_setup_slack | ≥ 0 ns | 9.247 ns | slow corner | 9.247 ns | seqflow |
@@ -132,8 +136,8 @@ and the runs at the crossings of the specification's ranges:
     make crossings
 
 Run the real-number model's records at tt (its aliased gain from 10 MHz to 2 GHz with
-transistor points, and a periodic rail droop rebuilt in equivalent time), and draw their
-pictures in `doc/`. `doc/model.md` describes the model and gives the results:
+transistor points from 100 MHz to 2 GHz, and a periodic rail droop rebuilt in equivalent
+time), and draw their pictures in `doc/`. `doc/model.md` describes the model and gives the results:
 
     make model-sweep
     make model-droop

@@ -86,7 +86,7 @@ recorded in `doc/crossings.md`.
 | wake-up, EN to OUT within 2 mV (us) | 0.53 | 0.53 | 0.53 | ≤ 2 (1 stretch) | extracted core, wakeup |
 | bias current 1 us after enable (uA) | 10.0 | 7.0 | 14.0 | ≥ 4 | extracted, biasstart |
 | active power at 1 MHz (mW) | 0.61 | | | ≤ 2 | extracted core, power |
-| model against transistors, 400 MHz alias (dB) | -0.38 | -0.31 | -0.47 | ±0.5 | model against extracted core, model |
+| model against transistors, 400 MHz alias (dB) | +0.07 | +0.08 | +0.13 | ±0.5 (±0.2, project row) | model against extracted core, `signoff sim` of model at each corner |
 
 The hold-node noise is an estimate from .noise. ngspice has no periodic noise analysis,
 and the kit gives a fully-on nfet_g5v0d10v5 a negative thermal term, so the estimate sums
@@ -104,12 +104,13 @@ with tt parameters (`make model-sweep`), with transistor points (extracted core)
 The gain is the 100 kHz amplitude at OUT over a quarter of the tone, so it includes the
 pad's share of the 50 ns track phase.
 
-| tone (MHz) | 100 | 400 | 1000 | 2000 |
-|---|---|---|---|---|
-| transistors (dB) | -0.29 | -0.45 | -1.48 | -4.13 |
-| model (dB) | -0.62 | -0.84 | -1.91 | -4.70 |
+| tone (MHz) | 100 | 200 | 400 | 700 | 1000 | 1400 | 2000 |
+|---|---|---|---|---|---|---|---|
+| transistors (dB) | -0.28 | -0.28 | -0.40 | -0.83 | -1.35 | -2.25 | -3.66 |
+| model (dB) | -0.17 | -0.18 | -0.33 | -0.71 | -1.30 | -2.32 | -3.98 |
 
-The model reads 0.33 to 0.57 dB low over this range (`doc/model.md`).
+The model is within 0.12 dB of the transistors from 100 MHz to 1.4 GHz and reads 0.32 dB
+low at 2 GHz (`doc/model.md`).
 
 ![Aliased gain against frequency](model_sweep.png)
 
@@ -195,8 +196,8 @@ The divider and the clock driver are not drawn yet.
   corner is about 0.09 dB high (from the capacitance ratio, not simulated).
 - The hold-node noise is an estimate, not a periodic noise analysis.
 - OUT spikes to about 1.2 V for under 5 ns at wake-up, before READY.
-- The model reads 0.31 to 0.47 dB low at 400 MHz against the transistors, inside its
-  ±0.5 dB row, and 0.57 dB low at 2 GHz.
+- The model reads 0.07 to 0.13 dB high at 400 MHz against the transistors, inside its
+  ±0.2 dB row, and 0.32 dB low at 2 GHz.
 - The sequencer leaks about 0.75 uA from VDDD at the fast, hot corner.
 - The pass gate's PMOS never conducts at the 0.4 to 0.5 V input and serves only charge
   balance.

@@ -2,72 +2,107 @@
 
 `rtl/watrail_model.sv` models the analog macro in SystemVerilog reals around the sequencer
 `rtl/watrail_seq.sv`, with the sequencer's ports plus RAIL (a real input) and OUT (a real
-output). It advances its equations every 10 ps. Its 16 analog values are read by name from
+output). It advances its equations every 10 ps. Its 19 analog values are read by name from
 a file of `name = value` lines (parameter PARAMS, by default `watrail_model.params`), and
 the model stops if one is missing. Every value comes from block simulations of the
-transistors at the corner in question, and none is typed in.
+transistors at the corner in question, and none is typed in. Inner voltages (MID, HOLD,
+WELL) are taken against VSSA, because the hold capacitor holds HOLD against VSSA and
+VSSA bounces on its package inductance. OUT is taken against the pad's ground.
 
 ## Equations
 
-PHI is CKIN or not CK_RELEASE while EN_ANALOG is asserted, as in the clock driver.
+PHI is CKIN or not CK_RELEASE, as in the clock driver, so it is high while the macro sleeps
+and until the sequencer releases the clock.
 
 | stage | equation |
 |---|---|
 | divider | C dMID/dt = C1 dRAIL/dt + (ratio_dc · RAIL − MID) / (R1 ‖ R2). While the switch conducts, C includes Chold, so C1/C = ratio_hf and the time constant is tau_divider_s. With the switch open, C1/C = ratio_hold and the time constant is tau_divider_s · ratio_hf / ratio_hold |
+| well | WELL follows RAIL through a single pole at f_well_hz, asleep and awake |
 | track edge (PHI rises) | MID and HOLD share their charge: MID becomes (1 − k) MID + k HOLD, with k = 1 − ratio_hf / ratio_hold, Chold's part of C |
 | track (PHI high) | HOLD follows MID through a single pole at f_track_hz |
 | hold edge (PHI falls) | HOLD keeps tracking for t_aperture_s, and the held value is its mean over that time, plus pedestal_v + pedestal_slope · (mean − pedestal_at_v) |
-| hold (PHI low) | HOLD moves at droop_v_per_s, plus feedthrough times each change of MID |
+| hold (PHI low) | dHOLD = droop_v_per_s · dt + feedthrough_mid · dMID + feedthrough_well · dWELL + kickback · d(OUT − HOLD) |
 | buffer | OUT approaches buffer_gain · HOLD + buffer_offset_v through a single pole at f_buffer_hz, at no more than slew_v_per_s, from t_bias_s after EN_ANALOG |
-| asleep (EN_ANALOG low) | HOLD equals MID and OUT is 0 V |
+| asleep (EN_ANALOG low) | MID and HOLD equal RAIL (footswitch open, PHI high) and OUT is 0 V |
+
+The kickback term is the charge that the buffer's input pair moves onto HOLD as its
+imbalance settles. Over a hold in which OUT settles onto HOLD, it moves HOLD by
+kickback · (HOLD − OUT at the hold edge), with the buffer's own settling (a few to 20 ns).
+The term acts on the change of OUT − HOLD from the step before, so it starts from the
+imbalance before the pedestal, which model_hold.sp measures with its own kickback already
+in it. Where OUT follows HOLD the term is zero, and where OUT stands still it divides the
+other moves by 1 + kickback.
+
+On waking, the footswitch closes with PHI still high, so MID and HOLD fall together from
+RAIL with the divider's time constant, and OUT stays at 0 V until t_bias_s.
 
 ## Parameters
 
-`bench/model_params.sh` runs three decks through the header and cells of the corner and
-writes `watrail_model.params` in its own folder. `tools/watrail_params.py` takes the
-values from the decks' waveforms.
+`bench/model_params.sh` runs four decks through the header and cells of the corner and
+writes `watrail_model.params` in its own folder. Three are the model's own, and the fourth
+is the holdstep bench of the hold_coupling_step row. All four use the harnesses' supply
+network (VDDA and VDDD through 1 ohm and 0.5 nH, VSSA through 0.5 ohm and 0.5 nH).
+`tools/watrail_params.py measure` takes the values from the decks' waveforms.
 
 | parameter | deck | measurement |
 |---|---|---|
 | ratio_dc | model_ac.sp | HOLD over RAIL at 1 kHz, awake and tracking |
 | ratio_hf | model_ac.sp | HOLD over RAIL at 50 MHz |
 | ratio_hold | model_ac.sp | MID over RAIL at 200 MHz with the clock released and CKIN low (hold) |
-| f_track_hz | model_ac.sp | where HOLD over RAIL is 3 dB below ratio_hf |
 | tau_divider_s | model_ac.sp | 1/(2π f) at the 3 dB corner of the impedance at MID, with RAIL quiet |
+| f_track_hz | model_ac.sp | the single pole that fits HOLD over RAIL, over ratio_hf, best in dB from 100 MHz to 2 GHz |
+| f_well_hz | model_ac.sp | 3 dB corner of WELL over RAIL |
+| feedthrough_mid | model_ac.sp | real part of HOLD over MID at 1 MHz in hold, with a current driven into MID and RAIL quiet |
+| feedthrough_well | model_ac.sp | real part of HOLD over WELL at 1 MHz in hold, with a current driven into the well and RAIL quiet |
 | buffer_gain | model_ac.sp | OUT over HOLD at 100 kHz |
 | pedestal_v | model_hold.sp | HOLD 100 to 200 ns after the hold edge less HOLD in the last 10 ns of track, the droop taken out, DC rail, clock released |
 | pedestal_at_v | model_hold.sp | HOLD in the last 10 ns of that track |
 | pedestal_slope | model_hold.sp | change of the pedestal between that hold edge and the next, after a 50 mV rail step, over the change of HOLD |
 | droop_v_per_s | model_hold.sp | slope of HOLD in the same hold, fitted from 150 ns after the edge to 50 ns before the rail step |
-| feedthrough | model_hold.sp | change of HOLD over the change of MID across a 50 mV rail step in hold, the droop taken out |
-| buffer_offset_v | model_hold.sp | mean of OUT − buffer_gain · HOLD in hold |
+| buffer_offset_v | model_hold.sp | mean of OUT − buffer_gain · HOLD over the same span |
 | t_aperture_s | model_hold.sp | PHI 90 % to 10 % fall time at the hold edge |
+| kickback | holdstep.sp | the holdstep row's measurement (HOLD's move from 1 ns after PHI falls to the end of each hold, regressed on HOLD − OUT 1 ns after PHI falls) once feedthrough_mid · MID + feedthrough_well · WELL is taken out of HOLD and OUT alike |
 | f_buffer_hz | model_buffer.sp | 1/(2π τ), with τ the 10 % to 90 % time of a 10 mV step over ln 9, buffer and bias alone with 1 pF on each side |
-| slew_v_per_s | model_buffer.sp | the lower of the steepest rise and fall of OUT on a step between 0.2 and 0.7 V |
-| t_bias_s | model_buffer.sp | from ENA to the last time the bias copy current is more than 5 % from its final value |
+| slew_v_per_s | model_buffer.sp | the lower of the steepest rise and fall of OUT on a step between 0.2 and 0.7 V, between each edge's 10 % and 90 % crossings |
+| t_bias_s | model_buffer.sp | from ENA to the last time before the first step that the bias copy current is more than 5 % from its final value |
 
-The values below come from the three runs of `signoff sim signoff/watrail.toml model
---corner X -j 1` (X being tt, ss_cold and ff_hot) on the design as committed, with the
-sampler, buffer and bias extracted.
+The track response is not a single pole. Above 100 MHz MID rises as the switch's branch
+weakens, while the switch rolls HOLD off, so the 3 dB point (2.18 GHz at tt) overstates the
+loss that the sweep's band sees. The feedthrough ratios are read at 1 MHz, where the buffer
+still follows HOLD, so the kickback term does not act on them. In the hold-mode runs HOLD is
+kept at its track level through 10 Mohm, because leakage alone would leave it hundreds of
+millivolts away and move the capacitances behind the ratios. The holdstep bench's rail
+steps move the well during the holds, which couples as much onto HOLD as the kickback, so
+both feedthrough paths are taken out before the regression (`doc/failures/model-kickback-well.md`).
+
+The values below come from `signoff sim signoff/watrail.toml model --corner tt,ss_cold,ff_hot -j 2`
+on the design as committed with this document, with the sampler, buffer and bias extracted.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ratio_dc | 0.24994 | 0.24990 | 0.24999 |
-| ratio_hf | 0.24991 | 0.25121 | 0.24866 |
-| ratio_hold | 0.35404 | 0.35482 | 0.35315 |
+| ratio_dc | 0.24994 | 0.24990 | 0.24998 |
+| ratio_hf | 0.24992 | 0.25122 | 0.24867 |
+| ratio_hold | 0.35422 | 0.35503 | 0.35330 |
 | tau_divider_s (ns) | 15.18 | 18.72 | 11.91 |
-| f_track_hz (MHz) | 1854 | 1868 | 1926 |
-| t_aperture_s (ps) | 125 | 115 | 134 |
-| pedestal_v (mV) | 2.08 | 1.21 | 3.14 |
-| pedestal_at_v (V) | 0.4508 | 0.4062 | 0.4955 |
-| pedestal_slope | 0.0085 | 0.0134 | 0.0035 |
-| droop_v_per_s (V/s) | 2.6 | 1.6 | −10.0 |
-| feedthrough (%) | 2.52 | 2.33 | 2.70 |
+| f_track_hz (MHz) | 2052 | 2099 | 2111 |
+| f_well_hz (MHz) | 4.51 | 3.77 | 5.57 |
+| feedthrough_mid (%) | 0.271 | 0.244 | 0.302 |
+| feedthrough_well (%) | 0.574 | 0.542 | 0.605 |
+| t_aperture_s (ps) | 125 | 116 | 136 |
+| pedestal_v (mV) | −2.46 | −2.73 | −2.13 |
+| pedestal_at_v (V) | 0.4507 | 0.4061 | 0.4954 |
+| pedestal_slope | 0.0100 | 0.0160 | 0.0088 |
+| droop_v_per_s (V/s) | 2.8 | 1.6 | −9.6 |
+| kickback (%) | 3.28 | 2.62 | 4.20 |
 | buffer_gain | 0.99961 | 0.99958 | 0.99966 |
-| buffer_offset_v (mV) | 0.25 | 0.39 | 0.04 |
-| f_buffer_hz (MHz) | 34.1 | 24.6 | 45.5 |
-| slew_v_per_s (V/us) | 48.5 | 43.7 | 52.1 |
-| t_bias_s (ns) | 97.7 | 105.6 | 89.5 |
+| buffer_offset_v (mV) | 0.36 | 0.48 | 0.18 |
+| f_buffer_hz (MHz) | 36.4 | 26.0 | 48.4 |
+| slew_v_per_s (V/us) | 37.7 | 30.2 | 50.4 |
+| t_bias_s (ns) | 97.5 | 105.4 | 89.4 |
+
+The pedestal is negative since VSSA reaches the macro through its package. The PHI edge's
+current lifts VSSA by up to 8 mV as the switch opens, and that bounce is frozen into each
+sample.
 
 ## Agreement with the transistors
 
@@ -76,55 +111,75 @@ The `model` bench (`bench/model.sh`) runs the parameter script, then the model i
 at steps of at most 50 ps), each with a 50 mV, 400 MHz tone on RAIL at the corner's rail
 voltage and CKIN at 0.99975 MHz with 50 ns high. The 100 kHz alias is fitted to each OUT
 waveform over whole periods from the hold that READY follows, by the fit of the alias1g
-bench (`tools/watrail_meas.py agreement`). The row model_agreement holds
-error_db = 20 log10(model / transistors) within ±0.5 dB at every corner.
+bench (`tools/watrail_meas.py agreement`), and error_db = 20 log10(model / transistors).
+The row model_agreement holds it within ±0.5 dB and the project row model_agreement_tight
+within ±0.2 dB, at every corner. The figures are from the run named above.
 
 | corner | model (mV) | transistors (mV) | error_db |
 |---|---|---|---|
-| tt | 11.354 | 11.868 | −0.385 |
-| ss_cold | 11.593 | 12.010 | −0.307 |
-| ff_hot | 11.166 | 11.783 | −0.467 |
+| tt | 12.033 | 11.936 | +0.070 |
+| ss_cold | 12.209 | 12.090 | +0.085 |
+| ff_hot | 11.989 | 11.813 | +0.129 |
 
-Each corner's run takes about 4 to 5 minutes on one thread, of which the transistor run
-takes about 150 s and the three parameter decks about 90 s.
+Each corner's run takes about 7 to 8 minutes on one thread, of which the transistor run
+takes about 3 minutes and the holdstep deck about 2.5 minutes.
 
-The model reads 0.31 to 0.47 dB low, inside the row but with little margin at ff_hot.
-`doc/failures/model-agreement.md` gives the three versions of the model that were run and
-what each changed. The held samples of the transistors come out at about 0.252 of a 400 MHz
-tone at tt, above the small-signal track-mode gain there (0.2435), and the model does not
-reproduce that last 3 %.
+The model reads 0.07 to 0.13 dB high. `doc/failures/model-agreement.md` gives the versions
+of the model that were run and what each changed. Two causes are known, both from transistor runs
+of `bench/model_alias.sp` with HOLD, MID and the well saved, beside Icarus runs of the model
+on altered parameter sets. At 400 MHz the transistors' held value at tt falls about 0.4 %
+below HOLD just before the edge, while the model raises it by its DC pedestal slope (the
+model reads 0.085 dB lower with pedestal_slope set to 0). At ff_hot the holdstep deck gives a
+kickback of 4.20 %, where the same measurement on the 400 MHz waveform gives 3.35 %, about
+0.07 dB of the error.
+
+## Divider flatness
+
+The model bench also prints flat_db = 20 log10(ratio_hf / ratio_dc) from the model's own
+parameters (`tools/watrail_params.py flatness`), the divider's gain above its corner against
+its DC gain as the model carries it. The project row model_divider_flatness holds it within
+±0.1 dB at every corner. It reads −0.001 dB at tt, +0.046 dB at ss_cold and −0.046 dB at
+ff_hot in the run named above.
+
+With the planted fault on C2 (`tests/faults/divider_c2_digits.patch`, two digits of its side
+transposed), `signoff sim signoff/watrail.toml model --corner tt` on a copy of the design
+with the patch applied reads flat_db = +0.653 dB and misses the row, while the
+model still agrees with the transistors (+0.052 dB, since both carry the fault). The fault
+entry `divider_c2_digits_model` names that row.
 
 ## Aliased gain against frequency
 
 `make model-sweep` runs `bench/model_records.toml` at tt. It runs the parameter script,
 then the model at twelve tones and the transistors (`bench/model_alias.sp` at a step of a
-40th of the tone's period, at most 50 ps) at four. Each tone f is sampled at
-(f − 100 kHz) / round(f / 1 MHz), so it aliases to exactly 100 kHz, and the gain is the
-fitted 100 kHz amplitude over 12.5 mV. The figures below are from one `make model-sweep`
-run of the design as committed.
+40th of the tone's period, at most 50 ps) at seven, two runs at a time. Each tone f is
+sampled at (f − 100 kHz) / round(f / 1 MHz), so it aliases to exactly 100 kHz, and the gain
+is the fitted 100 kHz amplitude over 12.5 mV. The figures below are from one
+`make model-sweep` run of the design as committed with this document.
 
 | tone (MHz) | clock (MHz) | model (dB) | transistors (dB) | model − transistors (dB) |
 |---|---|---|---|---|
-| 10 | 0.990000 | −0.410 | | |
-| 20 | 0.995000 | −0.649 | | |
-| 50 | 0.998000 | −0.599 | | |
-| 100 | 0.999000 | −0.617 | −0.289 | −0.328 |
-| 200 | 0.999500 | −0.662 | | |
-| 300 | 0.999667 | −0.726 | | |
-| 400 | 0.999750 | −0.836 | −0.451 | −0.385 |
-| 500 | 0.999800 | −0.959 | | |
-| 700 | 0.999857 | −1.260 | | |
-| 1000 | 0.999900 | −1.911 | −1.479 | −0.432 |
-| 1400 | 0.999929 | −2.983 | | |
-| 2000 | 0.999950 | −4.702 | −4.131 | −0.570 |
+| 10 | 0.990000 | −0.205 |  |  |
+| 20 | 0.995000 | −0.392 |  |  |
+| 50 | 0.998000 | −0.203 |  |  |
+| 100 | 0.999000 | −0.169 | −0.280 | +0.111 |
+| 200 | 0.999500 | −0.184 | −0.280 | +0.096 |
+| 300 | 0.999667 | −0.236 |  |  |
+| 400 | 0.999750 | −0.331 | −0.401 | +0.070 |
+| 500 | 0.999800 | −0.441 |  |  |
+| 700 | 0.999857 | −0.708 | −0.828 | +0.120 |
+| 1000 | 0.999900 | −1.300 | −1.351 | +0.051 |
+| 1400 | 0.999929 | −2.317 | −2.246 | −0.072 |
+| 2000 | 0.999950 | −3.981 | −3.658 | −0.323 |
 
 About −0.4 dB of the gain at low tones is the pad's share of the track time, because OUT
-leaves the held value for 50 ns of each microsecond. The model reads 0.33 dB low at
-100 MHz, and the gap grows with the tone to −0.57 dB at 2 GHz, which is outside the ±0.5 dB
-that the model's row holds at 400 MHz. Above 1 GHz the model's aperture average takes a
-sinc over 125 ps (0.9 dB at 2 GHz), so PHI's 90 % to 10 % fall time may overstate the
-switch's aperture. Between 10 and 50 MHz the model shows a dip of about 0.2 dB. Its cause
-was not examined, and no transistor point was run there.
+leaves the held value for 50 ns of each microsecond, and the kickback gives part of it back.
+From 100 MHz to 1.4 GHz the model is within 0.12 dB of the transistors, reading high by
+0.05 to 0.12 dB up to 1 GHz and 0.07 dB low at 1.4 GHz. At 2 GHz it reads 0.32 dB low,
+outside the ±0.2 dB that the architecture asks of the model there. The model's aperture
+average over PHI's 90 % to 10 % fall (125 ps, a sinc of 0.9 dB at 2 GHz) is the likely
+cause, since the switch closes over only part of that fall. Between 10 and 50 MHz the model
+shows a dip of about 0.2 dB, whose cause was not examined and where no transistor point
+was run.
 
 ![Aliased gain against the tone frequency at tt](model_sweep.png)
 
@@ -132,22 +187,22 @@ was not examined, and no transistor point was run there.
 
 `make model-droop` runs the model at tt for 405 us with a droop on RAIL of 20 mV and 50 ns
 (a raised cosine) every 10 us, and CKIN at 0.99975 MHz. Every tenth hold then lands 2.5 ns
-later on the droop than the one before, so 40 droops sweep it in equivalent time. The rail is rebuilt from OUT
-1 ns before each track edge, less the median of those values, over ratio_dc · buffer_gain,
-and placed at the CKIN fall that started its hold. The figures are from one
-`make model-droop` run of the design as committed.
+later on the droop than the one before, so 40 droops sweep it in equivalent time. The rail
+is rebuilt from OUT 1 ns before each track edge, less the median of those values, over
+ratio_dc · buffer_gain, and placed at the CKIN fall that started its hold. The figures are
+from one `make model-droop` run of the design as committed with this document.
 
 | figure | input | rebuilt from OUT |
 |---|---|---|
-| depth | 20 mV | 19.67 mV |
-| width at half depth | 25 ns | 25.00 ns |
-| centre after the droop start | 25 ns | 24.87 ns |
-| rms error within 50 ns of the centre | | 0.17 mV |
-| rms of the flat part | | 0.037 mV |
+| depth | 20 mV | 20.09 mV |
+| width at half depth | 25 ns | 24.87 ns |
+| centre after the droop start | 25 ns | 24.67 ns |
+| rms error within 50 ns of the centre | | 0.25 mV |
+| rms of the flat part | | 0.031 mV |
 
-Of the 403 holds after READY, 20 fall on the droop. The rebuilt waveform is within 0.40 mV
-of the input shape at every point (computed from the record's rebuilt and input columns),
-since the model's track pole and aperture are far too fast to blur a 50 ns droop.
+Of the 403 holds after READY, 20 fall on the droop. The rebuilt waveform is within 0.48 mV
+of the input shape at every point (computed from the record's rebuilt and input columns).
+The model's track pole and aperture are far too fast to blur a 50 ns droop.
 
 ![Droop rebuilt from OUT in equivalent time at tt](model_droop.png)
 

@@ -31,6 +31,12 @@ below (eight workers, while the model's records ran beside it), one run before t
 
 alias1g, the longest single run, stays under its 15-minute budget on one thread.
 
+The model's parameter script has since taken on the holdstep deck (about 2.5 minutes a
+corner). Timed with `signoff sim` on two threads, the model bench now takes 6.5 to 7.5
+minutes a corner against its 15-minute budget, seqbench 4.5 minutes and `make model-sweep`
+29 minutes. The fault `divider_c2_digits_model` reruns the model bench at every corner, so
+it adds about three model runs to the `faults` check. The whole CI was not rerun with them.
+
 The whole CI (`bash .ci/run` on a fresh clone, with an empty HOME, running `signoff run` on
 all four configurations) took 13 min 27 s of wall time on 8 cores with nothing else
 running. The `spec` check of `signoff/watrail.toml` took 686 s and its `faults` check 71 s.
