@@ -283,3 +283,38 @@ Review of the first circuit
        Other periods and delays were not run.
      - Project row ``wakeup_coincident_edges`` (CKIN rises at 115 ns, on a CLK_SYS
        fall): 0.53 us at tt. Met.
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - D4
+     - The model has no kickback term, its one feedthrough mixes the path from MID with
+       the sampler's filtered well, and asleep it holds MID and HOLD at a quarter of
+       RAIL.
+     - Moderate
+     - A kickback term, kickback · d(OUT − HOLD) in hold, from the holdstep bench with
+       both feedthrough paths taken out; feedthrough from MID and from a well node that
+       follows RAIL through its filter, each from an AC run in hold with HOLD at its
+       held level; MID and HOLD at RAIL and OUT at 0 V asleep. Notes in
+       ``doc/failures/``: model agreement, kickback read with the well, parameter decks.
+     - Project row ``model_agreement_tight`` (±0.2 dB): +0.070, +0.085 and +0.129 dB at
+       tt, ss_cold and ff_hot (``signoff sim`` of model at each corner). Sweep at tt with
+       seven transistor points from 100 MHz to 2 GHz (``make model-sweep``): within
+       0.12 dB to 1.4 GHz, 0.32 dB low at 2 GHz. Met at 400 MHz, open at 2 GHz.
+   * - D9
+     - The C2 fault moves the model's ratio_hf, but no row on a model figure shows it.
+     - Minor
+     - The model bench prints flat_db = 20 log10(ratio_hf / ratio_dc) from the model's
+       own values, and the fault ``divider_c2_digits_model`` names its row.
+     - Project row ``model_divider_flatness`` (±0.1 dB): -0.001, +0.046 and -0.046 dB.
+       With the patch applied, +0.653 dB at tt, so the row fails (``signoff sim`` of
+       model on a patched copy). Met.
