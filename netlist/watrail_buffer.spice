@@ -8,8 +8,8 @@ xmtail TAIL VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=2 ad=1.16 as=2
 * input pair
 * 30 um^2 a device holds the tail kickback on the 1 pF hold node under 3.5 %, and 20/1.5 gives the most gm for that area
 * wells on TAIL to remove the body effect at the 0.4 V input
-xminn MIRROR INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xminp STAGE1 INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xminn MIRROR INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xminp STAGE1 INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 * edge dummies of the common-centroid pair row, every terminal on TAIL
 xmdummy1 TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmdummy2 TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -18,8 +18,14 @@ xmdummy2 TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1.5 nf=1 ad=2.9
 * 15/5 runs at a lower gm/Id than a 1 um load, so its threshold mismatch adds about 1.2 mV rms
 * at the input, against 3.2 mV from the input pair
 * W/L of 3 holds the overdrive near 0.25 V, which keeps the input pair saturated at ff_hot
-xmload1 MIRROR MIRROR LOADS VSSA sky130_fd_pr__nfet_g5v0d10v5 w=15 l=5 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
-xmload2 STAGE1 MIRROR LOADS VSSA sky130_fd_pr__nfet_g5v0d10v5 w=15 l=5 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+* one diffusion of dummy, load1, load2, load2, load1, dummy, so each finger shares both strips
+* with its neighbours and has half of each
+xmload1 MIRROR MIRROR LOADS VSSA sky130_fd_pr__nfet_g5v0d10v5 w=15 l=5 nf=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmload2 STAGE1 MIRROR LOADS VSSA sky130_fd_pr__nfet_g5v0d10v5 w=15 l=5 nf=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* edge dummies of the load row, gate on VSSA and both strips on MIRROR beside the load1 drain,
+* so they carry no current and leave no path round the footswitch
+xmdummy3 MIRROR VSSA MIRROR VSSA sky130_fd_pr__nfet_g5v0d10v5 w=7.5 l=5 nf=1 ad=2.175 as=1.0875 pd=15.58 ps=7.79
+xmdummy4 MIRROR VSSA MIRROR VSSA sky130_fd_pr__nfet_g5v0d10v5 w=7.5 l=5 nf=1 ad=2.175 as=1.0875 pd=15.58 ps=7.79
 
 * second stage
 * nine times the load's W/L at nine times its current, so a balanced pair leaves STAGE1 at the

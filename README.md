@@ -61,17 +61,17 @@ The project's own rows hold the fixes of the design review (`doc/design_review.r
 | pedestal_fast_cold, 30 samples | ±25 mV, ff at -40 C | 16.6 mV | ff_hot at -40 C | 8.4 mV | extracted core | pedestal |
 | vddd_powerdown | ≤ 20 nA, at ff_hot | 0.05 nA | ff_hot | 19.95 nA | extracted core | powerdown |
 | wakeup_coincident_edges, CKIN at 115 ns | ≤ 2 us, at tt | 0.53 us | tt | 1.47 us | extracted core | wakeup |
-| wakeup_out_excess, OUT over HOLD from ENA to READY | ≤ 50 mV | 28.0 mV | ff_hot | 22.0 mV | extracted sampler and bias, buffer schematic | wakeup |
-| wakeup_vbp_undershoot, VBP below its settled level | ≤ 0.3 V | 0.169 V | ss_cold | 0.131 V | extracted sampler and bias, buffer schematic | wakeup |
+| wakeup_out_excess, OUT over HOLD from ENA to READY | ≤ 50 mV | 32.8 mV | ff_hot | 17.2 mV | extracted core | wakeup |
+| wakeup_vbp_undershoot, VBP below its settled level | ≤ 0.3 V | 0.166 V | ss_cold | 0.134 V | extracted core | wakeup |
 | release_ready_on_grid | 1, at tt | 1 | three release points | met | extracted core | release |
 | release_no_late_off_grid | 0, at tt | 0 | three release points | met | extracted core | release |
 | release_first_sample | ±1 mV, at tt | -0.25 mV | release mid-way in CKIN low | 0.75 mV | extracted core | release |
 
 The two wake-up rows came with a new start-up injector in the bias and new power-down
-clamps in the buffer (finding S3). The buffer's layout does not hold its new footswitch and
-clamp yet, so its LVS fails until it is redrawn, and their figures come from
-`signoff sim` of the wakeup bench at the three corners on the buffer's schematic, with the
-sampler and bias extracted.
+clamps in the buffer (finding S3). Their figures come from
+`signoff sim signoff/watrail.toml wakeup --corner tt,ss_cold,ff_hot --samples 0` on the
+redrawn buffer, with the sampler, buffer and bias extracted. The other rows are from the
+last whole run, which had the buffer's earlier drawing.
 
 The model's row compares the real-number model, with values from block runs at each
 corner, against the transistors on one tone (`doc/model.md`). Its margin is small, and
@@ -104,7 +104,7 @@ onto MIRROR), which its LVS catches.
 | configuration | row | limit | tt | ss_cold | ff_hot | DRC, LVS |
 |---|---|---|---|---|---|---|
 | watrail_sampler | track-mode bandwidth | ≥ 400 MHz | 1881 MHz | 1912 MHz | 1937 MHz | 0 errors, match |
-| watrail_buffer | phase margin | ≥ 60 deg | 79.8 deg | 87.6 deg | 73.0 deg | 0 errors, match |
+| watrail_buffer | phase margin | ≥ 60 deg | 77.5 deg | 85.5 deg | 70.6 deg | 0 errors, match |
 | watrail_bias | bias current 1 us after the event | ≥ 4 uA | 10.0 uA | 7.0 uA | 14.0 uA | 0 errors, match |
 
 The hold-node noise is an estimate. ngspice has no periodic noise analysis, and the kit

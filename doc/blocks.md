@@ -19,10 +19,13 @@ At wake-up HOLD falls from RAIL to its track level with the divider's time const
 the bias starts and the buffer's output comes up from VSSA. The bias injector sinks only
 about the reference current, so VBP falls at most 0.17 V below its settled level. The
 buffer's output sink is already on when ENA rises, because STAGE1 starts at VDDA, so OUT
-comes up to HOLD with the loop closed and rises at most 25 mV above it before the clock
-release (wakeup bench at tt, ss_cold and ff_hot, extracted sampler and bias with the
-buffer's schematic). The rows `wakeup_out_excess` and `wakeup_vbp_undershoot` hold both. The
-bias and buffer notes in `doc/failures/` give the earlier behaviour.
+comes up to HOLD with the loop closed. It overshoots HOLD by at most 15.6, 8.8 and 32.8 mV
+as it arrives, within 300 ns of ENA and before the clock release, at tt, ss_cold and ff_hot.
+From ENA to READY the largest excess is 24.4, 22.2 and 32.8 mV, and VBP falls 0.145, 0.166
+and 0.113 V below its settled level. These figures are from
+`signoff sim signoff/watrail.toml wakeup --corner tt,ss_cold,ff_hot --samples 0` with the
+sampler, buffer and bias extracted. The rows `wakeup_out_excess` and `wakeup_vbp_undershoot`
+hold both. The bias and buffer notes in `doc/failures/` give the earlier behaviour.
 
 The sampler's PMOS well sits on RAIL through a low-pass filter (100 kΩ of res_high_po and
 0.3 pF of MIM, a corner near 5 kHz). The well is then quiet at the tone's frequency, so its
@@ -41,12 +44,28 @@ HOLD and VBP join blocks that abut, so their estimates were removed.
 | block | size (um) | matching |
 |---|---|---|
 | watrail_sampler | 56.0 × 29.5 | pass gate and dummy halves mirrored about HOLD |
-| watrail_buffer | 52.0 × 36.6 | input pair of 10/1.5 fingers in the order dummy, INN, INP, INP, INN, dummy in one well on TAIL, mirror loads side by side under it |
+| watrail_buffer | 57.0 × 36.6 | input pair of 10/1.5 fingers in the order dummy, INN, INP, INP, INN, dummy in one well on TAIL; mirror loads of 7.5/5 fingers in one diffusion under it, in the order dummy, xmload1, xmload2, xmload2, xmload1, dummy |
 | watrail_bias | 56.6 × 30.7 | pair row of dummy, B B A B B, dummy over the source resistor |
 
-The buffer's drawing predates its footswitch (xmfoot) and the PMOS clamp on STAGE1, which
-replaced an NMOS clamp to VSSA, so its LVS fails until it is redrawn. The wake-up figures
-above were therefore run on the buffer's schematic.
+The buffer is drawn in three rows. The bottom row holds the footswitch, the load row, the
+output sink and the OUT clamp, and the pair row sits over the load row with both centred on
+the TAIL riser. The top row holds the STAGE1 clamp, the tail source and the output source in
+one VDDA well. The Miller capacitor and the nulling resistor stand on the right, with OUT and ENAB
+on the right edge and INP, INN, ENA and VBP on the left. The load row's dummies have their
+gates on VSSA and both strips on MIRROR, so they carry no current and leave no path round
+the footswitch. In the pair row the two fingers of each device are separate cells, each
+with its own source and drain strips, and the schematic gives them that area.
+
+OUT is 0.5 um wide on metals 2 and 3 from the sink's drains to the capacitor's bottom plate,
+the source's drains and the pin, and VDDA and VSSA are 1 um straps. The pad's largest
+current in the wakeup bench above is about 150 uA (1 pF times OUT's steepest slope). The kit's average limits at a 90 C junction are
+2.8 mA/um on metals 1 and 2, 6.8 mA/um on metal 3 and 0.29 mA for each via1.
+
+The extraction lowers the phase margin from 80.8, 88.5 and 73.9 deg on the schematic to
+77.5, 85.5 and 70.6 deg at tt, ss_cold and ff_hot (`signoff run signoff/watrail_buffer.toml`,
+and its bufloop bench under `signoff sim --schematic`). MIRROR (28 fF of wiring), STAGE1
+(25 fF) and TAIL (50 fF, mostly the pair well) each take 1 to 1.5 deg of that at ff_hot,
+which is what bufloop gains when the net's wiring is struck from the extraction.
 
 C2 was trimmed on the extracted sampler and buffer so that RAIL to HOLD at 50 MHz equals
 the 1 kHz gain at tt. The trackbw bench prints that ratio (`flat_db`), and the project row

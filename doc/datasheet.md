@@ -184,7 +184,7 @@ ff_hot and is included in VDDA.
 | block | size (um) | matching |
 |---|---|---|
 | watrail_sampler | 56.0 × 29.5 | pass gate and dummy halves mirrored about HOLD |
-| watrail_buffer | 52.0 × 36.6 | input pair dummy, INN, INP, INP, INN, dummy in one well on TAIL |
+| watrail_buffer | 57.0 × 36.6 | input pair dummy, INN, INP, INP, INN, dummy in one well on TAIL, mirror loads dummy, A, B, B, A, dummy in one diffusion |
 | watrail_bias | 56.6 × 30.7 | pair row dummy, B B A B B, dummy |
 
 The divider and the clock driver are not drawn yet.
