@@ -23,7 +23,8 @@ wrdata alias.txt v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(vssa)
 * circuit without the sequencer, awake and tracking from bench sources
 source alias1g_reference.cir
 ac dec 20 1k 2g
-let track = mag(v(xmacro.hold) / v(rail))
+* the held voltage is across the hold capacitor, which returns to VSSA
+let track = mag((v(xmacro.hold) - v(vssa)) / v(rail))
 let pad = mag(v(out) / v(xmacro.hold))
 meas ac track_1k find track at = 1k
 meas ac track_1g find track at = 1g

@@ -13,7 +13,8 @@ vrailsrc rail_src 0 dc {vrail} ac 1
 
 .control
 ac dec 50 1k 20g
-let track = mag(v(xmacro.hold) / v(rail))
+* the held voltage is across the hold capacitor, which returns to VSSA
+let track = mag((v(xmacro.hold) - v(vssa)) / v(rail))
 let pad = mag(v(out) / v(xmacro.hold))
 meas ac track_1k find track at = 1k
 meas ac pad_100k find pad at = 100k
