@@ -14,9 +14,9 @@ xr2 MID FOOT VSSA sky130_fd_pr__res_high_po w=2.85 l=42.94
 * compensation, R1 C1 = R2 C2
 * C1 alone, since the sampler's well reaches RAIL only through its 100 kohm filter
 xc1 RAIL MID sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-* C2 is 3 C1 less the load on MID in track, trimmed on the extracted sampler and buffer
-* so that the 50 MHz gain equals the 1 kHz gain at tt
-xc2 MID FOOT sky130_fd_pr__cap_mim_m3_1 w=29.66 l=29.66
+* C2 is 3 C1 less the load on MID in track, trimmed on the project's extraction of the
+* sampler, buffer and bias so that the 50 MHz gain equals the 1 kHz gain at tt
+xc2 MID FOOT sky130_fd_pr__cap_mim_m3_1 w=22.24 l=22.24
 
 * footswitch
 * 400 um in 40 fingers: under 10 ohm at 3.0 V and 85 C, about 5 nA off at ff 85 C

@@ -2,18 +2,21 @@
 .subckt watrail_sampler RAIL MID HOLD PHI PHIB VSSA
 
 * pass gate
-* 24/0.5 in 2 fingers keeps the extracted track bandwidth above 1 GHz at ss, 3.0 V, 85 C with
-* a 1.98 V rail, with 60 % of the channel charge of a 40/0.5, so the residual after the dummy
-* shrinks in the same ratio
-xmn MID PHI HOLD VSSA sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-* At 0.4 to 0.5 V the pmos stays below threshold and carries no signal. 4/0.5 keeps its
-* junctions on HOLD and its gate-to-well charge small.
-xmp MID PHIB HOLD WELL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 30/0.5 in 4 fingers keeps the track bandwidth above 1 GHz at ss, 3.0 V, 85 C with a
+* 1.98 V rail on the 1.8 pF hold capacitor. A 36/0.5 moved the nominal pedestal at
+* ff, -40 C by a further -0.9 mV.
+xmn MID PHI HOLD VSSA sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+* At 0.4 to 0.57 V the pmos stays below threshold and carries no signal. Its p+ on HOLD
+* couples the well's move after a rail step, so two 0.84 um fingers share one HOLD strip,
+* a fifth of the 4/0.5's drain.
+xmp MID PHIB HOLD WELL sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 nf=2 ad=0.4872 as=0.2436 pd=4.52 ps=2.26
 
 * half-size dummies on the hold side
 * source and drain shorted, driven by the opposite phase, so they take back the channel charge
-xmnd HOLD PHIB HOLD VSSA sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmpd HOLD PHI HOLD WELL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* drawn as two 7.5/0.5 halves
+xmnd HOLD PHIB HOLD VSSA sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=31.16 ps=31.16
+* drawn as two 0.42/0.5 halves, the least width the device allows
+xmpd HOLD PHI HOLD WELL sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 
 * pmos well, rail filtered
 * The well sits at the rail's DC level, above every p+ on MID and HOLD, and never on VDDA,
@@ -23,7 +26,8 @@ xrwell RAIL WELL VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 xcwell WELL VSSA sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * hold capacitor
-* 1 pF keeps the buffer's Cgs share of the held step under 3.5 %
-xch HOLD VSSA sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* 1.8 pF, the largest single MIM the kit draws, keeps the buffer's kickback and the
+* well's coupling after a rail step under 3 % of HOLD less OUT at ff_hot
+xch HOLD VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends watrail_sampler
