@@ -3,14 +3,14 @@
 watrail is an on-die supply-noise sampler, a hard macro on SKY130. It watches the 1.8 V
 core rail and reproduces disturbances up to 1 GHz, aliased to about 100 kHz, on an analog
 pad. A compensated divide-by-four brings the rail to a quarter, a CMOS transmission-gate
-sampler with half-size dummies holds it on a 1 pF MIM capacitor, and a unity-gain Miller
+sampler with half-size dummies holds it on a 1.8 pF MIM capacitor, and a unity-gain Miller
 buffer drives the pad. A 1 GHz rail tone sampled at 0.9999 MHz appears on the pad as a
 100 kHz tone at the track-mode gain. The macro sleeps below 100 nA and wakes in about
 0.53 us under a SystemVerilog sequencer.
 
 ```
  RAIL ──┬─[R1 = 3R ‖ C1]──┬── MID ──[TG sampler + dummies]── HOLD ──[buffer, unity gain]── OUT ── 1 pF pad
-        │                 │                 │ PHI, PHIB        │ Chold 1 pF
+        │                 │                 │ PHI, PHIB        │ Chold 1.8 pF
         │            [R2 = R ‖ C2]          │                  │
         │                 FOOT ─[NMOS footswitch, ENA]─ VSSA
  CKIN ──[clock driver: CKIN or not CKREL, level shifter, matched PHI/PHIB drivers]── PHI, PHIB
@@ -95,13 +95,14 @@ onto MIRROR), which its LVS catches.
 
 | configuration | row | limit | tt | ss_cold | ff_hot | DRC, LVS |
 |---|---|---|---|---|---|---|
-| watrail_sampler | track-mode bandwidth | ≥ 400 MHz | 1881 MHz | 1912 MHz | 1937 MHz | 0 errors, match |
+| watrail_sampler | track-mode bandwidth | ≥ 400 MHz | 2061 MHz | 2148 MHz | 2098 MHz | 0 errors, match |
 | watrail_buffer | phase margin | ≥ 60 deg | 79.8 deg | 87.6 deg | 73.0 deg | 0 errors, match |
 | watrail_bias | bias current 1 us after the event | ≥ 4 uA | 10.0 uA | 7.0 uA | 14.0 uA | 0 errors, match |
 
 The hold-node noise is an estimate. ngspice has no periodic noise analysis, and the kit
 gives a fully-on nfet_g5v0d10v5 a negative thermal term, so the estimate sums only the
-device terms that are positive and prints kT/C of the hold capacitor (64 uV) beside it.
+device terms that are positive and prints kT/C of the 1.8 pF hold capacitor (48 uV at
+27 C) beside it.
 
 `doc/datasheet.md` is the macro's datasheet.
 

@@ -6,9 +6,9 @@ reason for each device size beside the device.
 
 | block | ports | function |
 |---|---|---|
-| watrail_divider | RAIL MID FOOT ENA VSSA | R1 of three 5 kΩ res_high_po units, R2 of one, each 2.85 um wide; C1 and C2 on cap_mim_m3_1 with C2 reduced by the load on MID in track, trimmed on the extracted sampler and buffer; 400/0.5 footswitch; ENA keeper gated from RAIL |
+| watrail_divider | RAIL MID FOOT ENA VSSA | R1 of three 5 kΩ res_high_po units, R2 of one, each 2.85 um wide; C1 (22.4 um square) and C2 (22.24 um square) on cap_mim_m3_1, C2 reduced by the load on MID in track and trimmed on the project's extraction of the sampler, buffer and bias; 400/0.5 footswitch; ENA keeper gated from RAIL |
 | watrail_clkdrv | CKIN CKREL ENIN VDDD VDDA VSSA PHI PHIB ENA ENAB | CKIN or not CKREL in 1.8 V gates, cross-coupled shifter, PHI and PHIB from one shifter output; enable shifter that defaults off without VDDD |
-| watrail_sampler | RAIL MID HOLD PHI PHIB VSSA | 24/0.5 NMOS and 4/0.5 PMOS pass gate, half-size dummies on the HOLD side, PMOS well on RAIL through a 100 kΩ and 0.3 pF filter, 1 pF MIM hold capacitor |
+| watrail_sampler | RAIL MID HOLD PHI PHIB VSSA | 30/0.5 NMOS (four fingers) and 1.68/0.5 PMOS (two fingers) pass gate, half-size dummies on the HOLD side (two 7.5/0.5 and two 0.42/0.5 halves), PMOS well on RAIL through a 100 kΩ and 0.3 pF filter, 1.8 pF MIM hold capacitor (30 um square) |
 | watrail_buffer | INP INN OUT VBP ENA ENAB VDDA VSSA | two-stage Miller op-amp, PMOS input pair of 30 um² a device, 0.45 pF Miller capacitor with a res_high_po nulling resistor, output pulled to VSSA in power-down |
 | watrail_bias | ENA ENAB VBP VBN VDDA VSSA | 10 uA beta multiplier with a res_high_po source resistor, start-up with series switches, power-down clamps |
 
@@ -31,20 +31,27 @@ HOLD and VBP join blocks that abut, so their estimates were removed.
 
 | block | size (um) | matching |
 |---|---|---|
-| watrail_sampler | 56.0 × 29.5 | pass gate and dummy halves mirrored about HOLD |
+| watrail_sampler | 63.6 × 33.9 | pass gate and dummy halves mirrored about the group's centre line, a HOLD strip of both switches; clocks, MID and the well leave to the left, HOLD to the right |
 | watrail_buffer | 52.0 × 36.6 | input pair of 10/1.5 fingers in the order dummy, INN, INP, INP, INN, dummy in one well on TAIL, mirror loads side by side under it |
 | watrail_bias | 56.6 × 30.7 | pair row of dummy, B B A B B, dummy over the source resistor |
 
-C2 was trimmed on the extracted sampler and buffer so that RAIL to HOLD at 50 MHz equals
-the 1 kHz gain at tt. The trackbw bench prints that ratio (`flat_db`), and the project row
-`divider_compensation` holds it within ±0.1 dB at every corner.
+C2 is trimmed on the project's extraction of the sampler, buffer and bias
+(`tools/watrail_extract.py`), so that RAIL to HOLD at 50 MHz equals the 1 kHz gain at tt.
+The trackbw bench prints that ratio (`flat_db`), the command bench trackbw_project runs it
+on the project's extraction, and the project row `divider_compensation` holds it within
+±0.1 dB at every corner.
 
-Note that Magic extracts a lone generated 22.4 um MIM with 44.7 fF between its plates
-beyond the device (one gencell, `extract all` and `ext2spice` in a scratch run), which
-looks like the metal4 over the top plate counted against the bottom plate. The extracted
-sampler carries it on HOLD, and the trim includes it. If the silicon lacks it, the
-track-mode gain above the divider's corner is high by about 0.09 dB (from the capacitance
-ratio, not simulated).
+The sampler carries HOLD on few p+ strips, because its PMOS well follows the rail with a
+30 ns time constant and moves during the hold after a rail step. The PMOS is two 0.84 um
+fingers around one shared HOLD strip, and its dummy halves are at the least width of the
+device. HOLD's metal2 bar runs 1.6 um from the well, with the MID bar between them, and
+the well leaves the outer PMOS ring at its far corner. The project's extraction gives
+0.76 fF from HOLD to the well, against 1.63 fF in the first layout.
+
+Note that Magic extracts a generated MIM with about 84 aF/um² between its plates beyond
+the device (79.0 fF on the 30 um hold capacitor), which looks like the metal4 over the top
+plate counted against the bottom plate. The project's extraction drops it, and signoff's
+own extraction, on which the other rows run, keeps it on HOLD.
 
 ## Sequencer
 

@@ -18,7 +18,7 @@ as left in `build/signoff/watrail/spec/values.csv`.
 
 ```
  RAIL ──┬─[R1 = 3R ‖ C1]──┬── MID ──[TG sampler + dummies]── HOLD ──[buffer, unity gain]── OUT ── 1 pF pad
-        │                 │                 │ PHI, PHIB        │ Chold 1 pF
+        │                 │                 │ PHI, PHIB        │ Chold 1.8 pF
         │            [R2 = R ‖ C2]          │                  │
         │                 FOOT ─[NMOS footswitch, ENA]─ VSSA
  CKIN ──[clock driver: CKIN or not CKREL, level shifter, matched PHI/PHIB drivers]── PHI, PHIB
@@ -90,7 +90,8 @@ recorded in `doc/crossings.md`.
 
 The hold-node noise is an estimate from .noise. ngspice has no periodic noise analysis,
 and the kit gives a fully-on nfet_g5v0d10v5 a negative thermal term, so the estimate sums
-only the positive device terms and prints kT/C of the hold capacitor (64 uV) beside it.
+only the positive device terms and prints kT/C of the 1.8 pF hold capacitor (48 uV at
+27 C) beside it.
 
 ![Track-mode response](datasheet_track.png)
 
@@ -178,7 +179,7 @@ ff_hot and is included in VDDA.
 
 | block | size (um) | matching |
 |---|---|---|
-| watrail_sampler | 56.0 × 29.5 | pass gate and dummy halves mirrored about HOLD |
+| watrail_sampler | 63.6 × 33.9 | pass gate and dummy halves mirrored about the group's centre line, a HOLD strip of both switches; clocks, MID and the well leave to the left, HOLD to the right |
 | watrail_buffer | 52.0 × 36.6 | input pair dummy, INN, INP, INP, INN, dummy in one well on TAIL |
 | watrail_bias | 56.6 × 30.7 | pair row dummy, B B A B B, dummy |
 
@@ -189,10 +190,10 @@ The divider and the clock driver are not drawn yet.
 ## Known limits
 
 - The divider and clock driver are simulated as schematics with estimated wire loads.
-- Magic extracts about 45 fF between the plates of the 1 pF hold capacitor beyond the
+- Magic extracts about 79 fF between the plates of the 1.8 pF hold capacitor beyond the
   device, which looks like metal4 over the top plate counted against the bottom plate.
-  The divider's trim includes it. If the silicon lacks it, the gain above the divider's
-  corner is about 0.09 dB high (from the capacitance ratio, not simulated).
+  The divider is trimmed on the project's extraction, which drops it, and the rows that
+  run on Magic's extraction carry it on HOLD.
 - The hold-node noise is an estimate, not a periodic noise analysis.
 - OUT spikes to about 1.2 V for under 5 ns at wake-up, before READY.
 - The model reads 0.31 to 0.47 dB low at 400 MHz against the transistors, inside its
