@@ -5,7 +5,10 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 
 [ "$SIGNOFF_HEADER" -ef header.spice ] || cp "$SIGNOFF_HEADER" header.spice
-[ "$SIGNOFF_NETLIST" -ef cells.spice ] || cp "$SIGNOFF_NETLIST" cells.spice
+# every drawn block on the project's own extraction, as in bench/project_extraction.sh:
+# signoff's carries the plate terms of the hold capacitor on HOLD (signoff/pending)
+python3 "$root/tools/project_cells.py" "$SIGNOFF_NETLIST" "$root" > cells.project.spice
+mv cells.project.spice cells.spice
 
 # decks of the model's own
 for deck in model_ac model_hold model_buffer; do

@@ -1,29 +1,14 @@
 #!/usr/bin/env bash
 # Runs a plain deck with every drawn block on the project's own extraction. signoff
 # refuses the sampler's (signoff/pending), so this command bench stands in for the
-# figures that the sampler's plate terms move.
+# figures that the sampler's plate terms move. The model's bench does the same swap.
 set -euo pipefail
 root=$PWD
 deck=$1
 cd "$SIGNOFF_DIR"
 
 [ "$SIGNOFF_HEADER" -ef header.spice ] || cp "$SIGNOFF_HEADER" header.spice
-python3 - "$SIGNOFF_NETLIST" "$root" > project_cells.spice <<'PYTHON'
-import re
-import sys
-from pathlib import Path
-
-text, root = Path(sys.argv[1]).read_text(), Path(sys.argv[2])
-for cell in re.findall(r"(?mi)^\.subckt\s+(\S+)", text):
-    own = root / "build" / "layout" / cell / f"{cell}.extracted.spice"
-    if own.is_file():
-        pattern = rf"(?msi)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*\n"
-        text, count = re.subn(pattern, lambda _: own.read_text(), text)
-        if count != 1:
-            sys.exit(f"project_extraction: {cell} is defined {count} times in the netlist")
-        print(f"* {cell}: {own.relative_to(root)}", file=sys.stderr)
-print(text)
-PYTHON
+python3 "$root/tools/project_cells.py" "$SIGNOFF_NETLIST" "$root" > project_cells.spice
 
 {
     head -n 1 "$root/$deck"

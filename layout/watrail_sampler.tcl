@@ -205,6 +205,9 @@ via3 16.1 $well
 via2 16.1 $well
 via1 16.1 $well
 rect metal1 4.175 1.4 4.475 [expr {$well + 0.15}]
+# the well net keeps its schematic name in the extraction, where the model's decks probe it
+box [um 8.0] [um [expr {$well - 0.15}]] [um 8.3] [um [expr {$well + 0.15}]]
+label well c metal1
 
 # resistor segments in series, rail at the top of the first
 rect metal1 0.88 1.6 1.96 3.2
