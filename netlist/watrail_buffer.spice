@@ -6,7 +6,7 @@
 xmtail TAIL VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * input pair
-* 30 um^2 a device holds the tail kickback on the 1 pF hold node under 3.5 %, and 20/1.5 gives the most gm for that area
+* 30 um^2 a device keeps the tail kickback on the 1.8 pF hold node within the 3.5 % of hold_coupling, and 20/1.5 gives the most gm for that area
 * wells on TAIL to remove the body effect at the 0.4 V input
 xminn MIRROR INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xminp STAGE1 INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16

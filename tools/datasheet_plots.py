@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Datasheet curves from a whole sign-off run: track-mode response, wake-up, pedestal spread.
 
+The track-mode response is trackbw_project's, on the project's extraction of every drawn
+block, since signoff's own extraction carries the hold capacitor's plate term on HOLD.
+
 usage: datasheet_plots.py SPEC_DIR OUT_DIR   (SPEC_DIR is build/signoff/watrail/spec)
 """
 
@@ -37,7 +40,7 @@ def save(figure, path):
 def track_response(spec, out):
     figure, axes = plt.subplots()
     for corner in CORNERS:
-        data = columns(spec / "trackbw" / corner / "trackbw.txt")
+        data = columns(spec / "trackbw_project" / corner / "trackbw.txt")
         frequency, track = data[:, 0], data[:, 1]
         axes.semilogx(frequency, 20 * np.log10(track / track[0]), label=corner)
     axes.set_xlim(1e6, 2e10)
@@ -45,7 +48,7 @@ def track_response(spec, out):
     axes.axhline(-3, color="grey", linewidth=0.5)
     axes.set_xlabel("RAIL frequency (Hz)")
     axes.set_ylabel("RAIL to HOLD against 1 kHz (dB)")
-    axes.set_title("Track-mode response, extracted core (trackbw)")
+    axes.set_title("Track mode, project extraction (trackbw_project)")
     axes.legend()
     save(figure, out / "datasheet_track.png")
 

@@ -24,26 +24,31 @@ input gates and the sequencer run from the 1.8 V logic supply (VDDD).
 ## Results
 
 The sampler, buffer and bias are drawn, and every row runs on their extracted layouts
-(marked "extracted core"). The divider and the clock driver are simulated as schematics
-with estimated wire loads. The figures of the macro come from one whole
-`signoff run signoff/watrail.toml`, as `.ci/run` calls it on a fresh clone, and are the
-values it leaves in `build/signoff/watrail/spec/values.csv`. The pedestal rows draw 30
+(marked "extracted core"): the buffer and the bias on the project's own extraction
+(`tools/watrail_extract.py`), the sampler on signoff's, which signoff keeps for it
+(`signoff/pending`). The rows marked "project extraction" and the model's rows run every
+drawn block on the project's extraction. The divider and the clock driver are simulated
+as schematics with estimated wire loads. The figures come from
+`signoff sim signoff/watrail.toml BENCHES --corner tt,ss_cold,ff_hot` on this design, with
+every analog bench of the configuration run in three such calls (the model's bench alone
+in one of them) and the sequencer's three benches in a fourth at tt, and are the values
+those runs leave in `values.csv`. The pedestal rows draw 30
 fixed-seed mismatch samples and give the mean plus or minus 3 sigma that lies furthest out.
 The worst figure is the one nearest its limit over the corners and conditions run, and
 the margin is its distance from that limit. Open items are in `signoff/pending`.
 
 | row | limit | worst | where | margin | netlist | bench |
 |---|---|---|---|---|---|---|
-| 1 GHz alias against the AC gain | ±1 dB, at tt | -0.34 dB | tt | 0.66 dB | extracted core | alias1g |
-| 100 MHz alias against a quarter of the input | ±1 dB | -0.34 dB | ff_hot | 0.66 dB | extracted core | alias100m |
-| track-mode bandwidth | ≥ 400 MHz (1000 stretch) | 1854 MHz | tt | 1454 MHz | extracted core | trackbw |
+| 1 GHz alias against the AC gain | ±1 dB, at tt | -0.35 dB | tt | 0.65 dB | extracted core | alias1g |
+| 100 MHz alias against a quarter of the input | ±1 dB | -0.64 dB | ff_hot | 0.36 dB | extracted core | alias100m |
+| track-mode bandwidth | ≥ 400 MHz (1000 stretch) | 2037 MHz | tt | 1637 MHz | extracted core | trackbw |
 | wake-up to within 2 mV | ≤ 2 us (1 stretch) | 0.53 us | ff_hot | 1.47 us | extracted core | wakeup |
-| power-down current, VDDA and RAIL | ≤ 100 nA, at ff_hot | 20.6 nA | ff_hot | 79.4 nA | extracted core | powerdown |
+| power-down current, VDDA and RAIL | ≤ 100 nA, at ff_hot | 21.0 nA | ff_hot | 79.0 nA | extracted core | powerdown |
 | active power at 1 MHz | ≤ 2 mW, at tt | 0.61 mW | tt | 1.39 mW | extracted core | power |
-| pedestal, 30 samples | ±25 mV | 15.7 mV | ff_hot | 9.3 mV | extracted core | pedestal |
-| buffer phase margin | ≥ 60 deg | 73.0 deg | ff_hot | 13.0 deg | extracted | bufloop |
+| pedestal, 30 samples | ±25 mV | -16.9 mV | ff_hot | 8.1 mV | extracted core | pedestal |
+| buffer phase margin | ≥ 60 deg | 70.6 deg | ff_hot | 10.6 deg | extracted | bufloop |
 | bias current 1 us after the event | ≥ 4 uA | 7.0 uA | ss_cold | 3.0 uA | extracted | biasstart |
-| hold-node noise, estimate from .noise | ≤ 64 uV, stretch | 38.4 uV | ff_hot | 25.6 uV | extracted core | holdnoise |
+| hold-node noise, estimate from .noise | ≤ 64 uV, stretch | 53.5 uV | ff_hot | 10.5 uV | extracted core | holdnoise |
 
 The project's own rows hold the fixes of the design review (`doc/design_review.rst`).
 
@@ -51,34 +56,32 @@ The project's own rows hold the fixes of the design review (`doc/design_review.r
 |---|---|---|---|---|---|---|
 | supply_order_no_vddd, VDDA and RAIL with VDDD off | ≤ 100 nA | 22.8 nA | ff_hot | 77.2 nA | extracted core | supplyorder |
 | supply_order_no_vdda, RAIL with VDDA off | ≤ 100 nA, at ff_hot | 15.5 nA | ff_hot | 84.5 nA | extracted core | supplyorder |
-| driver_skew, PHIB after PHI at the hold edge | 0 to 15 ps | 10.5 ps | ff_hot | 4.5 ps | schematic | driver |
+| driver_skew, PHIB after PHI at the hold edge | 0 to 15 ps | 10.7 ps | ff_hot | 4.3 ps | schematic | driver |
 | driver_contention, ENIN to ENA | ≤ 10 ns, at ss_cold | 3.1 ns | ss_cold, 3.0 V | 6.9 ns | schematic | driver |
 | wakeup_settle_zero | ≤ 2 us, at ss_cold | 0.53 us | ss_cold | 1.47 us | extracted core | wakeup |
-| hold_coupling | ≤ 3.5 %, at tt | 0.25 % | tt | 3.25 % | extracted core | alias1g |
-| hold_move, HOLD over one hold | ±0.3 mV, at tt | 0.042 mV | tt | 0.26 mV | extracted core | alias1g |
-| track_bandwidth_hot_low_supply | ≥ 1000 MHz, ss at 3.0 V, 85 C, rail 1.98 V | 1165 MHz | that crossing | 165 MHz | extracted core | trackbw |
-| divider_compensation, 50 MHz against 1 kHz | ±0.1 dB | -0.046 dB | ff_hot | 0.054 dB | extracted core | trackbw |
-| pedestal_fast_cold, 30 samples | ±25 mV, ff at -40 C | 16.6 mV | ff_hot at -40 C | 8.4 mV | extracted core | pedestal |
-| vddd_powerdown | ≤ 20 nA, at ff_hot | 0.05 nA | ff_hot | 19.95 nA | extracted core | powerdown |
+| hold_coupling, HOLD's move from 1 ns after PHI falls, 1 GHz tone | ≤ 3.5 % | 1.86 % | ff_hot | 1.64 % | extracted core | alias1g |
+| hold_coupling_step, the same after rail steps | ≤ 3.5 % | 2.80 % | ff_hot | 0.70 % | extracted core | holdstep |
+| hold_move, HOLD over one hold | ±0.3 mV, at tt | 0.034 mV | tt | 0.27 mV | extracted core | alias1g |
+| track_bandwidth_hot_low_supply | ≥ 1000 MHz, ss at 3.0 V, 85 C, rail 1.98 V | 1172 MHz | that crossing | 172 MHz | extracted core | trackbw |
+| divider_compensation, 50 MHz against 1 kHz | ±0.1 dB | -0.052 dB | ff_hot | 0.048 dB | project extraction | trackbw_project |
+| pedestal_fast_cold, 30 samples | ±25 mV, ff at -40 C | -19.7 mV | ff_hot at -40 C | 5.3 mV | extracted core | pedestal |
+| vddd_powerdown | ≤ 20 nA, at ff_hot | 0.08 nA | ff_hot | 19.92 nA | extracted core | powerdown |
 | wakeup_coincident_edges, CKIN at 115 ns | ≤ 2 us, at tt | 0.53 us | tt | 1.47 us | extracted core | wakeup |
-| wakeup_out_excess, OUT over HOLD from ENA to READY | ≤ 50 mV | 32.8 mV | ff_hot | 17.2 mV | extracted core | wakeup |
+| wakeup_out_excess, OUT over HOLD from ENA to READY | ≤ 50 mV | 33.2 mV | ff_hot | 16.8 mV | extracted core | wakeup |
 | wakeup_vbp_undershoot, VBP below its settled level | ≤ 0.3 V | 0.166 V | ss_cold | 0.134 V | extracted core | wakeup |
 | release_ready_on_grid | 1, at tt | 1 | three release points | met | extracted core | release |
 | release_no_late_off_grid | 0, at tt | 0 | three release points | met | extracted core | release |
-| release_first_sample | ±1 mV, at tt | -0.25 mV | release mid-way in CKIN low | 0.75 mV | extracted core | release |
+| release_first_sample | ±1 mV, at tt | -0.47 mV | release at 200 ns | 0.53 mV | extracted core | release |
 
 The two wake-up rows came with a new start-up injector in the bias and new power-down
-clamps in the buffer (finding S3). Their figures come from
-`signoff sim signoff/watrail.toml wakeup --corner tt,ss_cold,ff_hot --samples 0` on the
-redrawn buffer, with the sampler, buffer and bias extracted. The other rows are from the
-last whole run, which had the buffer's earlier drawing.
+clamps in the buffer (finding S3 and review finding D5).
 
 The model's rows compare the real-number model, with values from block runs at each
 corner, against the transistors on one tone, and hold the divider's flatness that the
 model's own values give (`doc/model.md`). Their figures come from
-`signoff sim signoff/watrail.toml model --corner tt,ss_cold,ff_hot` on the model as
-committed, not from the last whole run, and `doc/failures/model-agreement.md` gives the
-versions run. The sequencer's rows run on its RTL, around the model, and on its own place and route with the stock OpenROAD flow
+`signoff sim signoff/watrail.toml model --corner tt,ss_cold,ff_hot -j 3`, and
+`doc/failures/model-agreement.md` and `doc/failures/model-on-signoff-extraction.md` give
+the versions run before. The sequencer's rows run on its RTL, around the model, and on its own place and route with the stock OpenROAD flow
 (`doc/blocks.md` gives the test's cases and the flow's corners and constraints).
 
 Four planted faults are caught: the buffer layout's pair finger (LVS of the buffer), C2
@@ -89,9 +92,9 @@ register without its asynchronous clear (`sequencer_reset`). The patches are in
 
 | row | limit | worst | where | margin | bench |
 |---|---|---|---|---|---|
-| model_agreement, model against transistors at 400 MHz | ±0.5 dB | +0.129 dB | ff_hot | 0.371 dB | model |
-| model_agreement_tight, the same against the model's budget | ±0.2 dB | +0.129 dB | ff_hot | 0.071 dB | model |
-| model_divider_flatness, model's ratio_hf against ratio_dc | ±0.1 dB | -0.046 dB | ff_hot | 0.054 dB | model |
+| model_agreement, model against transistors at 400 MHz | ±0.5 dB | +0.175 dB | ss_cold | 0.325 dB | model |
+| model_agreement_tight, the same against the model's budget | ±0.2 dB | +0.175 dB | ss_cold | 0.025 dB | model |
+| model_divider_flatness, model's ratio_hf against ratio_dc | ±0.1 dB | -0.052 dB | ff_hot | 0.048 dB | model |
 | sequencer_bench, failed checks around the model | 0 | 0 | tt parameters | met | seqbench |
 | sequencer_reset, outputs unknown after reset | 0 | 0 | 640 input cases | met | seqreset |
 | sequencer_setup_slack | ≥ 0 ns | 9.247 ns | slow corner | 9.247 ns | seqflow |
@@ -107,7 +110,7 @@ onto MIRROR), which its LVS catches.
 
 | configuration | row | limit | tt | ss_cold | ff_hot | DRC, LVS |
 |---|---|---|---|---|---|---|
-| watrail_sampler | track-mode bandwidth | ≥ 400 MHz | 2061 MHz | 2148 MHz | 2098 MHz | 0 errors, match |
+| watrail_sampler | track-mode bandwidth | ≥ 400 MHz | 2058 MHz | 2145 MHz | 2095 MHz | 0 errors, match |
 | watrail_buffer | phase margin | ≥ 60 deg | 77.5 deg | 85.5 deg | 70.6 deg | 0 errors, match |
 | watrail_bias | bias current 1 us after the event | ≥ 4 uA | 10.0 uA | 7.0 uA | 14.0 uA | 0 errors, match |
 

@@ -18,33 +18,40 @@ extracted and one nominal run each (`--samples 0`). The crossings are defined in
 
 ## Results
 
-All figures below come from one `make crossings` run of the design as committed. Every
-binding row is met at every crossing.
+All figures below come from one `make crossings` run of the design as committed, with the
+1.8 pF sampler and the redrawn buffer. Every binding row is met at every crossing.
 
-| crossing | track bandwidth (MHz) | divider flatness (dB) | buffer phase margin (deg) | bias current (uA) | PHIB lag (ps) | ENA rise (ns) | pedestal, nominal (mV) | power-down (nA) |
-|---|---|---|---|---|---|---|---|---|
-| ss_hot_low_supply | 1165 | +0.027 | 84.1 | 10.1 | 6.3 | 4.05 | 2.65 | 4.5 |
-| ff_hot_low_supply_low_rail | 1656 | -0.057 | 72.7 | 13.5 | 8.1 | 3.26 | 2.53 | 17.5 |
-| ff_hot_low_supply_high_rail | 1590 | -0.053 | 72.6 | 13.5 | 8.4 | 3.20 | 2.46 | 19.7 |
-| ff_cold_high_supply | 2866 | -0.025 | 76.6 | 9.7 | 11.9 | 2.07 | 4.13 | 0.39 |
-| ss_cold_high_supply | 2178 | +0.053 | 88.9 | 7.7 | 11.5 | 2.63 | 3.54 | 0.39 |
-| ss_passives_low | 2262 | -0.057 | 75.6 | 9.5 | 8.2 | 3.15 | 2.69 | 0.36 |
-| ff_passives_high | 1586 | +0.056 | 85.2 | 10.4 | 10.5 | 2.71 | 3.47 | 20.6 |
+| crossing | track bandwidth (MHz) | divider flatness (dB) | hold coupling, steps (%) | buffer phase margin (deg) | bias current (uA) | PHIB lag (ps) | ENA rise (ns) | OUT over HOLD at wake-up (mV) | VBP undershoot (V) | pedestal, nominal (mV) | power-down (nA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_low_supply | 1172 | +0.014 | 2.20 | 81.9 | 10.1 | 6.0 | 4.05 | 20.7 | 0.045 | -1.58 | 4.4 |
+| ff_hot_low_supply_low_rail | 1734 | -0.066 | 2.76 | 70.3 | 13.5 | 8.0 | 3.26 | 29.3 | 0.034 | -4.51 | 17.9 |
+| ff_hot_low_supply_high_rail | 1652 | -0.064 | 2.78 | 70.1 | 13.5 | 7.9 | 3.20 | 35.8 | 0.034 | -4.22 | 20.0 |
+| ff_cold_high_supply | 4799 | -0.022 | 2.89 | 74.1 | 9.7 | 11.9 | 2.47 | 33.5 | 0.274 | -9.59 | 0.38 |
+| ss_cold_high_supply | 2676 | +0.052 | 2.28 | 86.7 | 7.7 | 11.2 | 3.15 | 27.3 | 0.248 | -6.12 | 0.38 |
+| ss_passives_low | 2695 | -0.049 | 2.90 | 73.1 | 9.5 | 7.3 | 3.15 | 22.7 | 0.131 | -5.15 | 0.35 |
+| ff_passives_high | 1676 | +0.043 | 2.19 | 83.1 | 10.4 | 10.6 | 3.20 | 22.6 | 0.166 | -5.02 | 21.0 |
 
-The limits are those of the sign-off rows: track bandwidth at least 400 MHz (1000 MHz
-stretch), flatness within ±0.1 dB, phase margin at least 60 deg, bias current at least
-4 uA, PHIB lag 0 to 15 ps, ENA within 10 ns, pedestal within ±25 mV with mismatch, and
-power-down at most 100 nA. The driver bench also runs each crossing at VDDA of 3.0 and
-3.6 V, and its worst ENA rise there is the 4.05 ns above.
+The track bandwidth is the trackbw bench's, on signoff's extraction of the sampler, and the
+divider flatness trackbw_project's, on the project's extraction of every drawn block. The
+PHIB lag is at the crossing's own VDDA, and the ENA rise is the slower of the runs at 3.0
+and 3.6 V. The limits are those of the sign-off rows: track bandwidth at least 400 MHz
+(1000 MHz stretch), flatness within ±0.1 dB, hold coupling after rail steps at most 3.5 %,
+phase margin at least 60 deg, bias current at least 4 uA, PHIB lag 0 to 15 ps, ENA within
+10 ns, OUT over HOLD at wake-up at most 50 mV, VBP at most 0.3 V below its settled level,
+pedestal within ±25 mV with mismatch, and power-down at most 100 nA. The driver bench's
+worst ENA rise over the crossings and both supplies is the 4.05 ns above. VBP's undershoot
+at ff_cold_high_supply (0.274 V) is the figure nearest its limit.
 
 ## Misses and mends
 
 The first run put the track bandwidth at ss_hot_low_supply at 973.5 MHz, under the
 1000 MHz stretch figure. The pass-gate NMOS was widened from 20/0.5 to 24/0.5, which
-gives 1165 MHz there, and the crossing is kept in `signoff/watrail.toml` as the project row
-`track_bandwidth_hot_low_supply`. `doc/failures/` holds the note. The pedestal at the
-fast, high-supply, cold crossing, the case that missed in the review of the first circuit,
-is a project row too (`pedestal_fast_cold`, 30 samples, 16.6 mV in the whole sign-off run).
+gave 1165 MHz there, and the crossing is kept in `signoff/watrail.toml` as the project row
+`track_bandwidth_hot_low_supply`. `doc/failures/` holds the note. The 1.8 pF sampler's
+30/0.5 switch gives 1172 MHz there. The pedestal at the fast, high-supply, cold crossing,
+the case that missed in the review of the first circuit, is a project row too
+(`pedestal_fast_cold`, 30 samples, -19.7 mV in the `signoff sim` run of pedestal at the
+three corners).
 
 The crossings use one nominal run each, so the pedestal column is the mean error alone.
 Nothing else missed.

@@ -11,8 +11,11 @@ Each figure below names the run that made it and says whether it comes from the
 extracted layout, the schematic or the model. "Extracted core" means that the sampler,
 buffer and bias are simulated from their extracted layouts while the divider and clock
 driver are simulated as schematics with estimated wire loads. Unless a row names another
-run, figures are from the whole `signoff run signoff/watrail.toml` that `.ci/run` makes,
-as left in `build/signoff/watrail/spec/values.csv`.
+run, figures are from `signoff sim signoff/watrail.toml BENCH --corner tt,ss_cold,ff_hot`
+of the row's bench on the design as committed with this datasheet, the runs that README
+names, as left in each run's `values.csv`. "Project extraction" means every drawn block on
+the project's own extraction (`tools/watrail_extract.py`), which leaves out Magic's plate
+term across each MIM (`signoff/pending`).
 
 ## Block diagram
 
@@ -70,23 +73,26 @@ recorded in `doc/crossings.md`.
 
 | quantity | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|
-| 1 GHz alias against the AC gain (dB) | -0.34 | | | ±1 | extracted core, alias1g |
-| 100 MHz alias against a quarter of the input (dB) | -0.29 | -0.24 | -0.34 | ±1 | extracted core, alias100m |
-| track-mode bandwidth, RAIL to HOLD (MHz) | 1854 | 1888 | 1905 | ≥ 400 (1000 stretch) | extracted core, trackbw |
-| track-mode bandwidth at ss, 3.0 V, 85 C, rail 1.98 V (MHz) | | 1165 | | ≥ 1000, project row | extracted core, trackbw |
-| ratio at 50 MHz against 1 kHz (dB) | -0.001 | +0.045 | -0.046 | ±0.1, project row | extracted core, trackbw |
-| pedestal, mean ± 3 sigma of 30 samples (mV) | -7.9 to 15.2 | -8.5 to 15.0 | -7.3 to 15.7 | ±25 | extracted core, pedestal |
-| pedestal at ff, 3.6 V, -40 C (mV) | | | -7.0 to 16.6 | ±25, project row | extracted core, pedestal |
-| HOLD move over one hold under a 1 GHz tone (mV) | 0.042 | | | ±0.3, project row | extracted core, alias1g |
-| hold-node coupling (%) | 0.25 | | | ≤ 3.5, project row | extracted core, alias1g |
-| hold-node noise, estimate (uV rms) | 33.2 | 27.7 | 38.4 | ≤ 64 stretch, reported | extracted core, holdnoise |
-| buffer phase margin at unity gain, 1 pF (deg) | 79.9 | 87.7 | 73.0 | ≥ 60 | extracted, bufloop |
-| buffer unity-gain frequency (MHz) | 29.0 | 25.5 | 32.9 | | extracted, bufloop |
-| buffer offset (mV) | 0.07 | 0.22 | -0.13 | | extracted, bufloop |
+| 1 GHz alias against the AC gain (dB) | -0.35 | -0.16 | -0.46 | ±1, at tt | extracted core, alias1g |
+| 100 MHz alias against a quarter of the input (dB) | -0.53 | -0.39 | -0.64 | ±1 | extracted core, alias100m |
+| track-mode bandwidth, RAIL to HOLD (MHz) | 2037 | 2125 | 2070 | ≥ 400 (1000 stretch) | extracted core, trackbw |
+| the same on the project extraction (MHz) | 2231 | 2319 | 2287 | | project extraction, trackbw_project |
+| track-mode bandwidth at ss, 3.0 V, 85 C, rail 1.98 V (MHz) | | 1172 | | ≥ 1000, project row | extracted core, trackbw |
+| ratio at 50 MHz against 1 kHz (dB) | -0.004 | +0.043 | -0.052 | ±0.1, project row | project extraction, trackbw_project |
+| pedestal, mean ± 3 sigma of 30 samples (mV) | -15.0 to 4.3 | -13.9 to 5.6 | -16.9 to 2.6 | ±25 | extracted core, pedestal |
+| pedestal at ff, 3.6 V, -40 C (mV) | | | -19.7 to -0.1 | ±25, project row | extracted core, pedestal |
+| HOLD move over one hold under a 1 GHz tone (mV) | 0.034 | | | ±0.3, project row | extracted core, alias1g |
+| hold-node coupling from 1 ns after PHI falls, 1 GHz tone (%) | 1.39 | 1.21 | 1.86 | ≤ 3.5, project row | extracted core, alias1g |
+| the same after rail steps (%) | 2.49 | 2.24 | 2.80 | ≤ 3.5, project row | extracted core, holdstep |
+| hold-node noise, estimate (uV rms) | 47.5 | 40.6 | 53.5 | ≤ 64 stretch, reported | extracted core, holdnoise |
+| buffer phase margin at unity gain, 1 pF (deg) | 77.6 | 85.5 | 70.6 | ≥ 60 | extracted, bufloop |
+| buffer unity-gain frequency (MHz) | 29.0 | 25.4 | 32.9 | | extracted, bufloop |
+| buffer offset (mV) | -0.00 | 0.19 | -0.30 | | extracted, bufloop |
 | wake-up, EN to OUT within 2 mV (us) | 0.53 | 0.53 | 0.53 | ≤ 2 (1 stretch) | extracted core, wakeup |
+| OUT over HOLD from ENA to READY (mV) | 21.7 | 19.9 | 33.2 | ≤ 50, project row | extracted core, wakeup |
 | bias current 1 us after enable (uA) | 10.0 | 7.0 | 14.0 | ≥ 4 | extracted, biasstart |
-| active power at 1 MHz (mW) | 0.61 | | | ≤ 2 | extracted core, power |
-| model against transistors, 400 MHz alias (dB) | +0.07 | +0.08 | +0.13 | ±0.5 (±0.2, project row) | model against extracted core, `signoff sim` of model at each corner |
+| active power at 1 MHz (mW) | 0.61 | 0.41 | 0.90 | ≤ 2, at tt | extracted core, power |
+| model against transistors, 400 MHz alias (dB) | +0.10 | +0.17 | +0.07 | ±0.5 (±0.2, project row) | model against project extraction, model |
 
 The hold-node noise is an estimate from .noise. ngspice has no periodic noise analysis,
 and the kit gives a fully-on nfet_g5v0d10v5 a negative thermal term, so the estimate sums
@@ -107,11 +113,11 @@ pad's share of the 50 ns track phase.
 
 | tone (MHz) | 100 | 200 | 400 | 700 | 1000 | 1400 | 2000 |
 |---|---|---|---|---|---|---|---|
-| transistors (dB) | -0.28 | -0.28 | -0.40 | -0.83 | -1.35 | -2.25 | -3.66 |
-| model (dB) | -0.17 | -0.18 | -0.33 | -0.71 | -1.30 | -2.32 | -3.98 |
+| transistors (dB) | -0.32 | -0.29 | -0.40 | -0.82 | -1.28 | -2.19 | -3.57 |
+| model (dB) | -0.15 | -0.16 | -0.30 | -0.66 | -1.22 | -2.19 | -3.77 |
 
-The model is within 0.12 dB of the transistors from 100 MHz to 1.4 GHz and reads 0.32 dB
-low at 2 GHz (`doc/model.md`).
+The model is within 0.18 dB of the transistors from 100 MHz to 1.4 GHz and reads 0.20 dB
+low at 2 GHz (`doc/model.md`, one `make model-sweep` run).
 
 ![Aliased gain against frequency](model_sweep.png)
 
@@ -157,10 +163,10 @@ not been checked against the analog settling at ss_cold.
 Asleep, OUT is held at VSSA and HOLD sits at RAIL. When the enable reaches the analog
 blocks (ENA, about 48 ns after EN), HOLD falls to its track level with the divider's time constant (about 15 ns) while the bias
 starts, and OUT comes up to HOLD about 120 to 170 ns after ENA. From ENA to READY, OUT
-rises at most 28.0 mV above HOLD, at ff_hot, and that largest excess comes at a hold edge
-after the clock release. VBP falls at most 0.169 V below its settled level, at ss_cold.
-These figures are from the wakeup bench at tt, ss_cold and ff_hot with the sampler and bias
-extracted and the buffer's schematic, and so is the curve above. OUT must still be ignored
+rises at most 33.2 mV above HOLD, at ff_hot, 133 ns after ENA (at tt and ss_cold the largest
+excess, 21.7 and 19.9 mV, comes at a hold edge after the clock release). VBP falls at most
+0.166 V below its settled level, at ss_cold. These figures are from the wakeup bench at tt,
+ss_cold and ff_hot on the extracted core, and so is the curve above. OUT must still be ignored
 until READY.
 
 EN low clears the sequencer at once, without CLK_SYS, and the macro sleeps. Power-down
@@ -171,14 +177,14 @@ needs no CLK_SYS edge.
 | state | VDDA | RAIL | VDDD | source |
 |---|---|---|---|---|
 | awake, tt, 1 MHz sampling | 136 uA (0.450 mW) | 89 uA (0.161 mW) | 0.03 uA (0.06 uW) for the clock driver | extracted core, power |
-| asleep, ff_hot, CKIN running | 5.8 nA | 14.8 nA | 0.05 nA for the clock driver | extracted core, powerdown |
+| asleep, ff_hot, CKIN running | 6.4 nA | 14.5 nA | 0.08 nA for the clock driver | extracted core, powerdown |
 | sequencer leakage, ff at 100 C and 1.95 V | | | 0.75 uA (1454 nW) | sequencer's place and route, seqflow |
 
-The power-down row of the specification sums VDDA and RAIL (20.6 nA at ff_hot against
+The power-down row of the specification sums VDDA and RAIL (21.0 nA at ff_hot against
 100 nA). VDDD is given apart. Note that the sequencer's standard cells leak about 0.75 uA
 from VDDD at the fast, hot corner, far more than the rest of the macro asleep. The
 d_cosim sequencer in the transistor benches draws no current, so this figure comes from
-OpenSTA's power report on the routed sequencer. The bias block draws 0.93 nA asleep at
+OpenSTA's power report on the routed sequencer. The bias block draws 0.92 nA asleep at
 ff_hot and is included in VDDA.
 
 ## Layout
@@ -201,8 +207,8 @@ The divider and the clock driver are not drawn yet.
   The divider is trimmed on the project's extraction, which drops it, and the rows that
   run on Magic's extraction carry it on HOLD.
 - The hold-node noise is an estimate, not a periodic noise analysis.
-- The model reads 0.07 to 0.13 dB high at 400 MHz against the transistors, inside its
-  ±0.2 dB row, and 0.32 dB low at 2 GHz.
+- The model reads 0.07 to 0.18 dB high at 400 MHz against the transistors, inside its
+  ±0.2 dB row, and 0.2004 dB low at 2 GHz in the sweep, just outside ±0.2 dB.
 - The sequencer leaks about 0.75 uA from VDDD at the fast, hot corner.
 - The pass gate's PMOS never conducts at the 0.4 to 0.5 V input and serves only charge
   balance.

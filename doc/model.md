@@ -75,30 +75,32 @@ millivolts away and move the capacitances behind the ratios. The holdstep bench'
 steps move the well during the holds, which couples as much onto HOLD as the kickback, so
 both feedthrough paths are taken out before the regression (`doc/failures/model-kickback-well.md`).
 
-The values below come from `signoff sim signoff/watrail.toml model --corner tt,ss_cold,ff_hot -j 2`
-on the design as committed with this document, with the sampler, buffer and bias extracted.
+The values below come from `signoff sim signoff/watrail.toml model --corner tt,ss_cold,ff_hot -j 3`
+on the design as committed with this document, with the sampler, buffer and bias on the
+project's own extraction (`tools/project_cells.py` swaps it into the netlist that signoff
+hands the bench, for the parameter decks and the transistor run alike).
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | ratio_dc | 0.24994 | 0.24990 | 0.24998 |
-| ratio_hf | 0.24992 | 0.25122 | 0.24867 |
-| ratio_hold | 0.35422 | 0.35503 | 0.35330 |
+| ratio_hf | 0.24981 | 0.25113 | 0.24849 |
+| ratio_hold | 0.48416 | 0.48529 | 0.48253 |
 | tau_divider_s (ns) | 15.18 | 18.72 | 11.91 |
-| f_track_hz (MHz) | 2052 | 2099 | 2111 |
-| f_well_hz (MHz) | 4.51 | 3.77 | 5.57 |
-| feedthrough_mid (%) | 0.271 | 0.244 | 0.302 |
-| feedthrough_well (%) | 0.574 | 0.542 | 0.605 |
-| t_aperture_s (ps) | 125 | 116 | 136 |
-| pedestal_v (mV) | −2.46 | −2.73 | −2.13 |
-| pedestal_at_v (V) | 0.4507 | 0.4061 | 0.4954 |
-| pedestal_slope | 0.0100 | 0.0160 | 0.0088 |
-| droop_v_per_s (V/s) | 2.8 | 1.6 | −9.6 |
-| kickback (%) | 3.28 | 2.62 | 4.20 |
-| buffer_gain | 0.99961 | 0.99958 | 0.99966 |
-| buffer_offset_v (mV) | 0.36 | 0.48 | 0.18 |
-| f_buffer_hz (MHz) | 36.4 | 26.0 | 48.4 |
-| slew_v_per_s (V/us) | 37.7 | 30.2 | 50.4 |
-| t_bias_s (ns) | 97.5 | 105.4 | 89.4 |
+| f_track_hz (MHz) | 2126 | 2160 | 2199 |
+| f_well_hz (MHz) | 4.88 | 4.04 | 6.07 |
+| feedthrough_mid (%) | 0.230 | 0.206 | 0.258 |
+| feedthrough_well (%) | 0.098 | 0.091 | 0.105 |
+| t_aperture_s (ps) | 128 | 116 | 139 |
+| pedestal_v (mV) | −6.09 | −5.31 | −7.25 |
+| pedestal_at_v (V) | 0.4510 | 0.4066 | 0.4955 |
+| pedestal_slope | 0.0170 | 0.0301 | 0.0114 |
+| droop_v_per_s (V/s) | 2.4 | 1.9 | −1.0 |
+| kickback (%) | 1.86 | 1.61 | 2.14 |
+| buffer_gain | 0.99970 | 0.99961 | 0.99994 |
+| buffer_offset_v (mV) | 0.24 | 0.43 | −0.12 |
+| f_buffer_hz (MHz) | 36.1 | 26.3 | 47.3 |
+| slew_v_per_s (V/us) | 36.9 | 29.4 | 49.5 |
+| t_bias_s (ns) | 221.7 | 257.7 | 185.0 |
 
 The pedestal is negative since VSSA reaches the macro through its package. The PHI edge's
 current lifts VSSA by up to 8 mV as the switch opens, and that bounce is frozen into each
@@ -117,34 +119,40 @@ within ±0.2 dB, at every corner. The figures are from the run named above.
 
 | corner | model (mV) | transistors (mV) | error_db |
 |---|---|---|---|
-| tt | 12.033 | 11.936 | +0.070 |
-| ss_cold | 12.209 | 12.090 | +0.085 |
-| ff_hot | 11.989 | 11.813 | +0.129 |
+| tt | 12.070 | 11.939 | +0.095 |
+| ss_cold | 12.447 | 12.199 | +0.175 |
+| ff_hot | 11.862 | 11.770 | +0.068 |
 
-Each corner's run takes about 7 to 8 minutes on one thread, of which the transistor run
-takes about 3 minutes and the holdstep deck about 2.5 minutes.
+Each corner's run took 7.2 to 7.9 minutes on one thread in that run (three corners at once
+beside other benches), of which the transistor run took 3 to 3.6 minutes and the holdstep
+deck about 2 minutes (times between the run folder's log files).
 
-The model reads 0.07 to 0.13 dB high. `doc/failures/model-agreement.md` gives the versions
-of the model that were run and what each changed. Two causes are known, both from transistor runs
-of `bench/model_alias.sp` with HOLD, MID and the well saved, beside Icarus runs of the model
-on altered parameter sets. At 400 MHz the transistors' held value at tt falls about 0.4 %
-below HOLD just before the edge, while the model raises it by its DC pedestal slope (the
-model reads 0.085 dB lower with pedestal_slope set to 0). At ff_hot the holdstep deck gives a
-kickback of 4.20 %, where the same measurement on the 400 MHz waveform gives 3.35 %, about
-0.07 dB of the error.
+The model reads 0.07 to 0.18 dB high, with 0.025 dB to spare at ss_cold.
+`doc/failures/model-agreement.md` gives the versions of the model that were run and what
+each changed, and `doc/failures/model-on-signoff-extraction.md` the same bench on signoff's
+extraction of the 1.8 pF sampler. Two causes were found on the 1 pF sampler, both from
+transistor runs of `bench/model_alias.sp` with HOLD, MID and the well saved, beside Icarus
+runs of the model on altered parameter sets: at 400 MHz the transistors' held value at tt
+fell about 0.4 % below HOLD just before the edge, while the model raises it by its DC
+pedestal slope (the model read 0.085 dB lower with pedestal_slope set to 0), and at ff_hot
+the holdstep deck gave a larger kickback than the same measurement on the 400 MHz waveform
+(4.20 against 3.35 %), about 0.07 dB of the error. Those runs were not repeated on the
+1.8 pF sampler, whose pedestal slope at ss_cold (0.030) is the largest of the three corners,
+as its error is.
 
 ## Divider flatness
 
 The model bench also prints flat_db = 20 log10(ratio_hf / ratio_dc) from the model's own
 parameters (`tools/watrail_params.py flatness`), the divider's gain above its corner against
 its DC gain as the model carries it. The project row model_divider_flatness holds it within
-±0.1 dB at every corner. It reads −0.001 dB at tt, +0.046 dB at ss_cold and −0.046 dB at
+±0.1 dB at every corner. It reads −0.004 dB at tt, +0.043 dB at ss_cold and −0.052 dB at
 ff_hot in the run named above.
 
 With the planted fault on C2 (`tests/faults/divider_c2_digits.patch`, two digits of its side
-transposed), `signoff sim signoff/watrail.toml model --corner tt` on a copy of the design
-with the patch applied reads flat_db = +0.653 dB and misses the row, while the
-model still agrees with the transistors (+0.052 dB, since both carry the fault). The fault
+transposed, 22.24 um typed as 24.22 um), `signoff sim signoff/watrail.toml model
+trackbw_project --corner tt` on a copy of the design with the patch applied reads
+flat_db = -0.376 dB and misses the row, as divider_compensation does (-0.376 dB), while
+the model still agrees with the transistors (+0.150 dB, since both carry the fault). The fault
 entry `divider_c2_digits_model` names that row.
 
 ## Aliased gain against frequency
@@ -158,28 +166,28 @@ is the fitted 100 kHz amplitude over 12.5 mV. The figures below are from one
 
 | tone (MHz) | clock (MHz) | model (dB) | transistors (dB) | model − transistors (dB) |
 |---|---|---|---|---|
-| 10 | 0.990000 | −0.205 |  |  |
-| 20 | 0.995000 | −0.392 |  |  |
-| 50 | 0.998000 | −0.203 |  |  |
-| 100 | 0.999000 | −0.169 | −0.280 | +0.111 |
-| 200 | 0.999500 | −0.184 | −0.280 | +0.096 |
-| 300 | 0.999667 | −0.236 |  |  |
-| 400 | 0.999750 | −0.331 | −0.401 | +0.070 |
-| 500 | 0.999800 | −0.441 |  |  |
-| 700 | 0.999857 | −0.708 | −0.828 | +0.120 |
-| 1000 | 0.999900 | −1.300 | −1.351 | +0.051 |
-| 1400 | 0.999929 | −2.317 | −2.246 | −0.072 |
-| 2000 | 0.999950 | −3.981 | −3.658 | −0.323 |
+| 10 | 0.990000 | 0.028 |  |  |
+| 20 | 0.995000 | −0.349 |  |  |
+| 50 | 0.998000 | −0.126 |  |  |
+| 100 | 0.999000 | −0.146 | −0.323 | +0.177 |
+| 200 | 0.999500 | −0.164 | −0.285 | +0.122 |
+| 300 | 0.999667 | −0.212 |  |  |
+| 400 | 0.999750 | −0.304 | −0.399 | +0.095 |
+| 500 | 0.999800 | −0.409 |  |  |
+| 700 | 0.999857 | −0.661 | −0.822 | +0.161 |
+| 1000 | 0.999900 | −1.224 | −1.282 | +0.059 |
+| 1400 | 0.999929 | −2.194 | −2.193 | −0.000 |
+| 2000 | 0.999950 | −3.771 | −3.570 | −0.200 |
 
-About −0.4 dB of the gain at low tones is the pad's share of the track time, because OUT
+About −0.3 dB of the gain at low tones is the pad's share of the track time, because OUT
 leaves the held value for 50 ns of each microsecond, and the kickback gives part of it back.
-From 100 MHz to 1.4 GHz the model is within 0.12 dB of the transistors, reading high by
-0.05 to 0.12 dB up to 1 GHz and 0.07 dB low at 1.4 GHz. At 2 GHz it reads 0.32 dB low,
-outside the ±0.2 dB that the architecture asks of the model there. The model's aperture
-average over PHI's 90 % to 10 % fall (125 ps, a sinc of 0.9 dB at 2 GHz) is the likely
-cause, since the switch closes over only part of that fall. Between 10 and 50 MHz the model
-shows a dip of about 0.2 dB, whose cause was not examined and where no transistor point
-was run.
+From 100 MHz to 1.4 GHz the model is within 0.18 dB of the transistors, reading high by
+0.06 to 0.18 dB up to 1 GHz (most at 100 and 700 MHz) and level at 1.4 GHz. At 2 GHz it
+reads 0.2004 dB low, just outside the ±0.2 dB that the architecture asks of the model
+there, a miss recorded here. The model's aperture average over PHI's 90 % to 10 % fall
+(128 ps, a sinc of about 0.9 dB at 2 GHz) is the likely cause, since the switch closes over
+only part of that fall. Between 10 and 50 MHz the model shows a dip of about 0.35 dB at
+20 MHz, whose cause was not examined and where no transistor point was run.
 
 ![Aliased gain against the tone frequency at tt](model_sweep.png)
 
@@ -194,13 +202,13 @@ from one `make model-droop` run of the design as committed with this document.
 
 | figure | input | rebuilt from OUT |
 |---|---|---|
-| depth | 20 mV | 20.09 mV |
-| width at half depth | 25 ns | 24.87 ns |
-| centre after the droop start | 25 ns | 24.67 ns |
-| rms error within 50 ns of the centre | | 0.25 mV |
-| rms of the flat part | | 0.031 mV |
+| depth | 20 mV | 20.31 mV |
+| width at half depth | 25 ns | 24.95 ns |
+| centre after the droop start | 25 ns | 24.78 ns |
+| rms error within 50 ns of the centre | | 0.20 mV |
+| rms of the flat part | | 0.052 mV |
 
-Of the 403 holds after READY, 20 fall on the droop. The rebuilt waveform is within 0.48 mV
+Of the 403 holds after READY, 20 fall on the droop. The rebuilt waveform is within 0.46 mV
 of the input shape at every point (computed from the record's rebuilt and input columns).
 The model's track pole and aperture are far too fast to blur a 50 ns droop.
 
