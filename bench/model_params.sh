@@ -1,8 +1,15 @@
 #!/usr/bin/env bash
 # Runs in a folder of its own with SIGNOFF_HEADER and SIGNOFF_NETLIST set, and leaves
-# watrail_model.params there.
+# watrail_model.params there. With the argument "divider" it runs the AC deck alone and
+# prints the model's divider ratios and their flatness, taken as the full run takes them.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
+mode=${1:-all}
+case "$mode" in
+    all) decks="model_ac model_hold model_buffer holdstep" ;;
+    divider) decks="model_ac" ;;
+    *) echo "model_params: unknown mode $mode" >&2; exit 1 ;;
+esac
 
 [ "$SIGNOFF_HEADER" -ef header.spice ] || cp "$SIGNOFF_HEADER" header.spice
 # every drawn block on the project's own extraction, as in bench/project_extraction.sh:
@@ -26,7 +33,7 @@ fi
 ln -sf "$root/build/rtl/watrail_seq.vvp" watrail_seq.vvp
 
 # block simulations
-for deck in model_ac model_hold model_buffer holdstep; do
+for deck in $decks; do
     status=0
     ngspice -b "$deck.sp" > "$deck.log" 2>&1 || status=$?
     if [ "$status" -ne 0 ] || grep -qiE "^error|error:|cannot open|failed to|mismatched|timestep too small|aborted" "$deck.log"; then
@@ -35,4 +42,8 @@ for deck in model_ac model_hold model_buffer holdstep; do
     fi
 done
 
-python3 "$root/tools/watrail_params.py" measure .
+if [ "$mode" = divider ]; then
+    python3 "$root/tools/watrail_params.py" divider .
+else
+    python3 "$root/tools/watrail_params.py" measure .
+fi

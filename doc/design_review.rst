@@ -406,7 +406,9 @@ Review of the drawn core
      - The C2 fault moves the model's ratio_hf, but no row on a model figure shows it.
      - Minor
      - The model bench prints flat_db = 20 log10(ratio_hf / ratio_dc) from the model's
-       own values, and the fault ``divider_c2_digits_model`` names its row.
+       own values; the bench model_divider runs the parameter script's AC deck alone and
+       prints the same figure for the row, and the fault ``divider_c2_digits_model``
+       names that row.
      - Project row ``model_divider_flatness`` (±0.1 dB): -0.004, +0.043 and -0.052 dB.
-       With the patch applied, -0.376 dB at tt, so the row fails (``signoff sim`` of
-       model on a patched copy). Met.
+       With the patch applied, -0.376, -0.335 and -0.413 dB, so the row fails
+       (``signoff sim`` of model_divider on a patched copy). Met.

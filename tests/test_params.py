@@ -405,3 +405,25 @@ def test_a_bump_or_an_open_dip_fails():
         meas.dip(phase, -raised_cosine(phase, 0.02, 50e-9, 0), 0.0)
     with pytest.raises(meas.MeasureError):
         meas.dip(phase, raised_cosine(phase, 0.02, 50e-9, -120e-9), 0.0)
+
+
+@pytest.mark.parametrize("shelf", [0.05, -0.05])
+def test_divider_ratios_from_the_track_run_alone(tmp_path, capsys, shelf):
+    # a divider whose gain steps by the shelf above 5 MHz: 50 MHz reads it, 1 kHz does not
+    frequency = np.logspace(3, 10, 351)
+    rise = (frequency / 5e6) ** 2 / (1 + (frequency / 5e6) ** 2)
+    track = 0.25 * (1 + shelf * rise)
+    save_pairs(tmp_path / "ac_track.txt", frequency, track, pole(frequency, 0.999, 3e7), pole(frequency, 1.0, 5e6))
+    assert params.main(["divider", str(tmp_path)]) == 0
+    values = measured(capsys)
+    at_50m = 0.25 * (1 + shelf * 100 / 101)
+    assert values["ratio_dc"] == pytest.approx(0.25, rel=1e-4)
+    assert values["ratio_hf"] == pytest.approx(at_50m, rel=1e-3)
+    assert values["flat_db"] == pytest.approx(20 * math.log10(at_50m / 0.25), abs=2e-3)
+
+
+def test_divider_fails_without_a_track_run(tmp_path, capsys):
+    assert params.main(["divider", str(tmp_path)]) == 1
+    (tmp_path / "ac_track.txt").write_text("1e3 0.25 1e3\n")
+    assert params.main(["divider", str(tmp_path)]) == 1
+    assert "error" in capsys.readouterr().err

@@ -4,6 +4,8 @@ bench/model_params.sh runs: bench/model_ac.sp, model_hold.sp, holdstep.sp and mo
 
 measure: writes FOLDER/watrail_model.params as "name = value" lines and prints the same lines.
 flatness: the divider's flatness that the model's ratios give, 50 MHz against 1 kHz.
+divider: the same ratios and flatness from bench/model_ac.sp's track run alone, as measure
+takes them, for a bench that runs that deck alone.
 """
 
 import argparse
@@ -183,15 +185,18 @@ def hold_edges(time, phi):
     return falling_edges(time, phi, level), rising_edges(time, phi, level)
 
 
+def divider_ratios(frequency, track):
+    """The divider's ratio from RAIL to HOLD in track at 1 kHz and at 50 MHz."""
+    return {"ratio_dc": value_at(frequency, track, 1e3), "ratio_hf": value_at(frequency, track, 50e6)}
+
+
 def small_signal(track_path, mid_path, hold_path, from_mid_path, from_well_path):
     frequency, track = read_columns(track_path, ["track", "pad", "well"])
     mid_frequency, mid = read_columns(mid_path, ["impedance"])
     hold_frequency, hold = read_columns(hold_path, ["hold_ratio"])
     from_mid_frequency, from_mid = read_columns(from_mid_path, ["from_mid"])
     from_well_frequency, from_well = read_columns(from_well_path, ["from_well"])
-    values = {
-        "ratio_dc": value_at(frequency, track["track"], 1e3),
-        "ratio_hf": value_at(frequency, track["track"], 50e6),
+    values = divider_ratios(frequency, track["track"]) | {
         "ratio_hold": value_at(hold_frequency, hold["hold_ratio"], 200e6),
         "buffer_gain": value_at(frequency, track["pad"], 100e3),
         "feedthrough_mid": value_at(from_mid_frequency, from_mid["from_mid"], FEEDTHROUGH_HZ),
@@ -324,6 +329,14 @@ def run_flatness(arguments):
     print(f"flat_db = {flatness_db(read_params(arguments.params)):.4f}")
 
 
+def run_divider(arguments):
+    frequency, track = read_columns(Path(arguments.folder) / "ac_track.txt", ["track", "pad", "well"])
+    values = divider_ratios(frequency, track["track"])
+    print(f"ratio_dc = {values['ratio_dc']:.6e}")
+    print(f"ratio_hf = {values['ratio_hf']:.6e}")
+    print(f"flat_db = {flatness_db(values):.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -334,6 +347,9 @@ def main(argv=None):
     two = commands.add_parser("flatness", help="20 log10(ratio_hf / ratio_dc) of a parameter file")
     two.add_argument("params")
     two.set_defaults(run=run_flatness)
+    three = commands.add_parser("divider", help="ratio_dc, ratio_hf and flat_db from FOLDER/ac_track.txt alone")
+    three.add_argument("folder")
+    three.set_defaults(run=run_divider)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

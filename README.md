@@ -94,7 +94,7 @@ register without its asynchronous clear (`sequencer_reset`). The patches are in
 |---|---|---|---|---|---|
 | model_agreement, model against transistors at 400 MHz | ±0.5 dB | +0.175 dB | ss_cold | 0.325 dB | model |
 | model_agreement_tight, the same against the model's budget | ±0.2 dB | +0.175 dB | ss_cold | 0.025 dB | model |
-| model_divider_flatness, model's ratio_hf against ratio_dc | ±0.1 dB | -0.052 dB | ff_hot | 0.048 dB | model |
+| model_divider_flatness, model's ratio_hf against ratio_dc | ±0.1 dB | -0.052 dB | ff_hot | 0.048 dB | model_divider |
 | sequencer_bench, failed checks around the model | 0 | 0 | tt parameters | met | seqbench |
 | sequencer_reset, outputs unknown after reset | 0 | 0 | 640 input cases | met | seqreset |
 | sequencer_setup_slack | ≥ 0 ns | 9.247 ns | slow corner | 9.247 ns | seqflow |

@@ -144,16 +144,22 @@ as its error is.
 
 The model bench also prints flat_db = 20 log10(ratio_hf / ratio_dc) from the model's own
 parameters (`tools/watrail_params.py flatness`), the divider's gain above its corner against
-its DC gain as the model carries it. The project row model_divider_flatness holds it within
-±0.1 dB at every corner. It reads −0.004 dB at tt, +0.043 dB at ss_cold and −0.052 dB at
-ff_hot in the run named above.
+its DC gain as the model carries it: −0.004 dB at tt, +0.043 dB at ss_cold and −0.052 dB
+at ff_hot in the run named above. The project row model_divider_flatness holds the same
+figure within ±0.1 dB at every corner, read from the bench model_divider
+(`bench/model_divider.sh`), which runs the parameter script's AC deck alone and takes
+ratio_dc and ratio_hf from it as the full script does (`tools/watrail_params.py divider`).
+That bench takes seconds a corner where the model bench takes minutes, which keeps the
+fault below within CI's time. `signoff sim signoff/watrail.toml model_divider --corner
+tt,ss_cold,ff_hot -j 3` read the same three figures as the model bench.
 
 With the planted fault on C2 (`tests/faults/divider_c2_digits.patch`, two digits of its side
 transposed, 22.24 um typed as 24.22 um), `signoff sim signoff/watrail.toml model
-trackbw_project --corner tt` on a copy of the design with the patch applied reads
-flat_db = -0.376 dB and misses the row, as divider_compensation does (-0.376 dB), while
-the model still agrees with the transistors (+0.150 dB, since both carry the fault). The fault
-entry `divider_c2_digits_model` names that row.
+trackbw_project --corner tt` on a copy of the design with the patch applied read
+flat_db = −0.376 dB, as divider_compensation does (−0.376 dB), while the model still
+agreed with the transistors (+0.150 dB, since both carry the fault). model_divider on the
+same copy read −0.376, −0.335 and −0.413 dB at tt, ss_cold and ff_hot, all outside the row.
+The fault entry `divider_c2_digits_model` names that row.
 
 ## Aliased gain against frequency
 

@@ -1,43 +1,34 @@
 # Run times
 
-Times of one run of each bench on one thread, from the whole
-`signoff run signoff/watrail.toml -j 6` on the 8-core build machine, with the sampler,
-buffer and bias extracted. Each is the span between the first and the last file written
-in the bench's run folder, so it is wall time with six runs sharing the machine.
+Times of one run of each bench on one thread, from the whole CI (`bash .ci/run` on a fresh
+clone with an empty HOME, `signoff run` on eight workers) of the design with the 1.8 pF
+sampler and the redrawn buffer, before the bench model_divider was added. Each is the span
+between the first and the last file written in the run folder, so it is wall time with
+eight runs sharing the machine.
 
 | bench | corner | time | note |
 |---|---|---|---|
-| alias1g | tt | 5 min 17 s | 11.4 us at steps of at most 25 ps, with the ac reference |
-| alias100m | each corner | 81 s | 11.4 us at steps of at most 100 ps |
-| release | tt | 65 s for three runs | one release point a run, 8.5 us |
-| wakeup | tt | 43 s | |
-| power | tt | 53 s | |
-| driver | tt | 28 s | three runs, VDDA of the corner, 3.0 V and 3.6 V |
-| powerdown | ff_hot | 23 s | 22 us at steps of at most 1 ns |
-| bufloop | tt | 21 s | |
-| pedestal | all | 9 min 23 s | 120 mismatch samples of 3.1 us over the corners and the crossing at -40 C, shared among the six workers |
-| supplyorder, holdnoise, biasstart, trackbw | each corner | 2 s or less | |
+| model | each corner | 442 to 488 s | four parameter decks, the model in Icarus and the transistors at 400 MHz |
+| alias1g | each corner | 449 to 484 s | 11.4 us at steps of at most 25 ps, with the ac reference; every corner for hold_coupling |
+| seqbench | tt | 301 s | the parameter decks at tt, then the bench around the model |
+| holdstep | each corner | 135 to 139 s | |
+| alias100m | each corner | 118 to 122 s | 11.4 us at steps of at most 100 ps |
+| release | tt | 84 to 85 s a run | one release point a run, three runs |
+| wakeup | each corner and condition | 61 to 74 s | |
+| power | tt | 69 s | |
+| seqflow | tt | 69 s | OpenROAD on two threads |
+| powerdown | ff_hot | 41 s | 22 us at steps of at most 1 ns |
+| driver | each corner | 33 to 36 s | VDDA of the corner, 3.0 V and 3.6 V |
+| pedestal | each sample | 26 to 36 s | 120 samples of 3.1 us over three corners and ff_hot at -40 C, 949 s from the first to the last |
+| bufloop | each corner | 24 to 25 s | |
+| seqreset, supplyorder, holdnoise, biasstart, trackbw, trackbw_project | each corner | 3 s or less | |
 
-The benches of the model and the sequencer were timed the same way in the whole CI run
-below (eight workers, while the model's records ran beside it), one run before the last.
+That CI took 36 min 42 s of wall time with nothing else running: the `spec` check of
+`signoff/watrail.toml` 1089 s and its `faults` check 1026 s, over the 30 minutes that CI
+aims at. The fault `divider_c2_digits_model` took 17 minutes of that, since it reran the
+model bench at three corners on a share of the workers. Its row, model_divider_flatness,
+now reads the bench model_divider, which runs the parameter script's AC deck alone
+(a few seconds a corner) and gives the same figure as the model bench.
 
-| bench | corner | time | note |
-|---|---|---|---|
-| alias1g | tt | 5 min 44 s | for comparison with the table above |
-| model | each corner | 287 to 296 s | three parameter decks, the model in Icarus and the transistors at 400 MHz |
-| seqbench | tt | 155 s | the parameter decks at tt, then the bench around the model |
-| seqflow | tt | 97 s | OpenROAD on two threads (budget 15 minutes) |
-| seqreset | tt | 4 s | |
-
-alias1g, the longest single run, stays under its 15-minute budget on one thread.
-
-The model's parameter script has since taken on the holdstep deck (about 2.5 minutes a
-corner). Timed with `signoff sim` on two threads, the model bench now takes 6.5 to 7.5
-minutes a corner against its 15-minute budget, seqbench 4.5 minutes and `make model-sweep`
-29 minutes. The fault `divider_c2_digits_model` reruns the model bench at every corner, so
-it adds about three model runs to the `faults` check. The whole CI was not rerun with them.
-
-The whole CI (`bash .ci/run` on a fresh clone, with an empty HOME, running `signoff run` on
-all four configurations) took 13 min 27 s of wall time on 8 cores with nothing else
-running. The `spec` check of `signoff/watrail.toml` took 686 s and its `faults` check 71 s.
-It stays under its 30-minute budget.
+Outside CI, `make model-sweep` takes about 29 minutes on one thread and `make crossings`
+about 20 minutes.
