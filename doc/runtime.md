@@ -30,5 +30,5 @@ model bench at three corners on a share of the workers. Its row, model_divider_f
 now reads the bench model_divider, which runs the parameter script's AC deck alone
 (a few seconds a corner) and gives the same figure as the model bench.
 
-Outside CI, `make model-sweep` takes about 29 minutes on one thread and `make crossings`
-about 20 minutes.
+Outside CI, `make model-sweep` took 39 minutes on one thread and `make crossings` 11 minutes,
+both beside other runs (spans of their run folders).
