@@ -32,7 +32,8 @@ as schematics with estimated wire loads. The figures come from
 `signoff sim signoff/watrail.toml BENCHES --corner tt,ss_cold,ff_hot` on this design, with
 every analog bench of the configuration run in three such calls (the model's bench alone
 in one of them) and the sequencer's three benches in a fourth at tt, and are the values
-those runs leave in `values.csv`. The pedestal rows draw 30
+those runs leave in `values.csv`. The whole CI on a fresh clone of this design gave the
+same value, to four decimals, for each of the 82 row values it judges. The pedestal rows draw 30
 fixed-seed mismatch samples and give the mean plus or minus 3 sigma that lies furthest out.
 The worst figure is the one nearest its limit over the corners and conditions run, and
 the margin is its distance from that limit. Open items are in `signoff/pending`.

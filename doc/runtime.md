@@ -28,7 +28,9 @@ That CI took 36 min 42 s of wall time with nothing else running: the `spec` chec
 aims at. The fault `divider_c2_digits_model` took 17 minutes of that, since it reran the
 model bench at three corners on a share of the workers. Its row, model_divider_flatness,
 now reads the bench model_divider, which runs the parameter script's AC deck alone
-(a few seconds a corner) and gives the same figure as the model bench.
+(a few seconds a corner) and gives the same figure as the model bench. The whole CI of
+that design then took 20 min 51 s on a fresh clone with nothing else running: `spec` 1098 s
+and `faults` 71 s.
 
 Outside CI, `make model-sweep` took 39 minutes on one thread and `make crossings` 11 minutes,
 both beside other runs (spans of their run folders).
