@@ -63,7 +63,7 @@ xm28 ckp ckn VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=0.5 nf=1 ad=0.928 as
 
 * phi driver
 * about 110 to 140 ps edges into the 30/0.5 switch gate and the pmos dummies
-* pull-down widened from 26 to 27 with the 30/0.5 switch, which keeps the PHIB lag at 7 to 11 ps
+* pull-down widened from 26 to 27 with the 30/0.5 switch: PHIB lag 7 to 11 ps at the corners, 6 to 12 ps at the crossings
 xm29 PHI ckp VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=27 l=0.5 nf=2 ad=3.915 as=7.83 pd=27.58 ps=55.16
 xm30 PHI ckp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=65 l=0.5 nf=4 ad=9.425 as=14.1375 pd=66.16 ps=99.24
 
