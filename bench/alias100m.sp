@@ -10,6 +10,7 @@ watrail alias100m: 100 MHz rail tone sampled at 0.999 MHz
 .include watrail_wake.inc
 
 vrailsrc rail_src 0 dc {vrail} sin({vrail} 50m 100meg)
+vgrailsrc grail_src 0 dc {vgrail}
 
 .control
 save v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(vssa)

@@ -12,6 +12,7 @@ watrail alias1g: 1 GHz rail tone sampled at 0.9999 MHz
 .include $ROOT/bench/watrail_wake.inc
 
 vrailsrc rail_src 0 dc {vrail} sin({vrail} 50m 1g)
+vgrailsrc grail_src 0 dc {vgrail}
 
 .control
 * transient, woken by the sequencer

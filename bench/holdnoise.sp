@@ -3,6 +3,7 @@ watrail holdnoise: hold-node noise in track, an estimate from .noise
 .include watrail_awake.inc
 
 vrailsrc rail_src 0 dc {vrail} ac 1
+vgrailsrc grail_src 0 dc {vgrail}
 
 * Sparse rather than KLU, which breaks .noise. The kit's fully-on nfet_g5v0d10v5
 * gives a negative thermal term, so the estimate sums only the positive

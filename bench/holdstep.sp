@@ -13,6 +13,7 @@ watrail holdstep: HOLD's move in hold after a rail step just before the hold edg
 * PHI falls), so that HOLD has tracked them and OUT has barely followed at the hold edge
 vrailsrc rail_src 0 pwl(0 {vrail} 2.149u {vrail} 2.150u {vrail + 0.05} 4.149u {vrail + 0.05}
 + 4.150u {vrail - 0.05} 6.149u {vrail - 0.05} 6.150u {vrail})
+vgrailsrc grail_src 0 dc {vgrail}
 
 .control
 save v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(vssa) v(xmacro.mid) v(xmacro.xsampler.well)

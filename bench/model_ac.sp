@@ -5,6 +5,7 @@ watrail model_ac: small-signal values of the model, awake and tracking
 .include $ROOT/bench/watrail_awake.inc
 
 vrailsrc rail_src 0 dc {vrail} ac 1
+vgrailsrc grail_src 0 dc {vgrail}
 iprobe 0 xmacro.mid dc 0 ac 0
 iwell 0 xmacro.xsampler.well dc 0 ac 0
 

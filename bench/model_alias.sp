@@ -13,6 +13,7 @@ watrail model_alias: the model's rail tone on the transistors
 .include $ROOT/bench/watrail_wake.inc
 
 vrailsrc rail_src 0 dc {vrail} sin({vrail} 50m {tone})
+vgrailsrc grail_src 0 dc {vgrail}
 
 .control
 save v(out) v(ckin) v(ready)

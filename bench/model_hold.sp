@@ -7,6 +7,7 @@ watrail model_hold: held value and droop with the clock released
 * DC rail, then 50 mV up at 1.6 us, in the second hold, so the third hold edge samples
 * a higher level (tools/watrail_params.py knows the times)
 vrailsrc rail_src 0 pwl(0 {vrail} 1.6u {vrail} 1.601u {vrail + 0.05})
+vgrailsrc grail_src 0 dc {vgrail}
 
 .control
 * clock released, 1 us clock with 50 ns high from 100 ns

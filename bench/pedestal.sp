@@ -10,6 +10,7 @@ watrail pedestal: held OUT against a quarter of the DC rail
 .include watrail_wake.inc
 
 vrailsrc rail_src 0 dc {vrail}
+vgrailsrc grail_src 0 dc {vgrail}
 
 .control
 save v(out) v(rail)

@@ -10,6 +10,7 @@ watrail power: active power sampling at 1 MHz
 .include watrail_wake.inc
 
 vrailsrc rail_src 0 dc {vrail}
+vgrailsrc grail_src 0 dc {vgrail}
 
 .control
 save i(vvdda) i(vvddd) i(vrailsrc) v(vdda_src) v(vddd_src) v(rail_src)

@@ -11,6 +11,7 @@ watrail powerdown: sleep current with CLK_SYS stopped
 .include watrail_wake.inc
 
 vrailsrc rail_src 0 dc {vrail}
+vgrailsrc grail_src 0 dc {vgrail}
 
 * bias block alone, asleep, for its own current
 vbias_supply bias_vdda 0 {vdd}

@@ -12,6 +12,7 @@ watrail release: the first hold after READY is on the sampling grid
 .include watrail_wake.inc
 
 vrailsrc rail_src 0 dc {vrail} sin({vrail} 50m 100meg)
+vgrailsrc grail_src 0 dc {vgrail}
 
 .control
 save v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(ckrel)

@@ -1,6 +1,7 @@
 watrail trackbw: track-mode bandwidth from RAIL to HOLD
 * every leaf, so that a configuration listing only one block still finds the others
 .include ../netlist/watrail_divider.spice
+.include ../netlist/watrail_gdivider.spice
 .include ../netlist/watrail_clkdrv.spice
 .include ../netlist/watrail_sampler.spice
 .include ../netlist/watrail_buffer.spice
@@ -10,6 +11,7 @@ watrail trackbw: track-mode bandwidth from RAIL to HOLD
 .include watrail_awake.inc
 
 vrailsrc rail_src 0 dc {vrail} ac 1
+vgrailsrc grail_src 0 dc {vgrail}
 
 .control
 ac dec 50 1k 20g

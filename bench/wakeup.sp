@@ -11,6 +11,7 @@ watrail wakeup: enable to OUT within 2 mV of final
 .include watrail_wake.inc
 
 vrailsrc rail_src 0 dc {vrail}
+vgrailsrc grail_src 0 dc {vgrail}
 
 .control
 save v(out) v(ckin) v(en) v(ready) v(xmacro.hold) v(xmacro.ena) v(xmacro.vbp) v(vssa)

@@ -9,6 +9,7 @@ vvddd vddd_src 0 {vlogic}
 rvddd vddd_src vddd_pkg 1
 lvddd vddd_pkg vddd 0.5n
 rrail rail_src rail 1
+rgrail grail_src grail 1
 
 * awake and tracking from bench sources: ENIN high, CKREL low holds PHI high
 venin enin_src 0 {vlogic}
@@ -18,5 +19,6 @@ rckrel ckrel_src ckrel 50
 vckin ckin_src 0 0
 rckin ckin_src ckin 50
 
-xmacro vdda vssa vddd rail ckin ckrel enin out watrail
+xmacro vdda vssa vddd rail grail ckin ckrel enin out outg watrail
 cpad out 0 1p
+cpadg outg 0 1p

@@ -9,6 +9,7 @@ vvddd vddd_src 0 {vlogic}
 rvddd vddd_src vddd_pkg 1
 lvddd vddd_pkg vddd 0.5n
 rrail rail_src rail 1
+rgrail grail_src grail 1
 
 * bench clocks and controls, 50 ohm and 100 ps edges
 vckin ckin_src 0 pulse(0 {vlogic} {ck_delay} 100p 100p 50n {ck_period})
@@ -44,5 +45,6 @@ renin enin_cell enin 300
 rckrel ckrel_cell ckrel 300
 
 * macro and pad
-xmacro vdda vssa vddd rail ckin ckrel enin out watrail
+xmacro vdda vssa vddd rail grail ckin ckrel enin out outg watrail
 cpad out 0 1p
+cpadg outg 0 1p
