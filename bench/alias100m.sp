@@ -13,8 +13,10 @@ vrailsrc rail_src 0 dc {vrail} sin({vrail} 50m 100meg)
 vgrailsrc grail_src 0 dc {vgrail}
 
 .control
-save v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(vssa)
+save v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(vssa) v(outg)
 tran 100p 11.4u 0 100p
 wrdata alias.txt v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(vssa)
+* the ground estimate, for the rail tone's leak into it
+wrdata ground.txt v(out) v(outg) v(ckin) v(ready)
 .endc
 .end

@@ -16,9 +16,11 @@ vgrailsrc grail_src 0 dc {vgrail}
 
 .control
 * transient, woken by the sequencer
-save v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(vssa)
+save v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(vssa) v(outg)
 tran 25p 11.4u 0 25p
 wrdata alias.txt v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(vssa)
+* the ground estimate, for the rail tone's leak into it
+wrdata ground.txt v(out) v(outg) v(ckin) v(ready)
 
 * Icarus can run only once in a process, so the ac reference is a second
 * circuit without the sequencer, awake and tracking from bench sources

@@ -1,4 +1,4 @@
-watrail pedestal: held OUT against a quarter of the DC rail
+watrail pedestal: held OUT against a quarter of the DC rail, and OUTG against RAIL/4 + GRAIL/2
 .include ../netlist/watrail.spice
 
 .param settle = 24
@@ -13,11 +13,14 @@ vrailsrc rail_src 0 dc {vrail}
 vgrailsrc grail_src 0 dc {vgrail}
 
 .control
-save v(out) v(rail)
+save v(out) v(rail) v(outg) v(grail)
 tran 100p 3.1u 0 100p
 meas tran out_held find v(out) at = 3.09u
 meas tran rail_held find v(rail) at = 3.09u
+meas tran outg_held find v(outg) at = 3.09u
+meas tran grail_held find v(grail) at = 3.09u
 let error_mv = 1e3 * (out_held - rail_held / 4)
-print error_mv
+let ground_error_mv = 1e3 * (outg_held - rail_held / 4 - grail_held / 2)
+print error_mv ground_error_mv
 .endc
 .end

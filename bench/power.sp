@@ -13,18 +13,22 @@ vrailsrc rail_src 0 dc {vrail}
 vgrailsrc grail_src 0 dc {vgrail}
 
 .control
-save i(vvdda) i(vvddd) i(vrailsrc) v(vdda_src) v(vddd_src) v(rail_src)
+save i(vvdda) i(vvddd) i(vrailsrc) i(vgrailsrc) v(vdda_src) v(vddd_src) v(rail_src) v(grail_src)
 tran 100p 7.1u 0 100p
 let p_vdda = -v(vdda_src) * i(vvdda)
 let p_vddd = -v(vddd_src) * i(vvddd)
 let p_rail = -v(rail_src) * i(vrailsrc)
+* GRAIL takes current from the macro, so its source delivers negative power when above 0 V
+let p_grail = -v(grail_src) * i(vgrailsrc)
 meas tran p_vdda_avg avg p_vdda from = 2.1u to = 7.1u
 meas tran p_vddd_avg avg p_vddd from = 2.1u to = 7.1u
 meas tran p_rail_avg avg p_rail from = 2.1u to = 7.1u
+meas tran p_grail_avg avg p_grail from = 2.1u to = 7.1u
 let p_vdda_mw = 1e3 * p_vdda_avg
 let p_vddd_mw = 1e3 * p_vddd_avg
 let p_rail_mw = 1e3 * p_rail_avg
-let p_active_mw = p_vdda_mw + p_vddd_mw + p_rail_mw
-print p_vdda_mw p_vddd_mw p_rail_mw p_active_mw
+let p_grail_mw = 1e3 * p_grail_avg
+let p_active_mw = p_vdda_mw + p_vddd_mw + p_rail_mw + p_grail_mw
+print p_vdda_mw p_vddd_mw p_rail_mw p_grail_mw p_active_mw
 .endc
 .end

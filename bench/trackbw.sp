@@ -6,6 +6,7 @@ watrail trackbw: track-mode bandwidth from RAIL to HOLD
 .include ../netlist/watrail_sampler.spice
 .include ../netlist/watrail_buffer.spice
 .include ../netlist/watrail_bias.spice
+.include ../netlist/watrail_decap.spice
 .include ../netlist/watrail.spice
 
 .include watrail_awake.inc

@@ -14,8 +14,8 @@ vrailsrc rail_src 0 dc {vrail}
 vgrailsrc grail_src 0 dc {vgrail}
 
 .control
-save v(out) v(ckin) v(en) v(ready) v(xmacro.hold) v(xmacro.ena) v(xmacro.vbp) v(vssa)
+save v(out) v(ckin) v(en) v(ready) v(xmacro.hold) v(xmacro.ena) v(xmacro.vbp) v(vssa) v(outg) v(xmacro.holdg)
 tran 100p 6.5u 0 100p
-wrdata wakeup.txt v(out) v(ckin) v(en) v(ready) v(xmacro.hold) v(xmacro.ena) v(xmacro.vbp) v(vssa)
+wrdata wakeup.txt v(out) v(ckin) v(en) v(ready) v(xmacro.hold) v(xmacro.ena) v(xmacro.vbp) v(vssa) v(outg) v(xmacro.holdg)
 .endc
 .end

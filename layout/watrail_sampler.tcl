@@ -58,11 +58,12 @@ proc pin {name layer x1 y1 x2 y2} {
 
 load watrail_sampler
 
-# group centre, nmos ring bottom, pmos ring bottom, top edge, right edge
+# group centre, nmos finger width, nmos ring bottom, pmos ring bottom, top edge, right edge
 set x0 27.0
+set wf 11.0
 set yn 3.1
-set yp 16.83
-set top 33.9
+set yp [expr {9.33 + $wf}]
+set top [expr {26.4 + $wf}]
 set right 63.6
 
 # pass gate and dummies
@@ -72,10 +73,11 @@ set right 63.6
 # side, where every source and drain leaves.
 set nfet sky130_fd_pr__nfet_g5v0d10v5
 set pfet sky130_fd_pr__pfet_g5v0d10v5
-set yc [expr {$yn + 4.705}]
-place mn $nfet $x0 $yc {} w 7.5 l 0.5 nf 4 topc 0 botc 1
-place mnd1 $nfet [expr {$x0 - 4.205}] $yc {} w 7.5 l 0.5 nf 1 topc 0 botc 1
-place mnd2 $nfet [expr {$x0 + 4.205}] $yc {} w 7.5 l 0.5 nf 1 topc 0 botc 1
+set yc [expr {$yn + 0.955 + $wf / 2}]
+set strip [expr {$yc + $wf / 2}]
+place mn $nfet $x0 $yc {} w $wf l 0.5 nf 4 topc 0 botc 1
+place mnd1 $nfet [expr {$x0 - 4.205}] $yc {} w $wf l 0.5 nf 1 topc 0 botc 1
+place mnd2 $nfet [expr {$x0 + 4.205}] $yc {} w $wf l 0.5 nf 1 topc 0 botc 1
 place mp $pfet $x0 [expr {$yp + 1.4}] {} w 0.84 l 0.5 nf 2 topc 1 botc 0
 place mpd1 $pfet [expr {$x0 - 3.415}] [expr {$yp + 1.19}] {} w 0.42 l 0.5 nf 1 topc 1 botc 0
 place mpd2 $pfet [expr {$x0 + 3.415}] [expr {$yp + 1.19}] {} w 0.42 l 0.5 nf 1 topc 1 botc 0
@@ -117,11 +119,11 @@ for {set x 34.0} {$x < 62.9} {set x [expr {$x + 2.0}]} {
 # hold: nmos strips up, pmos strips down, one bar under the mid bar
 # The mid bar lies between HOLD and the well, so HOLD's own bar keeps 1.6 um
 # from the well.
-set hold [expr {$yn + 11.6}]
+set hold [expr {$yn + 4.1 + $wf}]
 rect metal2 [expr {$x0 - 4.76}] [expr {$hold - 0.2}] 31.8 [expr {$hold + 0.2}]
 foreach dx {-4.6 -1.58 1.58 4.6} {
     set x [expr {$x0 + $dx}]
-    rect metal1 [expr {$x - 0.115}] [expr {$yc + 3.75}] [expr {$x + 0.115}] [expr {$hold + 0.2}]
+    rect metal1 [expr {$x - 0.115}] $strip [expr {$x + 0.115}] [expr {$hold + 0.2}]
 }
 foreach dx {-3.02 3.02} {
     set x [expr {$x0 + $dx}]
@@ -129,7 +131,7 @@ foreach dx {-3.02 3.02} {
 }
 foreach dx {-3.81 0 3.81} {
     set x [expr {$x0 + $dx}]
-    rect metal1 [expr {$x - 0.115}] [expr {$yc + 3.75}] [expr {$x + 0.115}] [expr {$yp + 0.95}]
+    rect metal1 [expr {$x - 0.115}] $strip [expr {$x + 0.115}] [expr {$yp + 0.95}]
 }
 foreach dx {-4.6 -3.81 -3.02 -1.58 0 1.58 3.02 3.81 4.6} {
     via1 [expr {$x0 + $dx}] $hold
@@ -146,7 +148,7 @@ pin HOLD metal4 62.8 17.1 $right 17.7
 set mid [expr {$hold + 1.0}]
 foreach dx {-0.79 0.79} {
     set x [expr {$x0 + $dx}]
-    rect metal1 [expr {$x - 0.115}] [expr {$yc + 3.75}] [expr {$x + 0.115}] [expr {$yp + 0.95}]
+    rect metal1 [expr {$x - 0.115}] $strip [expr {$x + 0.115}] [expr {$yp + 0.95}]
     via1 $x $mid
 }
 rect metal2 [expr {$x0 - 0.95}] [expr {$mid - 0.2}] [expr {$x0 + 0.95}] [expr {$mid + 0.2}]

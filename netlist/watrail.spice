@@ -3,6 +3,7 @@
 
 xdriver CKIN CKREL ENIN VDDD VDDA VSSA PHI PHIB ENA ENAB watrail_clkdrv
 xbias ENA ENAB VBP VBN VDDA VSSA watrail_bias
+xdecap VDDA VSSA watrail_decap
 
 * rail channel
 xdivider RAIL MID FOOT ENA VSSA watrail_divider

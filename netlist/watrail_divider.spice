@@ -11,12 +11,24 @@ xr1c top2 MID VSSA sky130_fd_pr__res_high_po w=2.85 l=43
 * shortened by the footswitch's on-resistance (about 7 ohm at tt)
 xr2 MID FOOT VSSA sky130_fd_pr__res_high_po w=2.85 l=42.94
 
-* compensation, R1 C1 = R2 C2
+* compensation, R1 C1 = R2 (C2 + load)
+* The capacitors are those of the ground divider, C1 its Cg and C2 its 2 Cg and trim, so
+* that MID and MIDG present the same capacitance to the samplers. The two channels then
+* track a rail tone with the same gain and phase up to the switch's pole, which the ground
+* estimate 2 (OUTG - OUT) needs at 1 GHz. With a 22.4 um C1 the track poles differed by
+* half and the estimate kept about 9 % of a 1 GHz rail tone.
 * C1 alone, since the sampler's well reaches RAIL only through its 100 kohm filter
-xc1 RAIL MID sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-* C2 is 3 C1 less the load on MID in track, trimmed on the project's extraction of the
-* sampler, buffer and bias so that the 50 MHz gain equals the 1 kHz gain at tt
-xc2 MID FOOT sky130_fd_pr__cap_mim_m3_1 w=22.24 l=22.24
+xc1a RAIL MID sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xc1b RAIL MID sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* C2 is 3 C1 less the load on MID in track, straight to VSSA so that the footswitch
+* carries none of its current
+xc2a MID VSSA sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xc2b MID VSSA sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xc2c MID VSSA sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xc2d MID VSSA sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* trim, set on the project's extraction of the sampler, buffer and bias so that the 50 MHz
+* gain equals the 1 kHz gain at tt
+xc2t MID VSSA sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
 
 * footswitch
 * 400 um in 40 fingers: under 10 ohm at 3.0 V and 85 C, about 5 nA off at ff 85 C

@@ -32,7 +32,7 @@ xmfg footg ENA GRAIL VSSA sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=58 a
 xr3a MIDG rg3 VSSA sky130_fd_pr__res_high_po w=2.85 l=43
 xr3b rg3 footv VSSA sky130_fd_pr__res_high_po w=2.85 l=42.88
 * trim, Cg less the load on MIDG in track
-xc3 MIDG VSSA sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xc3 MIDG VSSA sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
 * footswitch
 * half the GRAIL leg's, for half its current
 xmfv footv ENA VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38

@@ -2,10 +2,10 @@
 .subckt watrail_sampler RAIL MID HOLD PHI PHIB VSSA
 
 * pass gate
-* 30/0.5 in 4 fingers keeps the track bandwidth above 1 GHz at ss, 3.0 V, 85 C with a
-* 1.98 V rail on the 1.8 pF hold capacitor. A 36/0.5 moved the nominal pedestal at
-* ff, -40 C by a further -0.9 mV.
-xmn MID PHI HOLD VSSA sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+* 44/0.5 in 4 fingers keeps the track bandwidth above 1 GHz at ss, 3.0 V, 85 C with MID or
+* MIDG at 0.57 V. The dividers present about 7.3 pF to MID in track, so the switch's pole
+* sits near 1/(Ron Chold) and the 30/0.5 read 744 MHz there.
+xmn MID PHI HOLD VSSA sky130_fd_pr__nfet_g5v0d10v5 w=44 l=0.5 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
 * At 0.4 to 0.57 V the pmos stays below threshold and carries no signal. Its p+ on HOLD
 * couples the well's move after a rail step, so two 0.84 um fingers share one HOLD strip,
 * a fifth of the 4/0.5's drain.
@@ -13,8 +13,8 @@ xmp MID PHIB HOLD WELL sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 nf=2 ad=0.4872 
 
 * half-size dummies on the hold side
 * source and drain shorted, driven by the opposite phase, so they take back the channel charge
-* drawn as two 7.5/0.5 halves
-xmnd HOLD PHIB HOLD VSSA sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=31.16 ps=31.16
+* drawn as two 11/0.5 halves
+xmnd HOLD PHIB HOLD VSSA sky130_fd_pr__nfet_g5v0d10v5 w=22 l=0.5 nf=1 ad=6.38 as=6.38 pd=45.16 ps=45.16
 * drawn as two 0.42/0.5 halves, the least width the device allows
 xmpd HOLD PHI HOLD WELL sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 

@@ -58,16 +58,16 @@ def test_shorted_dummy_gets_its_own_strips(tmp_path, capsys):
     assert len(dummies) == 2
     for words in dummies:
         values = parameters(words)
-        assert values["w"] == pytest.approx(7.5)
-        assert values["as"] == pytest.approx(2.175) and values["ad"] == pytest.approx(2.175)
-        assert values["ps"] == pytest.approx(15.58) and values["pd"] == pytest.approx(15.58)
-    # HOLD's n+ diffusion is counted once: three 7.5 um strips of the switch and four dummy strips
+        assert values["w"] == pytest.approx(11.0)
+        assert values["as"] == pytest.approx(3.19) and values["ad"] == pytest.approx(3.19)
+        assert values["ps"] == pytest.approx(22.58) and values["pd"] == pytest.approx(22.58)
+    # HOLD's n+ diffusion is counted once: three 11 um strips of the switch and four dummy strips
     hold = 0.0
     for words in devices.values():
         if "nfet" in words[5]:
             values = parameters(words)
             hold += values["ad"] * (words[1] == "HOLD") + values["as"] * (words[3] == "HOLD")
-    assert hold == pytest.approx(3 * 2.175 + 4 * 2.175, abs=0.01)
+    assert hold == pytest.approx(3 * 3.19 + 4 * 3.19, abs=0.01)
 
 
 HIERARCHY = """\

@@ -78,6 +78,23 @@ def test_alias_fails_on_bad_waveform(capsys, data, cases):
     assert code == 1 and "error" in err
 
 
+@pytest.mark.parametrize("case", ["leak_up.txt", "leak_down.txt"])
+def test_ground_leak_reads_either_sign(case, cases):
+    assert meas.ground_leak(cases / case, 100e3, 0.05) == pytest.approx(0.015, rel=1e-3)
+
+
+def test_alias_prints_the_ground_leak(capsys, cases):
+    code, values, _ = run(capsys, "alias", cases / "alias_half.txt", cases / "alias_half.log", "--leak", cases / "leak_up.txt")
+    assert code == 0
+    assert values["ground_leak_pct"] == pytest.approx(1.5, abs=0.002)
+
+
+@pytest.mark.parametrize("data", ["garbled.txt", "absent.txt", "alias_half.txt"])
+def test_alias_fails_on_a_bad_leak_file(capsys, data, cases):
+    code, _, err = run(capsys, "alias", cases / "alias_half.txt", cases / "alias_half.log", "--leak", cases / data)
+    assert code == 1 and "error" in err
+
+
 @pytest.mark.parametrize("case", ["wakeup_big_first.txt", "wakeup_big_last.txt"])
 def test_wakeup_takes_the_last_disturbance_in_either_order(capsys, case, cases):
     code, values, _ = run(capsys, "wakeup", cases / case, "--period", 1e-6)
@@ -110,6 +127,24 @@ def test_wakeup_vbp_undershoot_takes_the_deepest_in_either_order(capsys, case, a
     assert values["vbp_settled_v"] == pytest.approx(1.78, abs=0.0005)
     assert values["vbp_undershoot_v"] == pytest.approx(0.25, abs=0.001)
     assert values["vbp_lowest_at_ns"] == pytest.approx(at, abs=1)
+
+
+@pytest.mark.parametrize("case, out_us, outg_us, out_mv, outg_mv", [
+    ("wakeup_ground_late.txt", 1.6, 2.6, 30.0, 40.0), ("wakeup_rail_late.txt", 2.6, 1.6, 30.0, 20.0)])
+def test_wakeup_takes_the_later_channel_in_either_order(capsys, case, out_us, outg_us, out_mv, outg_mv, cases):
+    code, values, _ = run(capsys, "wakeup", cases / case, "--period", 1e-6, "--ground")
+    assert code == 0
+    assert values["t_wake_out_us"] == pytest.approx(out_us, abs=0.003)
+    assert values["t_wake_outg_us"] == pytest.approx(outg_us, abs=0.003)
+    assert values["t_wake_us"] == pytest.approx(2.6, abs=0.003)
+    assert values["out_excess_mv"] == pytest.approx(out_mv, abs=0.05)
+    assert values["outg_excess_mv"] == pytest.approx(outg_mv, abs=0.05)
+    assert values["outg_excess_at_ns"] == pytest.approx(550, abs=1)
+
+
+def test_wakeup_ground_needs_its_columns(capsys, cases):
+    code, _, err = run(capsys, "wakeup", cases / "wakeup_big_first.txt", "--period", 1e-6, "--ground")
+    assert code == 1 and "error" in err
 
 
 def test_out_excess_may_be_negative():

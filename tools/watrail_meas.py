@@ -3,11 +3,13 @@
 
 alias:  least-squares fit of the aliased tone to the whole OUT waveform, to OUT at
         the end of each hold and to HOLD at its start, against the AC reference gain,
-        and the largest move of HOLD over one hold.
+        the largest move of HOLD over one hold, and the rail tone's leak into the
+        ground estimate 2 (OUTG - OUT).
 release: whether READY follows an on-grid hold after the clock release, and the
         error of the held value that it presents.
-wakeup: last time OUT leaves a band around the final period's waveform, OUT's largest
-        excess over HOLD from ENA to READY, and VBP's undershoot of its settled level.
+wakeup: last time OUT (and OUTG) leaves a band around the final period's waveform, each
+        output's largest excess over its hold node from ENA to READY, and VBP's undershoot
+        of its settled level.
 noise:  hold-node noise from the integrated terms of an ngspice .noise run.
 agreement: the aliased tone of the real-number model against that of the transistors.
 """
@@ -254,7 +256,21 @@ def alias(arguments):
     print(f"hold_move_mv = {1e3 * move:.4f}")
     print(f"hold_move_at_us = {1e6 * edges[worst]:.4f}")
     print(f"periods_fitted = {round((grid[-1] - grid[0]) * arguments.tone)}")
+    if arguments.leak is not None:
+        print(f"ground_leak_pct = {100 * ground_leak(arguments.leak, arguments.tone, arguments.amplitude):.3f}")
     print(f"error_db = {20 * math.log10(whole / reference):.4f}")
+
+
+def ground_leak(path, tone, amplitude):
+    """The aliased rail tone in the ground estimate 2 (OUTG - OUT), over the rail tone's amplitude.
+
+    The file holds OUT, OUTG, CKIN and READY of a run with a rail tone and GRAIL at DC, and
+    the fit runs over whole periods from the hold that READY follows, as in alias.
+    """
+    time, wave = read_columns(path, ["out", "outg", "ckin", "ready"])
+    start, _ = ready_hold(time, wave["ckin"], wave["ready"])
+    leak, _ = whole_fit(time, 2 * (wave["outg"] - wave["out"]), start, tone)
+    return leak / amplitude
 
 
 def holdstep(arguments):
@@ -396,7 +412,8 @@ def undershoot(time, value, start, period):
 
 
 def wakeup(arguments):
-    time, wave = read_columns(arguments.data, ["out", "ckin", "en", "ready", "hold", "ena", "vbp", "vssa"])
+    names = ["out", "ckin", "en", "ready", "hold", "ena", "vbp", "vssa"] + (["outg", "holdg"] if arguments.ground else [])
+    time, wave = read_columns(arguments.data, names)
     logic = 0.5 * (wave["en"].max() + wave["en"].min())
     enable = rising_edges(time, wave["en"], logic)
     ready = rising_edges(time, wave["ready"], logic)
@@ -413,6 +430,15 @@ def wakeup(arguments):
     excess, excess_at = out_excess(time, wave["out"], wave["hold"], wave["vssa"], analog[0], ready[0])
     drop, drop_at, vbp_settled = undershoot(time, wave["vbp"], analog[0], arguments.period)
     print(f"en_to_ready_us = {1e6 * (ready[0] - enable[0]):.4f}")
+    if arguments.ground:
+        # the macro is awake when the later of its two outputs has settled
+        settled_ground = wake_time(time, wave["outg"], arguments.period, enable[0], arguments.band)
+        excess_ground, excess_ground_at = out_excess(time, wave["outg"], wave["holdg"], wave["vssa"], analog[0], ready[0])
+        print(f"t_wake_out_us = {1e6 * settled:.4f}")
+        print(f"t_wake_outg_us = {1e6 * settled_ground:.4f}")
+        print(f"outg_excess_mv = {1e3 * excess_ground:.2f}")
+        print(f"outg_excess_at_ns = {1e9 * (excess_ground_at - analog[0]):.1f}")
+        settled = max(settled, settled_ground)
     print(f"t_wake_us = {1e6 * settled:.4f}")
     print(f"out_excess_mv = {1e3 * excess:.2f}")
     print(f"out_excess_at_ns = {1e9 * (excess_at - analog[0]):.1f}")
@@ -483,6 +509,7 @@ def main(argv=None):
     one.add_argument("--lead", type=float, default=1e-9, help="end-of-hold sample before the track edge, s")
     one.add_argument("--settle", type=float, default=10e-9, help="hold-start sample after the hold edge, s")
     one.add_argument("--kick-delay", type=float, default=1e-9, help="start of the coupling's move after PHI falls, s")
+    one.add_argument("--leak", help="OUT, OUTG, CKIN and READY of the same run, for the rail tone in 2 (OUTG - OUT)")
     one.set_defaults(run=alias)
     six = commands.add_parser("holdstep", help="HOLD's move in hold against HOLD less OUT at the edge")
     six.add_argument("data")
@@ -503,6 +530,7 @@ def main(argv=None):
     two.add_argument("data")
     two.add_argument("--period", type=float, required=True, help="sampling period, s")
     two.add_argument("--band", type=float, default=2e-3, help="settling band, V")
+    two.add_argument("--ground", action="store_true", help="the file also holds OUTG and HOLDG")
     two.set_defaults(run=wakeup)
     three = commands.add_parser("noise")
     three.add_argument("data")

@@ -44,11 +44,25 @@ def alias_case(folder):
     (folder / "garbled.txt").write_text(f"# {NOTE}\n0.0 0.45 0.0 nan-ish\n1e-9 0.46 1e-9 0.1\n")
 
 
+def leak_case(folder, sign, name):
+    # OUT and OUTG carry the aliased rail tone at a quarter of 50 mV, OUTG with 0.75 % of
+    # 50 mV more (sign +1) or less (sign -1), so 2 (OUTG - OUT) holds 1.5 % of the tone
+    period = 1 / 0.999e6
+    time = np.linspace(0, 12e-6, 24001)
+    ckin = np.where(np.mod(time - 100e-9, period) < 50e-9, 1.8, 0.0)
+    ready = np.where(time > 1.2e-6, 1.8, 0.0)
+    tone = np.sin(2 * math.pi * 100e3 * time + 0.4)
+    out = 0.45 + 0.25 * 0.05 * tone
+    outg = out + sign * 0.0075 * 0.05 * tone + 0.02
+    columns = np.column_stack([time, out, time, outg, time, ckin, time, ready])
+    np.savetxt(folder / name, columns, fmt="%.9e", header=NOTE)
+
+
 def triangle(time, centre, height, width=20e-9):
     return height * np.clip(1 - np.abs(time - centre) / (width / 2), 0, None)
 
 
-def wakeup_case(folder, first, second, name, columns=8, enable=True):
+def wakeup_case(folder, first, second, name, columns=8, enable=True, ground=None):
     # EN at 1 us, ENA 50 ns later, READY at 4.2 us. OUT has two disturbances of the given
     # sizes at 2.5 us and 3.5 us, so it settles 2.6 us after EN, and two excursions above
     # HOLD at 1.5 us and 1.8 us (30 mV and 18 mV, larger one first when first > second).
@@ -78,6 +92,12 @@ def wakeup_case(folder, first, second, name, columns=8, enable=True):
     vbp = vbp - triangle(time, 1.3e-6, 0.12 if big else 0.25)
     vbp = vbp + 0.02 * np.cos(2 * math.pi * 1e6 * time) * (time >= 7e-6)
     waves = [out, ckin, en, ready, held + vssa, ena, vbp, vssa][:columns]
+    if ground is not None:
+        # OUTG on the same hold node, with one 5 mV disturbance and one excursion above it
+        disturbance_at, excess = ground
+        outg = base + 0.005 * (np.abs(time - disturbance_at) < 0.1e-6) + triangle(time, 1.6e-6, excess)
+        outg = np.where(after, outg, 0.0)
+        waves = waves + [outg, held + vssa]
     np.savetxt(folder / name, np.column_stack([value for wave in waves for value in (time, wave)]),
                fmt="%.9e", header=NOTE)
 
@@ -102,10 +122,15 @@ def write_all(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     alias_case(folder)
+    leak_case(folder, 1, "leak_up.txt")
+    leak_case(folder, -1, "leak_down.txt")
     wakeup_case(folder, 0.005, 0.003, "wakeup_big_first.txt")
     wakeup_case(folder, 0.003, 0.005, "wakeup_big_last.txt")
     wakeup_case(folder, 0.005, 0.003, "wakeup_four_columns.txt", columns=4)
     wakeup_case(folder, 0.005, 0.003, "wakeup_no_ena.txt", enable=False)
+    # OUT settles 1.6 us after EN and OUTG 2.6 us, then the other way round
+    wakeup_case(folder, 0.005, 0.001, "wakeup_ground_late.txt", ground=(3.5e-6, 0.040))
+    wakeup_case(folder, 0.003, 0.005, "wakeup_rail_late.txt", ground=(2.5e-6, 0.020))
     noise_case(folder)
     return folder
 

@@ -1,0 +1,21 @@
+watrail ground100m: 100 MHz ground-rail tone sampled at 0.999 MHz
+.include ../netlist/watrail.spice
+
+.param settle = 24
+.param ck_period = {1 / 0.999meg}
+.param ck_delay = 100n
+.param t_enable = 200n
+.param t_disable = 1
+.param clk_cycles = 1e6
+.include watrail_wake.inc
+
+vrailsrc rail_src 0 dc {vrail}
+vgrailsrc grail_src 0 dc {vgrail} sin({vgrail} 50m 100meg)
+
+.control
+save v(outg) v(xmacro.holdg) v(ckin) v(ready) v(xmacro.phi) v(vssa)
+tran 100p 11.4u 0 100p
+* the ground channel in the columns of the rail channel's alias100m
+wrdata alias.txt v(outg) v(xmacro.holdg) v(ckin) v(ready) v(xmacro.phi) v(vssa)
+.endc
+.end

@@ -1,0 +1,39 @@
+watrail ground1g: 1 GHz ground-rail tone sampled at 0.9999 MHz
+.include header.spice
+.include cells.spice
+.include $ROOT/netlist/watrail.spice
+
+.param settle = 24
+.param ck_period = {1 / 0.9999meg}
+.param ck_delay = 100n
+.param t_enable = 200n
+.param t_disable = 1
+.param clk_cycles = 1e6
+.include $ROOT/bench/watrail_wake.inc
+
+vrailsrc rail_src 0 dc {vrail}
+vgrailsrc grail_src 0 dc {vgrail} sin({vgrail} 50m 1g)
+
+.control
+* transient, woken by the sequencer
+save v(outg) v(xmacro.holdg) v(ckin) v(ready) v(xmacro.phi) v(vssa)
+tran 25p 11.4u 0 25p
+* the ground channel in the columns of the rail channel's alias1g
+wrdata alias.txt v(outg) v(xmacro.holdg) v(ckin) v(ready) v(xmacro.phi) v(vssa)
+
+* Icarus can run only once in a process, so the ac reference is a second
+* circuit without the sequencer, awake and tracking from bench sources
+source ground1g_reference.cir
+ac dec 20 1k 2g
+* the held voltage is across the hold capacitor, which returns to VSSA
+let track = mag((v(xmacro.holdg) - v(vssa)) / v(grail))
+let pad = mag(v(outg) / v(xmacro.holdg))
+meas ac track_1k find track at = 1k
+meas ac track_1g find track at = 1g
+meas ac pad_100k find pad at = 100k
+let awake = abs(track_1k / 0.5 - 1) lt 0.01 and abs(pad_100k - 1) lt 0.01
+* an asleep macro gives a reference no fit can meet
+let ac_gain = awake ? track_1g * pad_100k : 1e-6
+print awake ac_gain
+.endc
+.end
