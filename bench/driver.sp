@@ -16,19 +16,31 @@ renin enin_s enin 50
 
 xdut ckin ckrel enin vddd vdda 0 phi phib ena enab watrail_clkdrv
 
-* sampler load
+* sampler loads, the rail and ground channels' samplers on the same phi and phib
 xsam rail mid hold phi phib 0 watrail_sampler
 vrail rail 0 {vrail}
 vmid mid_s 0 {vrail/4}
 rmid mid_s mid 1k
 vhold hold_s 0 {vrail/4}
 rhold hold_s hold 100k
+xsamg rail midg holdg phi phib 0 watrail_sampler
+vmidg midg_s 0 {vrail/4+vgrail/2}
+rmidg midg_s midg 1k
+vholdg holdg_s 0 {vrail/4+vgrail/2}
+rholdg holdg_s holdg 100k
 
 * footswitch and power-down switch gates on ENA, switch gates on ENAB
 xfoot foot ena 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 rfoot foot 0 10
-cena ena 0 0.2p
-cenab enab 0 0.3p
+* the ground divider's two footswitches, the GRAIL leg's with its source on GRAIL
+vgrail grail 0 {vgrail}
+xfootg footg ena grail 0 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
+rfootg footg grail 10
+xfootv footv ena 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+rfootv footv 0 20
+* the second buffer adds 16 fF of gates on ENA and 2 fF on ENAB, and the longer wires to it 20 fF and 10 fF
+cena ena 0 0.24p
+cenab enab 0 0.31p
 
 * second copy, VDDA ramped with VDDD and every input at 0 V
 vdda2 vdda2_s 0 pwl(0 0 1u {vdd})
@@ -36,10 +48,15 @@ rdda2 vdda2_s vdda2 1
 xoff 0 0 0 0 vdda2 0 phi2 phib2 ena2 enab2 watrail_clkdrv
 xfoot2 foot2 ena2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 rfoot2 foot2 0 10
-cena2 ena2 0 0.2p
-cenab2 enab2 0 0.3p
-cphi2 phi2 0 0.15p
-cphib2 phib2 0 0.15p
+xfootg2 footg2 ena2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
+rfootg2 footg2 0 10
+xfootv2 footv2 ena2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+rfootv2 footv2 0 20
+cena2 ena2 0 0.24p
+cenab2 enab2 0 0.31p
+* both samplers' gates
+cphi2 phi2 0 0.4p
+cphib2 phib2 0 0.4p
 
 .control
 save v(phi) v(phib) v(ena) v(enin) v(ckin) v(ena2) i(vdda) i(vdda2)

@@ -36,48 +36,50 @@ xm14 clkh clkhb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218
 
 * clock buffer
 * taper of about three from the light shifter node, PHI and PHIB both come from clkh
-xm15 ck0 clkh VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm16 ck0 clkh VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm17 ck1 ck0 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm18 ck1 ck0 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* every stage from ck2 on is 2.9 times the one-sampler driver's, for two 44/0.5 switches and
+* their dummies, and ck0 and ck1 grow by 1.3 and 1.7 to keep the taper
+xm15 ck0 clkh VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1.3 l=0.5 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xm16 ck0 clkh VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=3.25 l=0.5 nf=1 ad=0.9425 as=0.9425 pd=7.08 ps=7.08
+xm17 ck1 ck0 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=6.75 l=0.5 nf=1 ad=1.9575 as=1.9575 pd=14.08 ps=14.08
+xm18 ck1 ck0 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=17 l=0.5 nf=2 ad=2.465 as=4.93 pd=17.58 ps=35.16
 * strong last stage so that the split sees a fast edge and the skew does not track the input slope
-xm19 ck2 ck1 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=14 l=0.5 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
-xm20 ck2 ck1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=35 l=0.5 nf=4 ad=5.075 as=7.6125 pd=36.16 ps=54.24
+xm19 ck2 ck1 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=40.5 l=0.5 nf=6 ad=5.8725 as=7.83 pd=42.24 ps=56.32
+xm20 ck2 ck1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=101.5 l=0.5 nf=12 ad=14.7175 as=17.1704 pd=104.98 ps=122.477
 
 * phi branch, pass gate held on
 * stands in for one inverter delay, sized with the phib inverter for 0 to +15 ps
-xm21 ck2 VDDA ckp VSSA sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xm22 ck2 VSSA ckp VDDA sky130_fd_pr__pfet_g5v0d10v5 w=27 l=0.5 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+xm21 ck2 VDDA ckp VSSA sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xm22 ck2 VSSA ckp VDDA sky130_fd_pr__pfet_g5v0d10v5 w=78.25 l=0.5 nf=8 ad=11.3462 as=14.1828 pd=80.57 ps=100.713
 
 * phib branch
 * nmos sets the lag at the hold edge, pmos the lag at the track edge
-xm23 ckn ck2 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10.5 l=0.5 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
-xm24 ckn ck2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=42 l=0.5 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xm23 ckn ck2 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=30.5 l=0.5 nf=4 ad=4.4225 as=6.6337 pd=31.66 ps=47.49
+xm24 ckn ck2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=121.75 l=0.5 nf=14 ad=17.6537 as=20.1757 pd=125.81 ps=143.783
 
 * inner alignment
 * weak cross-coupled pair, about a tenth of the branches
-xm25 ckn ckp VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1.3 l=0.5 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xm26 ckn ckp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=0.5 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xm27 ckp ckn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1.3 l=0.5 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xm28 ckp ckn VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=0.5 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xm25 ckn ckp VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=3.77 l=0.5 nf=1 ad=1.0933 as=1.0933 pd=8.12 ps=8.12
+xm26 ckn ckp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=9.25 l=0.5 nf=1 ad=2.6825 as=2.6825 pd=19.08 ps=19.08
+xm27 ckp ckn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=3.77 l=0.5 nf=1 ad=1.0933 as=1.0933 pd=8.12 ps=8.12
+xm28 ckp ckn VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=9.25 l=0.5 nf=1 ad=2.6825 as=2.6825 pd=19.08 ps=19.08
 
 * phi driver
-* about 110 to 140 ps edges into the 30/0.5 switch gate and the pmos dummies
-* pull-down widened from 26 to 27 with the 30/0.5 switch: PHIB lag 7 to 11 ps at the corners, 6 to 12 ps at the crossings
-xm29 PHI ckp VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=27 l=0.5 nf=2 ad=3.915 as=7.83 pd=27.58 ps=55.16
-xm30 PHI ckp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=65 l=0.5 nf=4 ad=9.425 as=14.1375 pd=66.16 ps=99.24
+* about 95 to 145 ps edges into both samplers' 44/0.5 switch gates and pmos dummies
+* pull-down at 84 um, a little over 2.9 times: PHIB lag 5.5 to 10.6 ps at the corners, 4.2 to 11.2 ps at the crossings
+xm29 PHI ckp VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=84 l=0.5 nf=10 ad=12.18 as=14.616 pd=86.9 ps=104.28
+xm30 PHI ckp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=188.5 l=0.5 nf=20 ad=27.3325 as=30.0658 pd=194.3 ps=213.73
 
 * phib driver
 * smaller than the phi driver because the sampler pmos stays out of inversion and loads PHIB less
-xm31 PHIB ckn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=17 l=0.5 nf=2 ad=2.465 as=4.93 pd=17.58 ps=35.16
-xm32 PHIB ckn VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=52 l=0.5 nf=4 ad=7.54 as=11.31 pd=53.16 ps=79.74
+xm31 PHIB ckn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=49.25 l=0.5 nf=6 ad=7.1412 as=9.5217 pd=50.99 ps=67.9867
+xm32 PHIB ckn VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=150.75 l=0.5 nf=16 ad=21.8587 as=24.5911 pd=155.39 ps=174.814
 
 * output alignment
 * a fifth of the drivers, it pulls the two crossings together and halves the spread over corners
-xm33 PHIB PHI VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=5.2 l=0.5 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xm34 PHIB PHI VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=13 l=0.5 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xm35 PHI PHIB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=5.2 l=0.5 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xm36 PHI PHIB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=13 l=0.5 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xm33 PHIB PHI VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+xm34 PHIB PHI VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=37.75 l=0.5 nf=4 ad=5.4737 as=8.2106 pd=38.91 ps=58.365
+xm35 PHI PHIB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+xm36 PHI PHIB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=37.75 l=0.5 nf=4 ad=5.4737 as=8.2106 pd=38.91 ps=58.365
 
 * enable input buffer
 * minimum 1.8 V pairs, they load ENIN with one gate and give both shifter phases
