@@ -1,15 +1,22 @@
 * watrail_divider
 .subckt watrail_divider RAIL MID FOOT ENA VSSA
 
-* upper arm, three units
-* 2.85 um units about 43 um long keep the ratio sigma near 0.9 mV
-xr1a RAIL top1 VSSA sky130_fd_pr__res_high_po w=2.85 l=43
-xr1b top1 top2 VSSA sky130_fd_pr__res_high_po w=2.85 l=43
-xr1c top2 MID VSSA sky130_fd_pr__res_high_po w=2.85 l=43
+* upper arm, two strings of three units
+* 2.85 um units about 43 um long keep the ratio sigma near 0.9 mV. Two strings halve R1 so
+* that R1 C1 is about 17 ns, and MID recovers within the 50 ns track from the charge that
+* the switch draws when PHI rises. With one string (35 ns) the first sample after the clock
+* release sat 2.8 mV from the later ones at tt, and OUT settled only at the first on-grid hold.
+xr1a RAIL top1a VSSA sky130_fd_pr__res_high_po w=2.85 l=43
+xr1b top1a top2a VSSA sky130_fd_pr__res_high_po w=2.85 l=43
+xr1c top2a MID VSSA sky130_fd_pr__res_high_po w=2.85 l=43
+xr1d RAIL top1b VSSA sky130_fd_pr__res_high_po w=2.85 l=43
+xr1e top1b top2b VSSA sky130_fd_pr__res_high_po w=2.85 l=43
+xr1f top2b MID VSSA sky130_fd_pr__res_high_po w=2.85 l=43
 
-* lower arm, one unit
-* shortened by the footswitch's on-resistance (about 7 ohm at tt)
-xr2 MID FOOT VSSA sky130_fd_pr__res_high_po w=2.85 l=42.94
+* lower arm, two units in parallel
+* each shortened by twice the footswitch's on-resistance (about 7 ohm at tt)
+xr2a MID FOOT VSSA sky130_fd_pr__res_high_po w=2.85 l=42.88
+xr2b MID FOOT VSSA sky130_fd_pr__res_high_po w=2.85 l=42.88
 
 * compensation, R1 C1 = R2 (C2 + load)
 * The capacitors are those of the ground divider, C1 its Cg and C2 its 2 Cg and trim, so
@@ -28,7 +35,7 @@ xc2c MID VSSA sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xc2d MID VSSA sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * trim, set on the project's extraction of the sampler, buffer and bias so that the 50 MHz
 * gain equals the 1 kHz gain at tt
-xc2t MID VSSA sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+xc2t MID VSSA sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1
 
 * footswitch
 * 400 um in 40 fingers: under 10 ohm at 3.0 V and 85 C, about 5 nA off at ff 85 C
