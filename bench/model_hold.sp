@@ -15,8 +15,9 @@ let logic_level = @vvddd[dc]
 alter @vckrel[dc] = $&logic_level
 alter @vckin[pulse] = [ 0 $&logic_level 100n 100p 100p 50n 1u ]
 
-save v(out) v(xmacro.hold) v(xmacro.phi) v(vssa)
+save v(out) v(xmacro.hold) v(xmacro.phi) v(vssa) v(outg) v(xmacro.holdg)
 tran 20p 2.4u 0 20p
 wrdata hold.txt v(out) v(xmacro.hold) v(xmacro.phi) v(vssa)
+wrdata hold_ground.txt v(outg) v(xmacro.holdg) v(xmacro.phi) v(vssa)
 .endc
 .end

@@ -22,9 +22,17 @@ for deck in model_ac model_hold model_buffer; do
     sed "s#\$ROOT#$root#g" "$root/bench/$deck.sp" > "$deck.sp"
 done
 
-# the holdstep row's bench, which wakes the macro through the sequencer, for the kickback
+# the holdstep row's bench, which wakes the macro through the sequencer, for the kickback,
+# with the ground channel's nodes written beside the rail channel's
 sed "1a .include header.spice\n.include cells.spice" "$root/bench/holdstep.sp" \
-    | sed "s#\.\./netlist/#$root/netlist/#; s#\$ROOT#$root#g" > holdstep.sp
+    | sed "s#\.\./netlist/#$root/netlist/#; s#\$ROOT#$root#g" \
+    | sed "/^save v(out) /a save v(outg) v(xmacro.holdg) v(xmacro.midg) v(xmacro.xsamplerg.well)" \
+    | sed "/^wrdata holdstep_paths.txt /a wrdata holdstep_ground.txt v(outg) v(xmacro.holdg) v(ckin) v(ready) v(xmacro.phi) v(vssa)\nwrdata holdstep_ground_paths.txt v(xmacro.midg) v(xmacro.xsamplerg.well) v(vssa)" \
+    > holdstep.sp
+if [ "$(grep -c "xmacro.holdg" holdstep.sp)" -ne 2 ]; then
+    echo "model_params: bench/holdstep.sp no longer has the save and wrdata lines that the ground channel's outputs follow" >&2
+    exit 1
+fi
 sed "s#\"[^\"]*watrail_seq.vvp\"#\"./watrail_seq.vvp\"#; s#\$ROOT#$root#g" "$root/bench/watrail_wake.inc" > watrail_wake.inc
 if [ ! -f "$root/build/rtl/watrail_seq.vvp" ]; then
     echo "model_params: $root/build/rtl/watrail_seq.vvp is missing (make rtl)" >&2

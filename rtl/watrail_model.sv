@@ -13,10 +13,12 @@ module watrail_model #(
     input  logic [7:0] SETTLE,
     input  logic       CKIN,
     input  real        RAIL,
+    input  real        GRAIL,
     output logic       EN_ANALOG,
     output logic       CK_RELEASE,
     output logic       READY,
-    output real        OUT
+    output real        OUT,
+    output real        OUTG
 );
 
   localparam real PI = 3.14159265358979;
@@ -52,6 +54,28 @@ module watrail_model #(
   real f_buffer_hz;       // closed-loop bandwidth from a small step, model_buffer
   real slew_v_per_s;      // slower of rise and fall, model_buffer
   real t_bias_s;          // bias start after ENA, model_buffer
+
+  // the ground channel's own, from the same runs. Both samplers switch on one PHI, and both
+  // buffers are one cell on one bias and load, so t_aperture_s, f_buffer_hz, slew_v_per_s and
+  // t_bias_s serve both channels.
+  real ground_rail_dc;           // RAIL to HOLDG at 1 kHz, model_ac
+  real ground_rail_hf;           // RAIL to HOLDG at 50 MHz, model_ac
+  real ground_rail_hold;         // RAIL to MIDG at 200 MHz in hold, model_ac
+  real ground_grail_dc;          // GRAIL to HOLDG at 1 kHz, model_ac
+  real ground_grail_hf;          // GRAIL to HOLDG at 50 MHz, model_ac
+  real ground_grail_hold;        // GRAIL to MIDG at 200 MHz in hold, model_ac
+  real ground_tau_divider_s;     // corner of the impedance at MIDG, model_ac
+  real ground_f_track_hz;        // GRAIL to HOLDG over ground_grail_hf, model_ac
+  real ground_f_well_hz;         // corner of the ground sampler's well filter, model_ac
+  real ground_feedthrough_mid;   // HOLDG change per MIDG change in hold, model_ac
+  real ground_feedthrough_well;  // HOLDG change per well change in hold, model_ac
+  real ground_pedestal_v;        // HOLDG step at the hold edge, model_hold
+  real ground_pedestal_at_v;     // HOLDG where ground_pedestal_v was measured, model_hold
+  real ground_pedestal_slope;    // change of the step per volt of HOLDG, model_hold
+  real ground_droop_v_per_s;     // HOLDG slope in hold with DC rails, model_hold
+  real ground_kickback;          // HOLDG move per volt of HOLDG less OUTG at the hold edge, holdstep
+  real ground_buffer_gain;       // OUTG over HOLDG at 100 kHz, model_ac
+  real ground_buffer_offset_v;   // OUTG less ground_buffer_gain HOLDG in hold, model_hold
 
   function automatic real lookup(input string name);
     int file;
@@ -94,6 +118,24 @@ module watrail_model #(
     f_buffer_hz = lookup("f_buffer_hz");
     slew_v_per_s = lookup("slew_v_per_s");
     t_bias_s = lookup("t_bias_s");
+    ground_rail_dc = lookup("ground_rail_dc");
+    ground_rail_hf = lookup("ground_rail_hf");
+    ground_rail_hold = lookup("ground_rail_hold");
+    ground_grail_dc = lookup("ground_grail_dc");
+    ground_grail_hf = lookup("ground_grail_hf");
+    ground_grail_hold = lookup("ground_grail_hold");
+    ground_tau_divider_s = lookup("ground_tau_divider_s");
+    ground_f_track_hz = lookup("ground_f_track_hz");
+    ground_f_well_hz = lookup("ground_f_well_hz");
+    ground_feedthrough_mid = lookup("ground_feedthrough_mid");
+    ground_feedthrough_well = lookup("ground_feedthrough_well");
+    ground_pedestal_v = lookup("ground_pedestal_v");
+    ground_pedestal_at_v = lookup("ground_pedestal_at_v");
+    ground_pedestal_slope = lookup("ground_pedestal_slope");
+    ground_droop_v_per_s = lookup("ground_droop_v_per_s");
+    ground_kickback = lookup("ground_kickback");
+    ground_buffer_gain = lookup("ground_buffer_gain");
+    ground_buffer_offset_v = lookup("ground_buffer_offset_v");
   end
 
   // PHI = CKIN or not CKREL, so it is high while asleep
@@ -116,6 +158,23 @@ module watrail_model #(
   real gap_last;
   real out_target;
   real out_value = 0.0;
+
+  // ground channel
+  real grail_last;
+  real midg;
+  real midg_last;
+  real wellg;
+  real wellg_last;
+  real holdg;
+  real ratio_rail;     // RAIL's and GRAIL's capacitors over the capacitance at MIDG
+  real ratio_grail;
+  real tau_ground_s;
+  real share_ground;
+  real aperture_sum_ground;
+  real gap_ground;
+  real gap_ground_last;
+  real outg_target;
+  real outg_value = 0.0;
   real awake_s = 0.0;
   logic switch_on = 1'b1;
   logic holding = 1'b0;
@@ -124,27 +183,37 @@ module watrail_model #(
 
   always #(STEP_NS) begin
     share = 1.0 - ratio_hf / ratio_hold;
+    share_ground = 1.0 - ground_grail_hf / ground_grail_hold;
     awake_s = EN_ANALOG ? awake_s + step_s : 0.0;
     mid_last = mid;
     well_last = well;
+    midg_last = midg;
+    wellg_last = wellg;
 
     well = well + (RAIL - well) * (1.0 - $exp(-2.0 * PI * f_well_hz * step_s));
+    wellg = wellg + (RAIL - wellg) * (1.0 - $exp(-2.0 * PI * ground_f_well_hz * step_s));
 
     if (!EN_ANALOG) begin
-      // asleep: footswitch open and PHI high, buffer output clamped
+      // asleep: footswitches open and PHI high, buffer outputs clamped
       mid = RAIL;
       hold = RAIL;
+      midg = RAIL;
+      holdg = RAIL;
       switch_on = 1'b1;
       holding = 1'b0;
       aperture_time = 0.0;
       out_value = 0.0;
+      outg_value = 0.0;
     end else begin
       // the switch conducts while PHI is high and over the aperture of its fall
       if (phi) aperture_time = 0.0;
       else if (switch_on && aperture_time < t_aperture_s) aperture_time = aperture_time + step_s;
 
-      // sampler closes: MID and HOLD share their charge
-      if (phi && !switch_on) mid = (1.0 - share) * mid + share * hold;
+      // samplers close: MID and HOLD, and MIDG and HOLDG, share their charge
+      if (phi && !switch_on) begin
+        mid = (1.0 - share) * mid + share * hold;
+        midg = (1.0 - share_ground) * midg + share_ground * holdg;
+      end
 
       // divider: C dMID/dt = C1 dRAIL/dt + (ratio_dc RAIL - MID) / (R1 parallel R2),
       // where C takes in Chold while the switch conducts
@@ -152,20 +221,34 @@ module watrail_model #(
       tau_s = switch_on ? tau_divider_s : tau_divider_s * ratio_hf / ratio_hold;
       mid = mid + ratio * (RAIL - rail_last) + (ratio_dc * RAIL - mid) * (1.0 - $exp(-step_s / tau_s));
 
+      // ground divider: C dMIDG/dt = Cr dRAIL/dt + Cg dGRAIL/dt
+      //   + (ground_rail_dc RAIL + ground_grail_dc GRAIL - MIDG) / (the legs' R in parallel)
+      ratio_rail = switch_on ? ground_rail_hf : ground_rail_hold;
+      ratio_grail = switch_on ? ground_grail_hf : ground_grail_hold;
+      tau_ground_s = switch_on ? ground_tau_divider_s : ground_tau_divider_s * ground_grail_hf / ground_grail_hold;
+      midg = midg + ratio_rail * (RAIL - rail_last) + ratio_grail * (GRAIL - grail_last)
+          + (ground_rail_dc * RAIL + ground_grail_dc * GRAIL - midg) * (1.0 - $exp(-step_s / tau_ground_s));
+
       if (phi) begin
         // track: first-order pole of Ron and Chold
         hold = hold + (mid - hold) * (1.0 - $exp(-2.0 * PI * f_track_hz * step_s));
+        holdg = holdg + (midg - holdg) * (1.0 - $exp(-2.0 * PI * ground_f_track_hz * step_s));
         switch_on = 1'b1;
         holding = 1'b0;
         aperture_sum = 0.0;
+        aperture_sum_ground = 0.0;
       end else if (switch_on) begin
         // the switch closes over the PHI fall, so the held value is the average over it,
         // and its channel charge, which follows the gate drive, steps HOLD
         hold = hold + (mid - hold) * (1.0 - $exp(-2.0 * PI * f_track_hz * step_s));
+        holdg = holdg + (midg - holdg) * (1.0 - $exp(-2.0 * PI * ground_f_track_hz * step_s));
         aperture_sum = aperture_sum + hold * step_s;
+        aperture_sum_ground = aperture_sum_ground + holdg * step_s;
         if (aperture_time >= t_aperture_s) begin
           hold = aperture_sum / aperture_time;
           hold = hold + pedestal_v + pedestal_slope * (hold - pedestal_at_v);
+          holdg = aperture_sum_ground / aperture_time;
+          holdg = holdg + ground_pedestal_v + ground_pedestal_slope * (holdg - ground_pedestal_at_v);
           switch_on = 1'b0;
           holding = 1'b1;
         end
@@ -175,6 +258,8 @@ module watrail_model #(
         // so the pedestal, already measured with its own kickback, takes none again.
         hold = hold + droop_v_per_s * step_s + feedthrough_mid * (mid - mid_last)
             + feedthrough_well * (well - well_last) + kickback * (gap - gap_last);
+        holdg = holdg + ground_droop_v_per_s * step_s + ground_feedthrough_mid * (midg - midg_last)
+            + ground_feedthrough_well * (wellg - wellg_last) + ground_kickback * (gap_ground - gap_ground_last);
       end
 
       // buffer: single pole, slew-limited, after the bias has started
@@ -186,12 +271,23 @@ module watrail_model #(
         else if (out_value - out_target > slew_v_per_s * step_s)
           out_value = out_value - slew_v_per_s * step_s;
         else out_value = out_target;
+
+        outg_target = outg_value + (ground_buffer_gain * holdg + ground_buffer_offset_v - outg_value)
+            * (1.0 - $exp(-2.0 * PI * f_buffer_hz * step_s));
+        if (outg_target - outg_value > slew_v_per_s * step_s)
+          outg_value = outg_value + slew_v_per_s * step_s;
+        else if (outg_value - outg_target > slew_v_per_s * step_s)
+          outg_value = outg_value - slew_v_per_s * step_s;
+        else outg_value = outg_target;
       end
     end
 
     rail_last = RAIL;
     gap_last = gap;
     gap = out_value - hold;
+    grail_last = GRAIL;
+    gap_ground_last = gap_ground;
+    gap_ground = outg_value - holdg;
   end
 
   initial begin
@@ -205,8 +301,18 @@ module watrail_model #(
     aperture_time = 0.0;
     gap = 0.0;
     gap_last = 0.0;
+    grail_last = 0.0;
+    midg = 0.0;
+    midg_last = 0.0;
+    wellg = 0.0;
+    wellg_last = 0.0;
+    holdg = 0.0;
+    aperture_sum_ground = 0.0;
+    gap_ground = 0.0;
+    gap_ground_last = 0.0;
   end
 
   assign OUT = out_value;
+  assign OUTG = outg_value;
 
 endmodule

@@ -283,3 +283,61 @@ def test_holdstep_reads_the_coupling_of_the_alias_case(capsys, cases):
 def test_holdstep_fails_on_bad_waveform(capsys, cases, data):
     code, _, err = run(capsys, "holdstep", cases / data)
     assert code == 1 and "error" in err
+
+
+def two_tone_run(path, ground, rail, ready_at=1.2e-6):
+    # held samples from each CKIN fall of a 0.99975 MHz clock: the ground rail's alias at 300 kHz
+    # of amplitude ground, and the rail's at 100 kHz of amplitude rail
+    time = np.arange(0, 11.4e-6, 0.5e-9)
+    period = 1 / 0.99975e6
+    ckin = np.where(np.mod(time - 100e-9, period) < 50e-9, 1.8, 0.0)
+    falls = 150e-9 + period * np.floor((time - 150e-9) / period)
+    outg = 0.45 + ground * np.sin(2 * math.pi * 300e3 * falls + 1.1) + rail * np.sin(2 * math.pi * 100e3 * falls + 0.4)
+    np.savetxt(path, np.column_stack([time, outg, time, ckin, time, np.where(time > ready_at, 1.8, 0.0)]), fmt="%.10e")
+
+
+def ground_agreement(capsys, folder, *extra):
+    return run(capsys, "agreement", folder / "model.txt", folder / "transistors.txt",
+               "--ground", folder / "model_ground.txt", folder / "transistors_ground.txt", *extra)
+
+
+@pytest.mark.parametrize("model, transistors", [(0.9, 1.0), (1.0, 0.9)])
+def test_ground_agreement_in_either_order(tmp_path, capsys, model, transistors):
+    # the rail's alias on OUTG is larger on the transistors' side, and must not be read
+    two_tone_run(tmp_path / "model.txt", 0.0, 0.0125)
+    two_tone_run(tmp_path / "transistors.txt", 0.0, 0.0125 * 0.5)
+    two_tone_run(tmp_path / "model_ground.txt", 0.025 * model, 0.0125)
+    two_tone_run(tmp_path / "transistors_ground.txt", 0.025 * transistors, 0.025)
+    code, values, _ = ground_agreement(capsys, tmp_path)
+    assert code == 0
+    assert values["ground_error_db"] == pytest.approx(20 * math.log10(model / transistors), abs=2e-3)
+    assert values["error_db"] == pytest.approx(20 * math.log10(2), abs=2e-3)
+    # the staircase's fundamental at 300 kHz lies sinc(0.3) below the held samples
+    staircase = math.sin(0.3 * math.pi) / (0.3 * math.pi)
+    assert values["ground_model_mv"] == pytest.approx(25 * model * staircase, rel=5e-3)
+    assert values["ground_transistors_mv"] == pytest.approx(25 * transistors * staircase, rel=5e-3)
+
+
+def test_ground_agreement_is_left_out_without_its_records(tmp_path, capsys):
+    two_tone_run(tmp_path / "model.txt", 0.0, 0.0125)
+    two_tone_run(tmp_path / "transistors.txt", 0.0, 0.0125)
+    code, values, _ = run(capsys, "agreement", tmp_path / "model.txt", tmp_path / "transistors.txt")
+    assert code == 0
+    assert "ground_error_db" not in values and values["error_db"] == pytest.approx(0, abs=1e-4)
+
+
+@pytest.mark.parametrize("spoil", ["absent", "garbled", "asleep", "same_tone"])
+def test_ground_agreement_fails_on_bad_input(tmp_path, capsys, cases, spoil):
+    for name in ("model", "transistors", "model_ground", "transistors_ground"):
+        two_tone_run(tmp_path / f"{name}.txt", 0.025, 0.0125)
+    extra = []
+    if spoil == "absent":
+        (tmp_path / "transistors_ground.txt").unlink()
+    elif spoil == "garbled":
+        (tmp_path / "model_ground.txt").write_text((cases / "garbled.txt").read_text())
+    elif spoil == "asleep":
+        two_tone_run(tmp_path / "transistors_ground.txt", 0.025, 0.0125, ready_at=20e-6)
+    else:
+        extra = ["--ground-tone", "100e3"]
+    code, _, err = ground_agreement(capsys, tmp_path, *extra)
+    assert code == 1 and "error" in err

@@ -427,3 +427,90 @@ def test_divider_fails_without_a_track_run(tmp_path, capsys):
     (tmp_path / "ac_track.txt").write_text("1e3 0.25 1e3\n")
     assert params.main(["divider", str(tmp_path)]) == 1
     assert "error" in capsys.readouterr().err
+
+
+# ground channel: rail weight 0.26 and GRAIL weight 0.5 with a 1.2 GHz track pole, a 23 ns
+# divider, its own feedthrough, hold, kickback and buffer figures, apart from the rail channel's
+GROUND = {"rail": 0.26, "grail": 0.5, "pole": 1.2e9, "tau": 23e-9, "rail_hold": 0.32, "grail_hold": 0.64,
+          "from_mid": 0.0023, "from_well": 0.0011, "droop": 150.0, "slope": -0.02, "kick": 0.05}
+
+
+def write_ground_runs(folder):
+    frequency = np.logspace(3, 10, 351)
+    save_pairs(folder / "ac_ground_track.txt", frequency, pole(frequency, GROUND["rail"], GROUND["pole"]),
+               pole(frequency, 0.998, 3e7), pole(frequency, 1.0, 6e6))
+    save_pairs(folder / "ac_ground_grail.txt", frequency, pole(frequency, GROUND["grail"], GROUND["pole"]))
+    save_pairs(folder / "ac_ground_mid.txt", frequency, pole(frequency, 2500, 1 / (2 * math.pi * GROUND["tau"])))
+    save_pairs(folder / "ac_ground_hold_rail.txt", frequency, pole(frequency, GROUND["rail_hold"], 1.8e10))
+    save_pairs(folder / "ac_ground_hold_grail.txt", frequency, pole(frequency, GROUND["grail_hold"], 1.8e10))
+    save_pairs(folder / "ac_ground_from_mid.txt", frequency, pole(frequency, GROUND["from_mid"], 1e9))
+    save_pairs(folder / "ac_ground_from_well.txt", frequency, pole(frequency, GROUND["from_well"], 1e9))
+    # the hold and holdstep runs of the rail channel's shape, with the ground channel's figures
+    scratch = folder / "ground_scratch"
+    scratch.mkdir()
+    write_hold(scratch, GROUND["droop"], GROUND["slope"])
+    write_holdstep(scratch, GROUND["kick"], GROUND["from_mid"], GROUND["from_well"])
+    (scratch / "hold.txt").rename(folder / "hold_ground.txt")
+    (scratch / "holdstep.txt").rename(folder / "holdstep_ground.txt")
+    (scratch / "holdstep_paths.txt").rename(folder / "holdstep_ground_paths.txt")
+    scratch.rmdir()
+
+
+# the measure command reads the ground channel's runs too, so every folder of runs above gets them
+write_rail_runs = write_runs
+
+
+def write_runs(folder, *args, **kwargs):
+    write_rail_runs(folder, *args, **kwargs)
+    write_ground_runs(folder)
+
+
+@pytest.fixture(scope="module")
+def known_runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("runs")
+    write_runs(folder)
+    return folder
+
+
+def test_ground_parameters_of_known_runs(tmp_path, capsys, known_runs):
+    shutil.copytree(known_runs, tmp_path, dirs_exist_ok=True)
+    assert params.main(["measure", str(tmp_path)]) == 0
+    values = measured(capsys)
+    at_50m = 1 / math.sqrt(1 + (50e6 / GROUND["pole"]) ** 2)
+    assert values["ground_rail_dc"] == pytest.approx(GROUND["rail"], rel=1e-4)
+    assert values["ground_rail_hf"] == pytest.approx(GROUND["rail"] * at_50m, rel=1e-4)
+    assert values["ground_rail_hold"] == pytest.approx(GROUND["rail_hold"], rel=1e-4)
+    assert values["ground_grail_dc"] == pytest.approx(GROUND["grail"], rel=1e-4)
+    assert values["ground_grail_hf"] == pytest.approx(GROUND["grail"] * at_50m, rel=1e-4)
+    assert values["ground_grail_hold"] == pytest.approx(GROUND["grail_hold"], rel=1e-4)
+    assert values["ground_tau_divider_s"] == pytest.approx(GROUND["tau"], rel=0.01)
+    assert values["ground_f_track_hz"] == pytest.approx(GROUND["pole"], rel=0.01)
+    assert values["ground_f_well_hz"] == pytest.approx(6e6, rel=0.01)
+    assert values["ground_feedthrough_mid"] == pytest.approx(GROUND["from_mid"], rel=1e-3)
+    assert values["ground_feedthrough_well"] == pytest.approx(GROUND["from_well"], rel=1e-3)
+    assert values["ground_buffer_gain"] == pytest.approx(0.998, rel=1e-4)
+    assert values["ground_pedestal_v"] == pytest.approx(0.002, rel=0.05)
+    assert values["ground_pedestal_at_v"] == pytest.approx(0.45, abs=1e-4)
+    assert values["ground_pedestal_slope"] == pytest.approx(GROUND["slope"], rel=0.05)
+    assert values["ground_droop_v_per_s"] == pytest.approx(GROUND["droop"], rel=0.01)
+    assert values["ground_kickback"] == pytest.approx(GROUND["kick"], rel=0.01)
+    # write_hold's OUT is 0.999 HOLD + 1 mV, read here against a gain of 0.998 at HOLD near 0.452 V
+    assert values["ground_buffer_offset_v"] == pytest.approx(0.001 + 0.001 * 0.452, abs=2e-5)
+    # the rail channel's values stay its own
+    assert values["ratio_dc"] == pytest.approx(0.25, rel=1e-4)
+    assert values["kickback"] == pytest.approx(0.03, rel=0.01)
+    assert values["slew_v_per_s"] == pytest.approx(40e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("spoilt", ["ac_ground_track.txt", "ac_ground_grail.txt", "ac_ground_mid.txt",
+                                    "ac_ground_hold_rail.txt", "ac_ground_hold_grail.txt", "ac_ground_from_mid.txt",
+                                    "ac_ground_from_well.txt", "hold_ground.txt", "holdstep_ground.txt",
+                                    "holdstep_ground_paths.txt"])
+def test_a_garbled_or_missing_ground_run_fails(tmp_path, capsys, spoilt, cases, known_runs):
+    shutil.copytree(known_runs, tmp_path, dirs_exist_ok=True)
+    shutil.copy(cases / "garbled.txt", tmp_path / spoilt)
+    assert params.main(["measure", str(tmp_path)]) == 1
+    assert "error" in capsys.readouterr().err
+    (tmp_path / spoilt).unlink()
+    assert params.main(["measure", str(tmp_path)]) == 1
+    assert not (tmp_path / "watrail_model.params").exists()

@@ -72,17 +72,20 @@ def model_run(name, settings):
     folder.mkdir(exist_ok=True)
     (folder / "watrail_model.params").write_text(Path("watrail_model.params").read_text())
     arguments = [f"+{key}={value:.10g}" for key, value in settings.items()]
-    run(["vvp", "-n", str(Path.cwd() / "model_tb.vvp"), f"+vrail={os.environ['SIGNOFF_VRAIL']}", *arguments], folder, "model_tb.log")
+    rails = [f"+vrail={os.environ['SIGNOFF_VRAIL']}", f"+vgrail={os.environ['SIGNOFF_VGRAIL']}"]
+    run(["vvp", "-n", str(Path.cwd() / "model_tb.vvp"), *rails, *arguments], folder, "model_tb.log")
     return folder / "alias_model.txt"
 
 
 def transistor_run(tone):
-    """bench/model_alias.sp at another tone and clock, at a step of a 40th of the tone's period."""
+    """bench/model_alias.sp at another tone and clock, at a step of a 40th of the tone's period,
+    with GRAIL at DC as in the model's runs."""
     folder = Path(f"transistors_{label(tone)}")
     folder.mkdir(exist_ok=True)
     step = f"{min(50.0, 1e12 / (40 * tone)):.4g}p"
     deck = (ROOT / "bench/model_alias.sp").read_text().replace("$ROOT/bench/", "").replace("$ROOT", str(ROOT))
     changes = [(r"(?m)^\.param tone = .*$", f".param tone = {tone:.10g}"),
+               (r"(?m)^\.param ground_amplitude = .*$", ".param ground_amplitude = 0"),
                (r"(?m)^\.param ck_period = .*$", f".param ck_period = {{1 / {clock_for(tone):.10g}}}"),
                (r"(?m)^tran 50p 11.4u 0 50p$", f"tran {step} 11.4u 0 {step}"),
                (r"(?m)^\.include header\.spice$", ".include ../header.spice"),

@@ -316,6 +316,32 @@ def agreement(arguments):
     print(f"model_mv = {1e3 * model:.5g}")
     print(f"transistors_mv = {1e3 * transistors:.5g}")
     print(f"error_db = {20 * math.log10(model / transistors):.4f}")
+    if arguments.ground is None:
+        return
+
+    # OUTG carries the rail's alias beside the ground rail's, so both are fitted together, over
+    # whole periods of the rail's alias from the hold that READY follows
+    if not (arguments.ground_tone > 0 and abs(arguments.ground_tone / arguments.tone - 1) > 1e-3):
+        raise MeasureError(f"the ground tone at {arguments.ground_tone:g} Hz must be apart from {arguments.tone:g} Hz")
+
+    def ground_amplitude(path):
+        time, wave = read_columns(path, ["outg", "ckin", "ready"])
+        start, _ = ready_hold(time, wave["ckin"], wave["ready"])
+        grid, value = whole_periods(time, wave["outg"], arguments.tone, start)
+        basis = [np.ones_like(grid)]
+        for frequency in (arguments.ground_tone, arguments.tone):
+            basis += [np.cos(2 * math.pi * frequency * grid), np.sin(2 * math.pi * frequency * grid)]
+        (_, cosine, sine, _, _), *_ = np.linalg.lstsq(np.column_stack(basis), value, rcond=None)
+        amplitude = math.hypot(cosine, sine)
+        if not amplitude > 0:
+            raise MeasureError(f"{path}: no aliased ground tone on OUTG")
+        return amplitude
+
+    ground_model = ground_amplitude(arguments.ground[0])
+    ground_transistors = ground_amplitude(arguments.ground[1])
+    print(f"ground_model_mv = {1e3 * ground_model:.5g}")
+    print(f"ground_transistors_mv = {1e3 * ground_transistors:.5g}")
+    print(f"ground_error_db = {20 * math.log10(ground_model / ground_transistors):.4f}")
 
 
 def release_figures(time, wave, tone, lead, grid_window=10e-9):
@@ -493,6 +519,9 @@ def main(argv=None):
     five.add_argument("model")
     five.add_argument("transistors")
     five.add_argument("--tone", type=float, default=100e3, help="aliased tone, Hz")
+    five.add_argument("--ground", nargs=2, metavar=("MODEL", "TRANSISTORS"),
+                      help="OUTG records of the same runs, whose aliased ground-rail tone is compared too")
+    five.add_argument("--ground-tone", type=float, default=300e3, help="aliased ground-rail tone, Hz")
     five.set_defaults(run=agreement)
     four = commands.add_parser("release")
     four.add_argument("data")

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Values of the real-number model (rtl/watrail_model.sv) from the block simulations that
 bench/model_params.sh runs: bench/model_ac.sp, model_hold.sp, holdstep.sp and model_buffer.sp.
+The ground channel's values carry the prefix ground_.
 
 measure: writes FOLDER/watrail_model.params as "name = value" lines and prints the same lines.
 flatness: the divider's flatness that the model's ratios give, 50 MHz against 1 kHz.
@@ -209,6 +210,38 @@ def small_signal(track_path, mid_path, hold_path, from_mid_path, from_well_path)
     return values
 
 
+def ground_small_signal(track_path, grail_path, mid_path, hold_rail_path, hold_grail_path, from_mid_path,
+                        from_well_path):
+    """The ground channel's small-signal values, with RAIL and GRAIL each driven alone.
+
+    The track pole is fitted to the response from GRAIL, the channel's own input.
+    """
+    frequency, track = read_columns(track_path, ["rail", "pad", "well"])
+    grail_frequency, grail = read_columns(grail_path, ["grail"])
+    mid_frequency, mid = read_columns(mid_path, ["impedance"])
+    rail_hold_frequency, rail_hold = read_columns(hold_rail_path, ["rail_hold"])
+    grail_hold_frequency, grail_hold = read_columns(hold_grail_path, ["grail_hold"])
+    from_mid_frequency, from_mid = read_columns(from_mid_path, ["from_mid"])
+    from_well_frequency, from_well = read_columns(from_well_path, ["from_well"])
+    values = {
+        "ground_rail_dc": value_at(frequency, track["rail"], 1e3),
+        "ground_rail_hf": value_at(frequency, track["rail"], 50e6),
+        "ground_rail_hold": value_at(rail_hold_frequency, rail_hold["rail_hold"], 200e6),
+        "ground_grail_dc": value_at(grail_frequency, grail["grail"], 1e3),
+        "ground_grail_hf": value_at(grail_frequency, grail["grail"], 50e6),
+        "ground_grail_hold": value_at(grail_hold_frequency, grail_hold["grail_hold"], 200e6),
+        "ground_buffer_gain": value_at(frequency, track["pad"], 100e3),
+        "ground_feedthrough_mid": value_at(from_mid_frequency, from_mid["from_mid"], FEEDTHROUGH_HZ),
+        "ground_feedthrough_well": value_at(from_well_frequency, from_well["from_well"], FEEDTHROUGH_HZ),
+    }
+    values["ground_f_track_hz"] = fitted_pole(grail_frequency, grail["grail"], values["ground_grail_hf"], *TRACK_BAND_HZ)
+    values["ground_f_well_hz"] = corner(frequency, track["well"], value_at(frequency, track["well"], 1e3))
+    impedance = mid["impedance"]
+    values["ground_tau_divider_s"] = 1 / (2 * math.pi * corner(mid_frequency, impedance,
+                                                               value_at(mid_frequency, impedance, 1e3)))
+    return values
+
+
 def held(hold_path, buffer_gain):
     """Values of the sampler in hold, from the second hold of bench/model_hold.sp, HOLD against VSSA."""
     time, wave = read_columns(hold_path, ["out", "hold", "phi", "vssa"])
@@ -272,9 +305,32 @@ def buffer(buffer_path):
     }
 
 
+def ground(folder):
+    """The ground channel's values from its own outputs of the same runs.
+
+    PHI's fall, the bias start and the buffer's step response and slew have no ground copy: both
+    samplers switch on one PHI, and both buffers are the same cell on one bias with the same load.
+    """
+    found = ground_small_signal(folder / "ac_ground_track.txt", folder / "ac_ground_grail.txt",
+                                folder / "ac_ground_mid.txt", folder / "ac_ground_hold_rail.txt",
+                                folder / "ac_ground_hold_grail.txt", folder / "ac_ground_from_mid.txt",
+                                folder / "ac_ground_from_well.txt")
+    in_hold = held(folder / "hold_ground.txt", found["ground_buffer_gain"])
+    del in_hold["t_aperture_s"]
+    found |= {f"ground_{name}": value for name, value in in_hold.items()}
+    kicked = kick(folder / "holdstep_ground.txt", folder / "holdstep_ground_paths.txt",
+                  found["ground_feedthrough_mid"], found["ground_feedthrough_well"])
+    found["ground_kickback"] = kicked["kickback"]
+    return found
+
+
 ORDER = ["ratio_dc", "ratio_hf", "ratio_hold", "tau_divider_s", "f_track_hz", "f_well_hz", "feedthrough_mid",
          "feedthrough_well", "t_aperture_s", "pedestal_v", "pedestal_at_v", "pedestal_slope", "droop_v_per_s", "kickback",
-         "buffer_gain", "buffer_offset_v", "f_buffer_hz", "slew_v_per_s", "t_bias_s"]
+         "buffer_gain", "buffer_offset_v", "f_buffer_hz", "slew_v_per_s", "t_bias_s",
+         "ground_rail_dc", "ground_rail_hf", "ground_rail_hold", "ground_grail_dc", "ground_grail_hf",
+         "ground_grail_hold", "ground_tau_divider_s", "ground_f_track_hz", "ground_f_well_hz", "ground_feedthrough_mid",
+         "ground_feedthrough_well", "ground_pedestal_v", "ground_pedestal_at_v", "ground_pedestal_slope",
+         "ground_droop_v_per_s", "ground_kickback", "ground_buffer_gain", "ground_buffer_offset_v"]
 
 
 def measure(folder):
@@ -285,6 +341,7 @@ def measure(folder):
     values |= kick(folder / "holdstep.txt", folder / "holdstep_paths.txt", values["feedthrough_mid"],
                    values["feedthrough_well"])
     values |= buffer(folder / "buffer.txt")
+    values |= ground(folder)
     for name, value in values.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not finite")

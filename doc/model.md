@@ -1,13 +1,23 @@
 # Real-number model
 
 `rtl/watrail_model.sv` models the analog macro in SystemVerilog reals around the sequencer
-`rtl/watrail_seq.sv`, with the sequencer's ports plus RAIL (a real input) and OUT (a real
-output). It advances its equations every 10 ps. Its 19 analog values are read by name from
-a file of `name = value` lines (parameter PARAMS, by default `watrail_model.params`), and
-the model stops if one is missing. Every value comes from block simulations of the
-transistors at the corner in question, and none is typed in. Inner voltages (MID, HOLD,
-WELL) are taken against VSSA, because the hold capacitor holds HOLD against VSSA and
-VSSA bounces on its package inductance. OUT is taken against the pad's ground.
+`rtl/watrail_seq.sv`, with the sequencer's ports plus two real inputs and two real outputs.
+
+| port | direction | meaning |
+|---|---|---|
+| RAIL | input | core supply rail, V |
+| GRAIL | input | core ground rail, V |
+| OUT | output | rail channel's pad |
+| OUTG | output | ground channel's pad |
+
+It advances its equations every 10 ps. Its 37 analog values are read by name from a file of
+`name = value` lines (parameter PARAMS, by default `watrail_model.params`), and the model
+stops if one is missing. Every value comes from block simulations of the transistors at the
+corner in question, and none is typed in. Inner voltages (MID, HOLD, WELL and the ground
+channel's MIDG, HOLDG, WELLG) are taken against VSSA, because the hold capacitors hold
+against VSSA and VSSA bounces on its package inductance. OUT and OUTG are taken against the
+pads' ground. The datasheet's readings follow from the two pads as ground = 2 (OUTG − OUT)
+and core supply = RAIL − GRAIL = 6 OUT − 2 OUTG.
 
 ## Equations
 
@@ -36,13 +46,38 @@ other moves by 1 + kickback.
 On waking, the footswitch closes with PHI still high, so MID and HOLD fall together from
 RAIL with the divider's time constant, and OUT stays at 0 V until t_bias_s.
 
+### Ground channel
+
+The ground channel is a copy of the rail channel on the same PHI, whose divider has a second
+input. Its three legs from MIDG (to RAIL, GRAIL and VSSA) share one time constant, so MIDG is
+RAIL/4 + GRAIL/2 at every frequency. Each stage takes the rail channel's equation with the
+ground channel's own values. The aperture, the buffer's pole and slew and the bias start are
+shared, because both samplers switch on one PHI and both buffers are one cell on one bias with
+the same load.
+
+| stage | equation |
+|---|---|
+| divider | C dMIDG/dt = Cr dRAIL/dt + Cg dGRAIL/dt + (ground_rail_dc · RAIL + ground_grail_dc · GRAIL − MIDG) / R, with R the three legs' resistors in parallel. While the switch conducts, Cr/C = ground_rail_hf, Cg/C = ground_grail_hf and RC = ground_tau_divider_s. With the switch open, Cr/C = ground_rail_hold, Cg/C = ground_grail_hold and RC = ground_tau_divider_s · ground_grail_hf / ground_grail_hold |
+| well | WELLG follows RAIL through a single pole at ground_f_well_hz |
+| track edge | MIDG becomes (1 − k) MIDG + k HOLDG, with k = 1 − ground_grail_hf / ground_grail_hold |
+| track | HOLDG follows MIDG through a single pole at ground_f_track_hz |
+| hold edge | the mean of HOLDG over t_aperture_s, plus ground_pedestal_v + ground_pedestal_slope · (mean − ground_pedestal_at_v) |
+| hold | dHOLDG = ground_droop_v_per_s · dt + ground_feedthrough_mid · dMIDG + ground_feedthrough_well · dWELLG + ground_kickback · d(OUTG − HOLDG) |
+| buffer | OUTG approaches ground_buffer_gain · HOLDG + ground_buffer_offset_v through a single pole at f_buffer_hz, at no more than slew_v_per_s, from t_bias_s after EN_ANALOG |
+| asleep | MIDG and HOLDG equal RAIL (both footswitches open, PHI high) and OUTG is 0 V |
+
+GRAIL's ratios set the charge share and the hold-mode time constant, because they are the
+larger pair. Taken from RAIL's ratios instead, ground_rail_hf / ground_rail_hold is 0.04 to
+0.08 % lower than ground_grail_hf / ground_grail_hold at the three corners.
+
 ## Parameters
 
 `bench/model_params.sh` runs four decks through the header and cells of the corner and
 writes `watrail_model.params` in its own folder. Three are the model's own, and the fourth
-is the holdstep bench of the hold_coupling_step row. All four use the harnesses' supply
-network (VDDA and VDDD through 1 ohm and 0.5 nH, VSSA through 0.5 ohm and 0.5 nH).
-`tools/watrail_params.py measure` takes the values from the decks' waveforms.
+is the holdstep bench of the hold_coupling_step row, to whose outputs the script adds the
+ground channel's nodes. All four use the harnesses' supply network (VDDA and VDDD through
+1 ohm and 0.5 nH, VSSA through 0.5 ohm and 0.5 nH). `tools/watrail_params.py measure` takes
+the values from the decks' waveforms.
 
 | parameter | deck | measurement |
 |---|---|---|
@@ -67,91 +102,166 @@ network (VDDA and VDDD through 1 ohm and 0.5 nH, VSSA through 0.5 ohm and 0.5 nH
 | t_bias_s | model_buffer.sp | from ENA to the last time before the first step that the bias copy current is more than 5 % from its final value |
 
 The track response is not a single pole. Above 100 MHz MID rises as the switch's branch
-weakens, while the switch rolls HOLD off, so the 3 dB point (2.18 GHz at tt) overstates the
-loss that the sweep's band sees. The feedthrough ratios are read at 1 MHz, where the buffer
-still follows HOLD, so the kickback term does not act on them. In the hold-mode runs HOLD is
-kept at its track level through 10 Mohm, because leakage alone would leave it hundreds of
-millivolts away and move the capacitances behind the ratios. The holdstep bench's rail
-steps move the well during the holds, which couples as much onto HOLD as the kickback, so
-both feedthrough paths are taken out before the regression (`doc/failures/model-kickback-well.md`).
+weakens, while the switch rolls HOLD off, so the 3 dB point (2.53 GHz at tt) overstates the
+bandwidth that the sweep's band sees. The ground channel's response from GRAIL is nearer a
+single pole (3 dB point and fitted pole both at 1.50 GHz at tt). The feedthrough ratios are
+read at 1 MHz, where the buffer still follows HOLD, so the kickback term does not act on
+them. In the hold-mode runs HOLD and HOLDG are kept at their track levels through 10 Mohm,
+because leakage alone would leave them hundreds of millivolts away and move the capacitances
+behind the ratios. The holdstep bench's rail steps move the well during the holds, which
+couples as much onto HOLD as the kickback, so both feedthrough paths are taken out before
+the regression (`doc/failures/model-kickback-well.md`). `bench/model_buffer.sp` holds one
+buffer on the bias, where the macro has two. With the ground channel's buffer added on the
+same bias, t_bias_s read 267 ns at tt against 222 ns
+(`doc/failures/model-ground-channel.md`), so the model's buffers start about 45 ns early on
+waking. The agreement figures are read long after that.
 
-The values below come from `signoff sim signoff/watrail.toml model --corner tt,ss_cold,ff_hot -j 3`
-on the design as committed with this document, with the sampler, buffer and bias on the
-project's own extraction (`tools/project_cells.py` swaps it into the netlist that signoff
-hands the bench, for the parameter decks and the transistor run alike).
+The ground channel's values come from the same decks. GRAIL is driven through 1 ohm from
+the corner's vgrail, as in the harnesses, and its ratios are read against the GRAIL port.
+
+| parameter | deck | measurement |
+|---|---|---|
+| ground_rail_dc | model_ac.sp | HOLDG over RAIL at 1 kHz, in the rail's track run |
+| ground_rail_hf | model_ac.sp | HOLDG over RAIL at 50 MHz |
+| ground_rail_hold | model_ac.sp | MIDG over RAIL at 200 MHz in hold, HOLDG kept at its level through 10 Mohm |
+| ground_grail_dc | model_ac.sp | HOLDG over GRAIL at 1 kHz, with GRAIL driven and RAIL quiet, tracking |
+| ground_grail_hf | model_ac.sp | HOLDG over GRAIL at 50 MHz |
+| ground_grail_hold | model_ac.sp | MIDG over GRAIL at 200 MHz in hold |
+| ground_tau_divider_s | model_ac.sp | 1/(2π f) at the 3 dB corner of the impedance at MIDG, both rails quiet |
+| ground_f_track_hz | model_ac.sp | the single pole that fits HOLDG over GRAIL, over ground_grail_hf, best in dB from 100 MHz to 2 GHz |
+| ground_f_well_hz | model_ac.sp | 3 dB corner of WELLG over RAIL |
+| ground_feedthrough_mid | model_ac.sp | real part of HOLDG over MIDG at 1 MHz in hold, with a current driven into MIDG |
+| ground_feedthrough_well | model_ac.sp | real part of HOLDG over WELLG at 1 MHz in hold, with a current driven into the well |
+| ground_buffer_gain | model_ac.sp | OUTG over HOLDG at 100 kHz |
+| ground_pedestal_v, ground_pedestal_at_v, ground_pedestal_slope, ground_droop_v_per_s, ground_buffer_offset_v | model_hold.sp | as the rail channel's, from OUTG and HOLDG of the same run (`hold_ground.txt`). The 50 mV rail step moves HOLDG by 12.5 mV |
+| ground_kickback | holdstep.sp | as kickback, from OUTG, HOLDG, MIDG and WELLG of the same run |
+
+The values below come from the runs named under the agreement figures, with the sampler,
+buffer and bias on the project's own extraction (`tools/project_cells.py` swaps it into the
+netlist that signoff hands the bench, for the parameter decks and the transistor run alike).
+They differ from the values read before the ground channel was added. PHI now drives two
+samplers, and its fall (t_aperture_s) is about 20 ps longer.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ratio_dc | 0.24994 | 0.24990 | 0.24998 |
-| ratio_hf | 0.24981 | 0.25113 | 0.24849 |
-| ratio_hold | 0.48416 | 0.48529 | 0.48253 |
+| ratio_dc | 0.24993 | 0.24990 | 0.24998 |
+| ratio_hf | 0.24981 | 0.25114 | 0.24849 |
+| ratio_hold | 0.48420 | 0.48533 | 0.48256 |
 | tau_divider_s (ns) | 15.18 | 18.72 | 11.91 |
-| f_track_hz (MHz) | 2126 | 2160 | 2199 |
+| f_track_hz (MHz) | 2252 | 2303 | 2323 |
 | f_well_hz (MHz) | 4.88 | 4.04 | 6.07 |
 | feedthrough_mid (%) | 0.230 | 0.206 | 0.258 |
 | feedthrough_well (%) | 0.098 | 0.091 | 0.105 |
-| t_aperture_s (ps) | 128 | 116 | 139 |
-| pedestal_v (mV) | −6.09 | −5.31 | −7.25 |
-| pedestal_at_v (V) | 0.4510 | 0.4066 | 0.4955 |
-| pedestal_slope | 0.0170 | 0.0301 | 0.0114 |
-| droop_v_per_s (V/s) | 2.4 | 1.9 | −1.0 |
-| kickback (%) | 1.86 | 1.61 | 2.14 |
+| t_aperture_s (ps) | 149 | 137 | 160 |
+| pedestal_v (mV) | −7.04 | −6.03 | −8.29 |
+| pedestal_at_v (V) | 0.4509 | 0.4065 | 0.4954 |
+| pedestal_slope | 0.0213 | 0.0331 | 0.0120 |
+| droop_v_per_s (V/s) | 2.2 | 1.8 | −1.1 |
+| kickback (%) | 1.85 | 1.61 | 2.14 |
 | buffer_gain | 0.99970 | 0.99961 | 0.99994 |
-| buffer_offset_v (mV) | 0.24 | 0.43 | −0.12 |
+| buffer_offset_v (mV) | 0.32 | 0.49 | −0.01 |
 | f_buffer_hz (MHz) | 36.1 | 26.3 | 47.3 |
 | slew_v_per_s (V/us) | 36.9 | 29.4 | 49.5 |
 | t_bias_s (ns) | 221.7 | 257.7 | 185.0 |
+| ground_rail_dc | 0.24994 | 0.24991 | 0.24998 |
+| ground_rail_hf | 0.25045 | 0.25094 | 0.24996 |
+| ground_rail_hold | 0.31779 | 0.31789 | 0.31767 |
+| ground_grail_dc | 0.50010 | 0.50010 | 0.50008 |
+| ground_grail_hf | 0.50152 | 0.50256 | 0.50043 |
+| ground_grail_hold | 0.63597 | 0.63612 | 0.63573 |
+| ground_tau_divider_s (ns) | 23.36 | 28.88 | 18.27 |
+| ground_f_track_hz (MHz) | 1504 | 1449 | 1574 |
+| ground_f_well_hz (MHz) | 4.88 | 4.04 | 6.07 |
+| ground_feedthrough_mid (%) | 0.230 | 0.206 | 0.258 |
+| ground_feedthrough_well (%) | 0.098 | 0.092 | 0.105 |
+| ground_pedestal_v (mV) | −11.90 | −9.79 | −13.37 |
+| ground_pedestal_at_v (V) | 0.4509 | 0.4811 | 0.4955 |
+| ground_pedestal_slope | 0.0215 | 0.0243 | 0.0100 |
+| ground_droop_v_per_s (V/s) | 2.3 | 1.3 | −1.1 |
+| ground_kickback (%) | 1.84 | 1.61 | 2.12 |
+| ground_buffer_gain | 0.99970 | 0.99971 | 0.99994 |
+| ground_buffer_offset_v (mV) | 0.32 | 0.45 | −0.01 |
 
 The pedestal is negative since VSSA reaches the macro through its package. The PHI edge's
 current lifts VSSA by up to 8 mV as the switch opens, and that bounce is frozen into each
-sample.
+sample. The ground channel's pedestal is larger (−11.9 mV at tt against −7.0 mV), and its
+track pole lower (1.50 GHz against 2.25 GHz), while its feedthrough, kickback, droop and
+buffer values match the rail channel's to within a few percent.
 
 ## Agreement with the transistors
 
 The `model` bench (`bench/model.sh`) runs the parameter script, then the model in Icarus
 (`bench/model_tb.sv`, with the harness's timing) and the transistors (`bench/model_alias.sp`,
-at steps of at most 50 ps), each with a 50 mV, 400 MHz tone on RAIL at the corner's rail
-voltage and CKIN at 0.99975 MHz with 50 ns high. The 100 kHz alias is fitted to each OUT
-waveform over whole periods from the hold that READY follows, by the fit of the alias1g
-bench (`tools/watrail_meas.py agreement`), and error_db = 20 log10(model / transistors).
-The row model_agreement holds it within ±0.5 dB and the project row model_agreement_tight
-within ±0.2 dB, at every corner. The figures are from the run named above.
+at steps of at most 50 ps). Each run has a 50 mV, 400 MHz tone on RAIL at the corner's rail
+voltage, a 50 mV, 200.25 MHz tone on GRAIL at the corner's vgrail, and CKIN at 0.99975 MHz
+with 50 ns high. The rail's tone aliases to 100 kHz, and the ground rail's, 300 kHz above the
+200th multiple of the clock, to 300 kHz. `tools/watrail_meas.py agreement` fits each alias
+over whole periods of 100 kHz from the hold that READY follows. At 300 kHz no second-order
+product of the two tones lands on either alias (at 200 kHz their difference would alias onto
+100 kHz).
 
-| corner | model (mV) | transistors (mV) | error_db |
+| figure | waveform | fit | definition |
 |---|---|---|---|
-| tt | 12.070 | 11.939 | +0.095 |
-| ss_cold | 12.447 | 12.199 | +0.175 |
-| ff_hot | 11.862 | 11.770 | +0.068 |
+| error_db | OUT | 100 kHz, as the alias1g bench fits it | 20 log10(model / transistors) |
+| ground_error_db | OUTG | 300 kHz, fitted together with OUTG's 100 kHz rail alias | 20 log10(model / transistors) |
 
-Each corner's run took 7.2 to 7.9 minutes on one thread in that run (three corners at once
-beside other benches), of which the transistor run took 3 to 3.6 minutes and the holdstep
-deck about 2 minutes (times between the run folder's log files).
+The row model_agreement holds error_db within ±0.5 dB and the project row
+model_agreement_tight within ±0.2 dB. The project row model_ground_agreement holds
+ground_error_db within ±0.5 dB, and ±0.2 dB is the aim for it as for the rail channel. Both
+hold at every corner. The figures below come from one run at each corner on the design as
+committed with this document: `signoff sim signoff/watrail.toml model --corner ss_cold -j 1`,
+and at tt and ff_hot the same bench through a configuration of two lines that includes
+`signoff/watrail.toml` and sets patience = 3, because runs with the bench's 15 minutes ran
+out of time while other benches loaded the machine (`doc/failures/model-ground-channel.md`).
 
-The model reads 0.07 to 0.18 dB high, with 0.025 dB to spare at ss_cold.
-`doc/failures/model-agreement.md` gives the versions of the model that were run and what
-each changed, and `doc/failures/model-on-signoff-extraction.md` the same bench on signoff's
-extraction of the 1.8 pF sampler. Two causes were found on the 1 pF sampler, both from
-transistor runs of `bench/model_alias.sp` with HOLD, MID and the well saved, beside Icarus
-runs of the model on altered parameter sets: at 400 MHz the transistors' held value at tt
-fell about 0.4 % below HOLD just before the edge, while the model raises it by its DC
-pedestal slope (the model read 0.085 dB lower with pedestal_slope set to 0), and at ff_hot
-the holdstep deck gave a larger kickback than the same measurement on the 400 MHz waveform
-(4.20 against 3.35 %), about 0.07 dB of the error. Those runs were not repeated on the
-1.8 pF sampler, whose pedestal slope at ss_cold (0.030) is the largest of the three corners,
-as its error is.
+| corner | OUT, model (mV) | OUT, transistors (mV) | error_db | OUTG, model (mV) | OUTG, transistors (mV) | ground_error_db |
+|---|---|---|---|---|---|---|
+| tt | 12.125 | 11.965 | +0.115 | 21.132 | 20.865 | +0.111 |
+| ss_cold | 12.492 | 12.217 | +0.193 | 21.157 | 20.862 | +0.122 |
+| ff_hot | 11.868 | 11.783 | +0.062 | 20.927 | 20.905 | +0.009 |
+
+The ground channel reaches the ±0.2 dB aim at every corner, reading 0.01 to 0.12 dB high
+with 0.078 dB to spare at ss_cold. Against 21.46 mV, the staircase's fundamental for an
+ideal GRAIL weight of 0.5 (25 mV · sinc(0.3)), OUTG reads −0.13 dB on the model and −0.24 dB
+on the transistors at tt.
+
+Each corner's run took 14.6 to 15.3 minutes on one thread (two corners at once beside other
+benches), of which the parameter decks took about 7 minutes (the holdstep deck about 4,
+model_hold.sp about 2.4) and the transistor run 7.4 to 7.7 (times between the run folder's
+files). The ground rail's tone lengthens the transistor run by about 15 % (395 against 344 s
+in runs of the deck on its own at tt), so the bench takes about 7 % longer than with GRAIL
+at DC. Every deck has grown with the second channel, because every run simulates both, and
+on a loaded machine the bench can run past its 15 minutes.
+
+The rail channel reads 0.06 to 0.19 dB high, with 0.007 dB to spare at ss_cold. Before the
+ground channel was added it read 0.07 to 0.18 dB high. The model's rail channel is
+unchanged, and the ground rail's tone moves the transistors' OUT by up to 0.2 % with its
+frequency (`doc/failures/model-ground-channel.md`, which also records the versions of the
+ground channel's bench that were run). `doc/failures/model-agreement.md` gives the versions
+of the model that were run and what each changed, and
+`doc/failures/model-on-signoff-extraction.md` the same bench on signoff's extraction of the
+1.8 pF sampler. Two causes were found on the 1 pF sampler, both from transistor runs of
+`bench/model_alias.sp` with HOLD, MID and the well saved, beside Icarus runs of the model on
+altered parameter sets: at 400 MHz the transistors' held value at tt fell about 0.4 % below
+HOLD just before the edge, while the model raises it by its DC pedestal slope (the model
+read 0.085 dB lower with pedestal_slope set to 0), and at ff_hot the holdstep deck gave a
+larger kickback than the same measurement on the 400 MHz waveform (4.20 against 3.35 %),
+about 0.07 dB of the error. Those runs were not repeated on the 1.8 pF sampler, whose
+pedestal slope at ss_cold (0.030) is the largest of the three corners, as its error is.
 
 ## Divider flatness
 
 The model bench also prints flat_db = 20 log10(ratio_hf / ratio_dc) from the model's own
 parameters (`tools/watrail_params.py flatness`), the divider's gain above its corner against
 its DC gain as the model carries it: −0.004 dB at tt, +0.043 dB at ss_cold and −0.052 dB
-at ff_hot in the run named above. The project row model_divider_flatness holds the same
+at ff_hot in the runs named above. The project row model_divider_flatness holds the same
 figure within ±0.1 dB at every corner, read from the bench model_divider
 (`bench/model_divider.sh`), which runs the parameter script's AC deck alone and takes
 ratio_dc and ratio_hf from it as the full script does (`tools/watrail_params.py divider`).
 That bench takes seconds a corner where the model bench takes minutes, which keeps the
-fault below within CI's time. `signoff sim signoff/watrail.toml model_divider --corner
-tt,ss_cold,ff_hot -j 3` read the same three figures as the model bench.
+fault below within CI's time. `signoff sim signoff/watrail.toml model_divider --corner tt
+-j 1` read −0.0042 dB on the design as committed with this document, as the model bench did,
+and the deck's ground channel runs add about a second to it.
 
 With the planted fault on C2 (`tests/faults/divider_c2_digits.patch`, two digits of its side
 transposed, 22.24 um typed as 24.22 um), `signoff sim signoff/watrail.toml model
@@ -167,8 +277,9 @@ The fault entry `divider_c2_digits_model` names that row.
 then the model at twelve tones and the transistors (`bench/model_alias.sp` at a step of a
 40th of the tone's period, at most 50 ps) at seven, two runs at a time. Each tone f is
 sampled at (f − 100 kHz) / round(f / 1 MHz), so it aliases to exactly 100 kHz, and the gain
-is the fitted 100 kHz amplitude over 12.5 mV. The figures below are from one
-`make model-sweep` run of the design as committed with this document.
+is the fitted 100 kHz amplitude over 12.5 mV. GRAIL stays at the corner's vgrail in both the
+model's and the transistors' runs. The figures below are from one `make model-sweep` run of
+the design before the ground channel was added, and have not been run again since.
 
 | tone (MHz) | clock (MHz) | model (dB) | transistors (dB) | model − transistors (dB) |
 |---|---|---|---|---|
@@ -203,8 +314,9 @@ only part of that fall. Between 10 and 50 MHz the model shows a dip of about 0.3
 (a raised cosine) every 10 us, and CKIN at 0.99975 MHz. Every tenth hold then lands 2.5 ns
 later on the droop than the one before, so 40 droops sweep it in equivalent time. The rail
 is rebuilt from OUT 1 ns before each track edge, less the median of those values, over
-ratio_dc · buffer_gain, and placed at the CKIN fall that started its hold. The figures are
-from one `make model-droop` run of the design as committed with this document.
+ratio_dc · buffer_gain, and placed at the CKIN fall that started its hold. GRAIL stays at
+the corner's vgrail. The figures are from one `make model-droop` run of the design before the
+ground channel was added, and have not been run again since.
 
 | figure | input | rebuilt from OUT |
 |---|---|---|
