@@ -1,9 +1,9 @@
 .SECONDEXPANSION:
 CORNER ?= tt
 CONFIG := signoff/watrail.toml
-BENCHES := alias1g model alias100m release trackbw trackbw_project holdstep holdnoise wakeup powerdown power pedestal supplyorder bufloop biasstart driver seqbench seqreset seqflow
+BENCHES := alias1g ground1g model model_divider alias100m ground100m release trackbw trackbw_project groundbw groundbw_project holdstep holdnoise wakeup powerdown power pedestal supplyorder bufloop biasstart driver seqbench seqreset seqflow
 CROSSINGS := ss_hot_low_supply,ff_hot_low_supply_low_rail,ff_hot_low_supply_high_rail,ff_cold_high_supply,ss_cold_high_supply,ss_passives_low,ff_passives_high
-CROSSING_BENCHES := trackbw trackbw_project holdstep wakeup driver bufloop biasstart pedestal powerdown
+CROSSING_BENCHES := trackbw trackbw_project groundbw groundbw_project holdstep wakeup driver bufloop biasstart pedestal powerdown
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 LAYOUTS := watrail_sampler watrail_buffer watrail_bias

@@ -39,10 +39,14 @@ module watrail_seqbench;
   logic en_analog, ck_release, ready;
   logic [7:0] settle_codes[4] = '{8'd0, 8'd1, 8'(MIN_SETTLE), 8'd255};
   real out;
+  real outg;
+  // the ground rail stays at 0 V, since every check reads OUT
+  real grail = 0.0;
 
   watrail_model dut (
       .CLK_SYS(clk_sys), .RST_N(rst_n), .EN(en), .SETTLE(settle), .CKIN(ckin), .RAIL(rail),
-      .EN_ANALOG(en_analog), .CK_RELEASE(ck_release), .READY(ready), .OUT(out));
+      .GRAIL(grail), .EN_ANALOG(en_analog), .CK_RELEASE(ck_release), .READY(ready), .OUT(out),
+      .OUTG(outg));
 
   string names[KINDS];
   int runs[KINDS];
