@@ -407,8 +407,84 @@ Review of the drawn core
      - Minor
      - The model bench prints flat_db = 20 log10(ratio_hf / ratio_dc) from the model's
        own values; the bench model_divider runs the parameter script's AC deck alone and
-       prints the same figure for the row, and the fault ``divider_c2_digits_model``
+       prints the same figure for the row, and the fault ``divider_trim_digits_model``
        names that row.
      - Project row ``model_divider_flatness`` (±0.1 dB): -0.004, +0.043 and -0.052 dB.
        With the patch applied, -0.376, -0.335 and -0.413 dB, so the row fails
        (``signoff sim`` of model_divider on a patched copy). Met.
+
+Ground channel
+--------------
+
+The plan for the ground channel was reviewed before it was built (findings G1 to G6). G5
+belongs to the random-sampling mode, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - G1
+     - A two-leg ground divider between RAIL and GRAIL weights GRAIL about 0.44 above its
+       corner against 0.75 at DC, because the sampler's load returns to VSSA.
+     - Serious
+     - ``watrail_gdivider`` has three legs of one time constant, to RAIL, GRAIL and VSSA,
+       with the load inside the VSSA leg's Cg and an 11.1 um trim, set on the project's
+       extraction.
+     - Project row ``ground_divider_flatness`` (±0.1 dB, GRAIL to HOLDG at 50 MHz against
+       1 kHz, groundbw_project): @@G1FLAT@@. Locked rows ``ground_alias_100mhz``:
+       @@G100@@ dB, ``ground_alias_1ghz``: @@G1G@@ dB at tt. The planted fault
+       ``gdivider_trim_digits`` (trim 17.1 um) fails the flatness row. Met.
+   * - G2
+     - An output that follows its hold node cannot stay under 0.75 V at wake-up.
+     - Moderate
+     - The wake-up rows bound each output's excess over its own hold node, and VBP's
+       undershoot.
+     - Project rows ``wakeup_out_excess`` @@OUTEX@@ mV and ``wakeup_outg_excess``
+       @@OUTGEX@@ mV (at most 50 mV), ``wakeup_vbp_undershoot`` @@VBP@@ V (at most 0.3 V).
+       Met.
+   * - G3
+     - The channels' hold instants differ with their input levels, so a skew budget
+       between them cannot hold.
+     - Moderate
+     - The rail tone's leak into 2 (OUTG - OUT) is judged instead. The first cut kept
+       8.9 % of a 1 GHz rail tone, because the two dividers presented 2.07 and 7.36 pF to
+       their samplers and the track poles differed by a third; the rail divider now uses
+       the ground divider's capacitors (``doc/failures/ground-channel-matching.md``).
+     - Project rows ``ground_leak_100mhz`` (alias100m, every corner): @@LEAK100@@ %, and
+       ``ground_leak_1ghz`` (alias1g, tt): @@LEAK1G@@ %, against 5 %. Met.
+   * - G4
+     - The GRAIL footswitch's Vgs reaches the negative peak of the core's ground bounce
+       while the macro sleeps.
+     - Moderate
+     - The power-down bench takes a ``grail_tone`` parameter, a 100 MHz tone on GRAIL.
+     - ``powerdown_current`` @@PD@@ nA and project row ``powerdown_grail_tone`` (50 mV)
+       @@PDT@@ nA at ff_hot, against 100 nA. Met.
+   * - G5
+     - The random-sampling sketch would alias on its own fine grid.
+     - Serious
+     - Belongs to the random-sampling mode.
+     - Not built; the mode is reviewed again before it is built.
+   * - G6
+     - The three-leg divider as first written needed a negative trim capacitor.
+     - Moderate
+     - Cg is larger than the load on MIDG. With the 1.8 pF hold capacitor that load is
+       about 2.06 pF, not the 1.28 pF of the plan, so Cg is two 24 um squares (about
+       2.34 pF) and Rg two 5 kΩ units.
+     - The trim (11.1 um) is positive and ``ground_divider_flatness`` is met as in G1.
+       Met.
+
+Building the channel brought three further findings, each with its note in
+``doc/failures/ground-channel-matching.md``: the track bandwidth at ss, 3.0 V, 85 C fell to
+744 and 722 MHz once the channels were matched, and the switch went to 44/0.5
+(``track_bandwidth_hot_low_supply`` @@BWR@@ MHz, ``ground_track_bandwidth_hot_low_supply``
+@@BWG@@ MHz, against 1000 MHz); the ground channel's pedestal at ff, -40 C read -28.5 mV
+because VSSA rang on its package inductance while PHI fell, and the macro gained 50 pF of
+decoupling (``ground_pedestal`` @@GPED@@ mV, ``ground_pedestal_fast_cold`` @@GPEDFC@@ mV,
+against 25 mV); and with R1 C1 at 35 ns the first sample after the clock release sat
+2.8 mV from the later ones, so R1 went to two strings of three units and R2 to two units in parallel
+(``wakeup`` @@WAKE@@ us).

@@ -1,21 +1,25 @@
 # watrail
 
 watrail is an on-die supply-noise sampler, a hard macro on SKY130. It watches the 1.8 V
-core rail and reproduces disturbances up to 1 GHz, aliased to about 100 kHz, on an analog
-pad. A compensated divide-by-four brings the rail to a quarter, a CMOS transmission-gate
-sampler with half-size dummies holds it on a 1.8 pF MIM capacitor, and a unity-gain Miller
-buffer drives the pad. A 1 GHz rail tone sampled at 0.9999 MHz appears on the pad as a
-100 kHz tone at the track-mode gain. The macro sleeps below 100 nA and wakes in about
-0.53 us under a SystemVerilog sequencer.
+core rail and the core's ground rail and reproduces their disturbances up to 1 GHz, aliased
+to about 100 kHz, on two analog pads. In each channel a compensated divider brings its
+input to a quarter-volt level, a CMOS transmission-gate sampler with half-size dummies holds
+it on a 1.8 pF MIM capacitor, and a unity-gain Miller buffer drives the pad. Both samplers
+hold on the same PHI edge. OUT carries RAIL/4 and OUTG carries RAIL/4 + GRAIL/2, so the
+ground bounce is 2 (OUTG - OUT) and the core supply RAIL - GRAIL is 6 OUT - 2 OUTG. A 1 GHz
+tone sampled at 0.9999 MHz appears on the pad as a 100 kHz tone at the track-mode gain. The
+macro sleeps below 100 nA and wakes in about 0.53 us under a SystemVerilog sequencer.
 
 ```
- RAIL ──┬─[R1 = 3R ‖ C1]──┬── MID ──[TG sampler + dummies]── HOLD ──[buffer, unity gain]── OUT ── 1 pF pad
-        │                 │                 │ PHI, PHIB        │ Chold 1.8 pF
-        │            [R2 = R ‖ C2]          │                  │
-        │                 FOOT ─[NMOS footswitch, ENA]─ VSSA
- CKIN ──[clock driver: CKIN or not CKREL, level shifter, matched PHI/PHIB drivers]── PHI, PHIB
- ENIN ──[enable channel: level shifter, off without VDDD]── ENA, ENAB ── footswitch, bias, buffer
+ RAIL ──┬──[R1 = 3R/2 ‖ C1]──┬── MID ──[TG sampler + dummies]── HOLD ──[buffer]── OUT ── 1 pF pad
+        │                    [R2 = R/2 ‖ C2] ── FOOT ─[footswitch, ENA]─ VSSA
+        └──[Rg ‖ Cg]─────────┬── MIDG ─[TG sampler + dummies]── HOLDG ─[buffer]── OUTG ─ 1 pF pad
+ GRAIL ────[Rg/2 ‖ 2 Cg]─────┤   (Rg/2 through a footswitch on GRAIL)
+                             [Rg ‖ Cg, the load and a trim] ─[footswitch, ENA]─ VSSA
+ CKIN ──[clock driver: CKIN or not CKREL, level shifter, PHI/PHIB drivers for both samplers]── PHI, PHIB
+ ENIN ──[enable channel: level shifter, off without VDDD]── ENA, ENAB ── footswitches, bias, buffers
  CLK_SYS, RST_N, EN, SETTLE[7:0], CKIN ──[watrail_seq]── ENIN (EN_ANALOG), CKREL (CK_RELEASE), READY
+ VDDA ──[50 pF decoupling]── VSSA
 ```
 
 The analog blocks use g5v0d10v5 devices on a 3.0 to 3.6 V supply (VDDA). The driver's

@@ -1,16 +1,25 @@
 # Blocks
 
-The analog macro `watrail` (`netlist/watrail.spice`) instantiates five leaf subcircuits and
-adds the estimated wire loads of the nets that leave a drawn block. Each leaf is one file in `netlist/`, with the
-reason for each device size beside the device.
+The analog macro `watrail` (`netlist/watrail.spice`) instantiates seven leaf subcircuits,
+the sampler and the buffer twice (once a channel), and adds the estimated wire loads of the
+nets that leave a drawn block. Each leaf is one file in `netlist/`, with the reason for each
+device size beside the device.
 
 | block | ports | function |
 |---|---|---|
-| watrail_divider | RAIL MID FOOT ENA VSSA | R1 of three 5 kΩ res_high_po units, R2 of one, each 2.85 um wide; C1 (22.4 um square) and C2 (22.24 um square) on cap_mim_m3_1, C2 reduced by the load on MID in track and trimmed on the project's extraction of the sampler, buffer and bias; 400/0.5 footswitch; ENA keeper gated from RAIL |
-| watrail_clkdrv | CKIN CKREL ENIN VDDD VDDA VSSA PHI PHIB ENA ENAB | CKIN or not CKREL in 1.8 V gates, cross-coupled shifter, PHI and PHIB from one shifter output; enable shifter that defaults off without VDDD |
-| watrail_sampler | RAIL MID HOLD PHI PHIB VSSA | 30/0.5 NMOS (four fingers) and 1.68/0.5 PMOS (two fingers) pass gate, half-size dummies on the HOLD side (two 7.5/0.5 and two 0.42/0.5 halves), PMOS well on RAIL through a 100 kΩ and 0.3 pF filter, 1.8 pF MIM hold capacitor (30 um square) |
+| watrail_divider | RAIL MID FOOT ENA VSSA | R1 of two strings of three 5 kΩ res_high_po units, R2 of two units in parallel, each 2.85 um wide (R1 C1 about 17 ns); C1 of two 24 um MIM squares, C2 of four 24 um squares and a 10.1 um trim on cap_mim_m3_1, straight to VSSA, C2 reduced by the load on MID in track and trimmed on the project's extraction of the sampler, buffer and bias; 400/0.5 footswitch; ENA keeper gated from RAIL |
+| watrail_gdivider | RAIL GRAIL MIDG ENA VSSA | legs from MIDG to RAIL (two units, two 24 um squares), to GRAIL (one unit through a 400/0.5 footswitch with its source on GRAIL, four 24 um squares straight to GRAIL) and to VSSA (two units through a 200/0.5 footswitch, an 11.1 um trim), Cg about 2.34 pF and a time constant near 23 ns |
+| watrail_clkdrv | CKIN CKREL ENIN VDDD VDDA VSSA PHI PHIB ENA ENAB | CKIN or not CKREL in 1.8 V gates, cross-coupled shifter, PHI and PHIB from one shifter output for both samplers; enable shifter that defaults off without VDDD |
+| watrail_sampler | RAIL MID HOLD PHI PHIB VSSA | 44/0.5 NMOS (four fingers) and 1.68/0.5 PMOS (two fingers) pass gate, half-size dummies on the HOLD side (two 11/0.5 and two 0.42/0.5 halves), PMOS well on RAIL through a 100 kΩ and 0.3 pF filter, 1.8 pF MIM hold capacitor (30 um square) |
 | watrail_buffer | INP INN OUT VBP ENA ENAB VDDA VSSA | two-stage Miller op-amp, PMOS input pair of 30 um² a device, 0.45 pF Miller capacitor with a res_high_po nulling resistor; in power-down STAGE1 is held at VDDA so that the output stage's sink holds OUT at VSSA, and an 8/0.5 footswitch opens the mirror loads' common source |
-| watrail_bias | ENA ENAB VBP VBN VDDA VSSA | 10 uA beta multiplier with a res_high_po source resistor, start-up with series switches and a 0.42/10 injector that sinks about the reference current, power-down clamps |
+| watrail_bias | ENA ENAB VBP VBN VDDA VSSA | 10 uA beta multiplier with a res_high_po source resistor, start-up with series switches and a 0.42/10 injector that sinks about the reference current, power-down clamps; feeds both buffers |
+| watrail_decap | VDDA VSSA | about 50 pF of thick-oxide NMOS in inversion (840/20 in 42 fingers), which keeps the PHI edge's current on the die |
+
+The two dividers share their capacitors, so MID and MIDG present the same capacitance
+(about 7.3 pF) to their samplers in track, and both channels track a tone with the same gain
+and phase. The ground channel's first cut, with the rail divider's 22.4 um capacitors, kept
+too much of a 1 GHz rail tone in the ground estimate, and its pedestal missed at ff, -40 C
+(`doc/failures/ground-channel-matching.md`).
 
 The buffer brings its inverting input out as INN. The macro ties INN to OUT, so the buffer
 senses at the pad, and the bufloop bench breaks the loop there with Tian's method.

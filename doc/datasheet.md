@@ -1,56 +1,89 @@
 # watrail datasheet
 
 watrail is an on-die supply-noise sampler for SKY130, delivered as a hard macro. It
-watches the 1.8 V core rail and reproduces disturbances up to 1 GHz on an analog pad,
-aliased to about 100 kHz by a sampling clock near 1 MHz. A 1 GHz rail tone sampled at
-0.9999 MHz appears on the pad as a 100 kHz tone at the track-mode gain. The macro sleeps
-below 100 nA and is woken and put to sleep by a SystemVerilog sequencer on the 1.8 V
-logic supply.
+watches the 1.8 V core rail and the core's ground rail and reproduces their disturbances up
+to 1 GHz on two analog pads, aliased to about 100 kHz by a sampling clock near 1 MHz. A
+1 GHz tone sampled at 0.9999 MHz appears on the pad as a 100 kHz tone at the track-mode
+gain. The macro sleeps below 100 nA and is woken and put to sleep by a SystemVerilog
+sequencer on the 1.8 V logic supply.
 
 Each figure below names the run that made it and says whether it comes from the
 extracted layout, the schematic or the model. "Extracted core" means that the sampler,
-buffer and bias are simulated from their extracted layouts while the divider and clock
-driver are simulated as schematics with estimated wire loads. Unless a row names another
-run, figures are from `signoff sim signoff/watrail.toml BENCH --corner tt,ss_cold,ff_hot`
-of the row's bench on the design as committed with this datasheet, the runs that README
-names, as left in each run's `values.csv`. "Project extraction" means every drawn block on
-the project's own extraction (`tools/watrail_extract.py`), which leaves out Magic's plate
-term across each MIM (`signoff/pending`).
+buffer and bias are simulated from their extracted layouts while the dividers, the clock
+driver and the decoupling capacitor are simulated as schematics with estimated wire loads.
+Unless a row names another run, figures are from the whole `signoff run` of
+`signoff/watrail.toml` in `.ci/run` on a fresh clone of the design as committed with this
+datasheet, as left in its `values.csv`. "Project extraction" means every drawn block on the
+project's own extraction (`tools/watrail_extract.py`), which leaves out Magic's plate term
+across each MIM (`signoff/pending`).
 
 ## Block diagram
 
 ```
- RAIL ──┬─[R1 = 3R ‖ C1]──┬── MID ──[TG sampler + dummies]── HOLD ──[buffer, unity gain]── OUT ── 1 pF pad
-        │                 │                 │ PHI, PHIB        │ Chold 1.8 pF
-        │            [R2 = R ‖ C2]          │                  │
-        │                 FOOT ─[NMOS footswitch, ENA]─ VSSA
- CKIN ──[clock driver: CKIN or not CKREL, level shifter, matched PHI/PHIB drivers]── PHI, PHIB
- ENIN ──[enable channel: level shifter, off without VDDD]── ENA, ENAB ── footswitch, bias, buffer
+ RAIL ──┬──[R1 = 3R/2 ‖ C1]──┬── MID ──[TG sampler + dummies]── HOLD ──[buffer]── OUT ── 1 pF pad
+        │                    [R2 = R/2 ‖ C2] ── FOOT ─[footswitch, ENA]─ VSSA
+        └──[Rg ‖ Cg]─────────┬── MIDG ─[TG sampler + dummies]── HOLDG ─[buffer]── OUTG ─ 1 pF pad
+ GRAIL ────[Rg/2 ‖ 2 Cg]─────┤   (Rg/2 through a footswitch on GRAIL)
+                             [Rg ‖ Cg, the load and a trim] ─[footswitch, ENA]─ VSSA
+ CKIN ──[clock driver: CKIN or not CKREL, level shifter, PHI/PHIB drivers for both samplers]── PHI, PHIB
+ ENIN ──[enable channel: level shifter, off without VDDD]── ENA, ENAB ── footswitches, bias, buffers
  CLK_SYS, RST_N, EN, SETTLE[7:0], CKIN ──[watrail_seq]── ENIN (EN_ANALOG), CKREL (CK_RELEASE), READY
+ VDDA ──[50 pF decoupling]── VSSA
 ```
 
-The divider brings RAIL to a quarter (0.405 to 0.495 V at MID). Its compensation,
-R1 C1 = R2 C2, counts the hold capacitor, the buffer input and the sampler's junctions as
-part of C2, so the ratio stays a quarter from DC to beyond 1 GHz. The sampler tracks while
-PHI is high and holds when PHI falls. The buffer is a two-stage Miller amplifier at unity
-gain into the pad. The sampler's PMOS well sits on RAIL through a 100 kΩ and 0.3 pF
-low-pass filter, so no p+ junction on MID or HOLD sits in a VDDA well and RAIL cannot
-power VDDA.
+The rail divider brings RAIL to a quarter (0.405 to 0.495 V at MID). Its compensation,
+R1 C1 = R2 (C2 + load), counts the hold capacitor, the buffer input and the sampler's
+junctions as part of C2, so the ratio stays a quarter from DC to beyond 1 GHz. The sampler
+tracks while PHI is high and holds when PHI falls. The buffer is a two-stage Miller
+amplifier at unity gain into the pad. The sampler's PMOS well sits on RAIL through a
+100 kΩ and 0.3 pF low-pass filter, so no p+ junction on MID or HOLD sits in a VDDA well and
+RAIL cannot power VDDA. The ground channel is described in its own section below.
 
 ## Pins
 
 | pin | direction | level | function |
 |---|---|---|---|
-| VDDA, VSSA | supply | 3.0 to 3.6 V, 0 V | analog supply and common ground |
+| VDDA, VSSA | supply | 3.0 to 3.6 V, 0 V | analog supply and the macro's quiet ground |
 | VDDD | supply | 1.62 to 1.98 V | logic supply of the sequencer and the driver's input gates |
 | RAIL | in | 1.62 to 1.98 V DC plus disturbance | the sensed core rail |
+| GRAIL | in | 0 to 0.15 V DC plus disturbance | the sensed core ground rail, sinks about 90 uA |
 | CKIN | in | VDDD logic | sampling clock, high = track (50 ns used in every run) |
 | CLK_SYS | in | VDDD logic, 50 MHz | sequencer clock, may stop while EN is low |
 | RST_N | in | VDDD logic | asynchronous reset, active low |
 | EN | in | VDDD logic | wake request, asynchronous |
 | SETTLE[7:0] | in | VDDD logic | settling count in CLK_SYS cycles |
-| READY | out | VDDD logic | samples on OUT are valid and on the CKIN grid |
-| OUT | out | 0.3 to 0.7 V | held sample, into a pad of up to 1 pF |
+| READY | out | VDDD logic | samples on OUT and OUTG are valid and on the CKIN grid |
+| OUT | out | 0.3 to 0.7 V | rail channel, RAIL/4 held, into a pad of up to 1 pF |
+| OUTG | out | 0.3 to 0.7 V | ground channel, RAIL/4 + GRAIL/2 held, into a pad of up to 1 pF |
+
+## Ground channel
+
+The ground channel senses GRAIL against VSSA without a reference. Its divider has three
+legs from MIDG of one time constant, to RAIL (Rg ‖ Cg), to GRAIL (Rg/2 ‖ 2 Cg) and to VSSA
+(Rg ‖ Cg, where Cg counts the sampler's and buffer's load and a trim capacitor), so
+
+MIDG = RAIL/4 + GRAIL/2
+
+at every frequency up to the switch's pole. MIDG sits between 0.405 and 0.57 V over the
+ranges of RAIL and GRAIL. The sampler and buffer are copies of the rail channel's, on the
+same PHI and PHIB, so OUT and OUTG hold values of the same instant. The two dividers use the
+same capacitors (C1 = Cg, C2 = 2 Cg plus the trim), so both present the same capacitance to
+their samplers and track a tone with the same gain and phase. Then
+
+| quantity | equation |
+|---|---|
+| core ground bounce, GRAIL against VSSA | 2 (OUTG - OUT) |
+| core supply, RAIL - GRAIL | 6 OUT - 2 OUTG |
+| core rail against VSSA | 4 OUT |
+
+OUT and OUTG must be read together, sample for sample, for the ground and for the core
+supply. A single pad read alone gives RAIL/4 (OUT) or the mix RAIL/4 + GRAIL/2 (OUTG), and
+OUTG alone is not the ground bounce. The rail's disturbance enters both channels at 1/4 and
+cancels in OUTG - OUT to the matching of the two channels. The GRAIL leg's footswitch has
+its source on GRAIL, so about 90 uA of the divider's current flows into the core ground
+while the macro is awake, and none asleep.
+
+@@GROUNDTABLE@@
 
 ## Operating conditions
 
