@@ -7,9 +7,10 @@ added below them. Each row names the failing case, its severity, the fix or the 
 for none, and the test or run that answers it. Figures are at the typical corner unless a
 corner is named, with the sampler, buffer and bias extracted from their layouts and the
 divider and clock driver simulated as schematics. Unless the row says otherwise they come
-from ``signoff sim signoff/watrail.toml`` of the bench named in the last column at tt,
-ss_cold and ff_hot on the design as committed with this table (the runs that README's
-tables name), by the bench or project row named there.
+from the bench named in the last column at tt, ss_cold and ff_hot. The rows of the ground
+channel give the figures of the whole CI on a fresh clone of the design as committed with
+this table (the run that README's tables name); the earlier rows give the figures of their
+own time, and the rows they name are held by the same CI.
 
 Limits, errors and mode changes
 -------------------------------
@@ -409,9 +410,12 @@ Review of the drawn core
        own values; the bench model_divider runs the parameter script's AC deck alone and
        prints the same figure for the row, and the fault ``divider_trim_digits_model``
        names that row.
-     - Project row ``model_divider_flatness`` (±0.1 dB): -0.004, +0.043 and -0.052 dB.
-       With the patch applied, -0.376, -0.335 and -0.413 dB, so the row fails
-       (``signoff sim`` of model_divider on a patched copy). Met.
+     - Project row ``model_divider_flatness`` (±0.1 dB): -0.004, +0.043 and -0.052 dB
+       on the one-channel design. With the patch of that time (C2 of 22.24 um typed
+       24.22 um), -0.376, -0.335 and -0.413 dB, so the row failed (``signoff sim`` of
+       model_divider on a patched copy). On the present design the row reads -0.007,
+       +0.012 and -0.027 dB, and the patch types the trim part of C2 as 16.1 um for
+       10.1 um; the CI's faults check finds the row failing with it. Met.
 
 Ground channel
 --------------
@@ -436,16 +440,16 @@ belongs to the random-sampling mode, which is not built yet.
        with the load inside the VSSA leg's Cg and an 11.1 um trim, set on the project's
        extraction.
      - Project row ``ground_divider_flatness`` (±0.1 dB, GRAIL to HOLDG at 50 MHz against
-       1 kHz, groundbw_project): @@G1FLAT@@. Locked rows ``ground_alias_100mhz``:
-       @@G100@@ dB, ``ground_alias_1ghz``: @@G1G@@ dB at tt. The planted fault
+       1 kHz, groundbw_project): +0.007, +0.029 and -0.015 dB at tt, ss_cold and ff_hot. Locked rows ``ground_alias_100mhz``:
+       -0.36, -0.30 and -0.43 dB, ``ground_alias_1ghz``: -0.31 dB at tt. The planted fault
        ``gdivider_trim_digits`` (trim 17.1 um) fails the flatness row. Met.
    * - G2
      - An output that follows its hold node cannot stay under 0.75 V at wake-up.
      - Moderate
      - The wake-up rows bound each output's excess over its own hold node, and VBP's
        undershoot.
-     - Project rows ``wakeup_out_excess`` @@OUTEX@@ mV and ``wakeup_outg_excess``
-       @@OUTGEX@@ mV (at most 50 mV), ``wakeup_vbp_undershoot`` @@VBP@@ V (at most 0.3 V).
+     - Project rows ``wakeup_out_excess`` 21.9, 18.2 and 29.9 mV and ``wakeup_outg_excess``
+       29.2, 24.0 and 35.9 mV (at most 50 mV), ``wakeup_vbp_undershoot`` 0.118, 0.145 and 0.078 V (at most 0.3 V).
        Met.
    * - G3
      - The channels' hold instants differ with their input levels, so a skew budget
@@ -455,15 +459,15 @@ belongs to the random-sampling mode, which is not built yet.
        8.9 % of a 1 GHz rail tone, because the two dividers presented 2.07 and 7.36 pF to
        their samplers and the track poles differed by a third; the rail divider now uses
        the ground divider's capacitors (``doc/failures/ground-channel-matching.md``).
-     - Project rows ``ground_leak_100mhz`` (alias100m, every corner): @@LEAK100@@ %, and
-       ``ground_leak_1ghz`` (alias1g, tt): @@LEAK1G@@ %, against 5 %. Met.
+     - Project rows ``ground_leak_100mhz`` (alias100m, every corner): 0.76, 1.04 and 0.57 %, and
+       ``ground_leak_1ghz`` (alias1g, tt): 1.07 %, against 5 %. Met.
    * - G4
      - The GRAIL footswitch's Vgs reaches the negative peak of the core's ground bounce
        while the macro sleeps.
      - Moderate
      - The power-down bench takes a ``grail_tone`` parameter, a 100 MHz tone on GRAIL.
-     - ``powerdown_current`` @@PD@@ nA and project row ``powerdown_grail_tone`` (50 mV)
-       @@PDT@@ nA at ff_hot, against 100 nA. Met.
+     - ``powerdown_current`` 50.6 nA and project row ``powerdown_grail_tone`` (50 mV)
+       56.1 nA at ff_hot, against 100 nA. Met.
    * - G5
      - The random-sampling sketch would alias on its own fine grid.
      - Serious
@@ -481,10 +485,10 @@ belongs to the random-sampling mode, which is not built yet.
 Building the channel brought three further findings, each with its note in
 ``doc/failures/ground-channel-matching.md``: the track bandwidth at ss, 3.0 V, 85 C fell to
 744 and 722 MHz once the channels were matched, and the switch went to 44/0.5
-(``track_bandwidth_hot_low_supply`` @@BWR@@ MHz, ``ground_track_bandwidth_hot_low_supply``
-@@BWG@@ MHz, against 1000 MHz); the ground channel's pedestal at ff, -40 C read -28.5 mV
+(``track_bandwidth_hot_low_supply`` 1108 MHz, ``ground_track_bandwidth_hot_low_supply``
+1055 MHz, against 1000 MHz); the ground channel's pedestal at ff, -40 C read -28.5 mV
 because VSSA rang on its package inductance while PHI fell, and the macro gained 50 pF of
-decoupling (``ground_pedestal`` @@GPED@@ mV, ``ground_pedestal_fast_cold`` @@GPEDFC@@ mV,
+decoupling (``ground_pedestal`` -17.6, -15.7 and -20.1 mV, ``ground_pedestal_fast_cold`` -21.3 mV,
 against 25 mV); and with R1 C1 at 35 ns the first sample after the clock release sat
 2.8 mV from the later ones, so R1 went to two strings of three units and R2 to two units in parallel
-(``wakeup`` @@WAKE@@ us).
+(``wakeup`` 0.531, 0.530 and 0.532 us).

@@ -31,75 +31,88 @@ The sampler, buffer and bias are drawn, and every row runs on their extracted la
 (marked "extracted core"): the buffer and the bias on the project's own extraction
 (`tools/watrail_extract.py`), the sampler on signoff's, which signoff keeps for it
 (`signoff/pending`). The rows marked "project extraction" and the model's rows run every
-drawn block on the project's extraction. The divider and the clock driver are simulated
-as schematics with estimated wire loads. The figures come from
-`signoff sim signoff/watrail.toml BENCHES --corner tt,ss_cold,ff_hot` on this design, with
-every analog bench of the configuration run in three such calls (the model's bench alone
-in one of them) and the sequencer's three benches in a fourth at tt, and are the values
-those runs leave in `values.csv`. The whole CI on a fresh clone of this design gave the
-same value, to four decimals, for each of the 82 row values it judges. The pedestal rows draw 30
-fixed-seed mismatch samples and give the mean plus or minus 3 sigma that lies furthest out.
-The worst figure is the one nearest its limit over the corners and conditions run, and
-the margin is its distance from that limit. Open items are in `signoff/pending`.
+drawn block on the project's extraction. The two dividers, the clock driver and the
+decoupling capacitor are simulated as schematics with estimated wire loads. The figures
+are the values that the whole CI (`bash .ci/run` on a fresh clone) left
+in `build/signoff/watrail/spec/values.csv` for the design as committed with this file. The
+pedestal rows draw 30 fixed-seed mismatch samples and give the mean plus or minus 3 sigma
+that lies furthest out. The worst figure is the one nearest its limit over the corners and
+conditions run, and the margin is its distance from that limit. Open items are in
+`signoff/pending`.
 
 | row | limit | worst | where | margin | netlist | bench |
 |---|---|---|---|---|---|---|
-| 1 GHz alias against the AC gain | ±1 dB, at tt | -0.35 dB | tt | 0.65 dB | extracted core | alias1g |
-| 100 MHz alias against a quarter of the input | ±1 dB | -0.64 dB | ff_hot | 0.36 dB | extracted core | alias100m |
-| track-mode bandwidth | ≥ 400 MHz (1000 stretch) | 2037 MHz | tt | 1637 MHz | extracted core | trackbw |
-| wake-up to within 2 mV | ≤ 2 us (1 stretch) | 0.53 us | ff_hot | 1.47 us | extracted core | wakeup |
-| power-down current, VDDA and RAIL | ≤ 100 nA, at ff_hot | 21.0 nA | ff_hot | 79.0 nA | extracted core | powerdown |
-| active power at 1 MHz | ≤ 2 mW, at tt | 0.61 mW | tt | 1.39 mW | extracted core | power |
-| pedestal, 30 samples | ±25 mV | -16.9 mV | ff_hot | 8.1 mV | extracted core | pedestal |
+| 1 GHz alias against the AC gain | ±1 dB, at tt | -0.43 dB | tt | 0.57 dB | extracted core | alias1g |
+| 100 MHz alias against a quarter of the input | ±1 dB | -0.52 dB | ff_hot | 0.48 dB | extracted core | alias100m |
+| 1 GHz ground-rail alias on OUTG against the AC gain | ±1 dB, at tt | -0.31 dB | tt | 0.69 dB | extracted core | ground1g |
+| 100 MHz ground-rail alias on OUTG against half of the input | ±1 dB | -0.43 dB | ff_hot | 0.57 dB | extracted core | ground100m |
+| track-mode bandwidth | ≥ 400 MHz (1000 stretch) | 2007 MHz | tt | 1607 MHz | extracted core | trackbw |
+| wake-up to within 2 mV, both outputs | ≤ 2 us (1 stretch) | 0.532 us | ff_hot | 1.47 us | extracted core | wakeup |
+| power-down current, VDDA and RAIL | ≤ 100 nA, at ff_hot | 50.6 nA | ff_hot | 49.4 nA | extracted core | powerdown |
+| active power at 1 MHz | ≤ 2 mW, at tt | 1.40 mW | tt | 0.60 mW | extracted core | power |
+| pedestal, 30 samples | ±25 mV | -7.9 mV | ss_cold | 17.1 mV | extracted core | pedestal |
 | buffer phase margin | ≥ 60 deg | 70.6 deg | ff_hot | 10.6 deg | extracted | bufloop |
 | bias current 1 us after the event | ≥ 4 uA | 7.0 uA | ss_cold | 3.0 uA | extracted | biasstart |
-| hold-node noise, estimate from .noise | ≤ 64 uV, stretch | 53.5 uV | ff_hot | 10.5 uV | extracted core | holdnoise |
+| hold-node noise, estimate from .noise | ≤ 64 uV, stretch | 38.0 uV | ff_hot | 26.0 uV | extracted core | holdnoise |
 
 The project's own rows hold the fixes of the design review (`doc/design_review.rst`).
 
 | row | limit | worst | where | margin | netlist | bench |
 |---|---|---|---|---|---|---|
-| supply_order_no_vddd, VDDA and RAIL with VDDD off | ≤ 100 nA | 22.8 nA | ff_hot | 77.2 nA | extracted core | supplyorder |
-| supply_order_no_vdda, RAIL with VDDA off | ≤ 100 nA, at ff_hot | 15.5 nA | ff_hot | 84.5 nA | extracted core | supplyorder |
-| driver_skew, PHIB after PHI at the hold edge | 0 to 15 ps | 10.7 ps | ff_hot | 4.3 ps | schematic | driver |
-| driver_contention, ENIN to ENA | ≤ 10 ns, at ss_cold | 3.1 ns | ss_cold, 3.0 V | 6.9 ns | schematic | driver |
-| wakeup_settle_zero | ≤ 2 us, at ss_cold | 0.53 us | ss_cold | 1.47 us | extracted core | wakeup |
-| hold_coupling, HOLD's move from 1 ns after PHI falls, 1 GHz tone | ≤ 3.5 % | 1.86 % | ff_hot | 1.64 % | extracted core | alias1g |
-| hold_coupling_step, the same after rail steps | ≤ 3.5 % | 2.80 % | ff_hot | 0.70 % | extracted core | holdstep |
-| hold_move, HOLD over one hold | ±0.3 mV, at tt | 0.034 mV | tt | 0.27 mV | extracted core | alias1g |
-| track_bandwidth_hot_low_supply | ≥ 1000 MHz, ss at 3.0 V, 85 C, rail 1.98 V | 1172 MHz | that crossing | 172 MHz | extracted core | trackbw |
-| divider_compensation, 50 MHz against 1 kHz | ±0.1 dB | -0.052 dB | ff_hot | 0.048 dB | project extraction | trackbw_project |
-| pedestal_fast_cold, 30 samples | ±25 mV, ff at -40 C | -19.7 mV | ff_hot at -40 C | 5.3 mV | extracted core | pedestal |
-| vddd_powerdown | ≤ 20 nA, at ff_hot | 0.08 nA | ff_hot | 19.92 nA | extracted core | powerdown |
-| wakeup_coincident_edges, CKIN at 115 ns | ≤ 2 us, at tt | 0.53 us | tt | 1.47 us | extracted core | wakeup |
-| wakeup_out_excess, OUT over HOLD from ENA to READY | ≤ 50 mV | 33.2 mV | ff_hot | 16.8 mV | extracted core | wakeup |
-| wakeup_vbp_undershoot, VBP below its settled level | ≤ 0.3 V | 0.166 V | ss_cold | 0.134 V | extracted core | wakeup |
+| supply_order_no_vddd, VDDA and RAIL with VDDD off | ≤ 100 nA | 52.4 nA | ff_hot | 47.6 nA | extracted core | supplyorder |
+| supply_order_no_vdda, RAIL with VDDA off | ≤ 100 nA, at ff_hot | 41.4 nA | ff_hot | 58.6 nA | extracted core | supplyorder |
+| driver_skew, PHIB after PHI at the hold edge | 0 to 15 ps | 10.6 ps | ff_hot | 4.4 ps | schematic | driver |
+| driver_contention, ENIN to ENA | ≤ 10 ns, at ss_cold | 3.8 ns | ss_cold, 3.0 V | 6.2 ns | schematic | driver |
+| wakeup_settle_zero | ≤ 2 us, at ss_cold | 0.530 us | ss_cold | 1.47 us | extracted core | wakeup |
+| hold_coupling, HOLD's move from 1 ns after PHI falls, 1 GHz tone | ≤ 3.5 % | 1.70 % | ff_hot | 1.80 % | extracted core | alias1g |
+| hold_coupling_step, the same after rail steps | ≤ 3.5 % | 2.73 % | ff_hot | 0.77 % | extracted core | holdstep |
+| hold_move, HOLD over one hold | ±0.3 mV, at tt | 0.035 mV | tt | 0.27 mV | extracted core | alias1g |
+| track_bandwidth_hot_low_supply | ≥ 1000 MHz, ss at 3.0 V, 85 C, rail 1.98 V | 1108 MHz | that crossing | 108 MHz | extracted core | trackbw |
+| divider_compensation, 50 MHz against 1 kHz | ±0.1 dB | -0.027 dB | ff_hot | 0.073 dB | project extraction | trackbw_project |
+| pedestal_fast_cold, 30 samples | ±25 mV, ff at -40 C | -7.5 mV | ff_hot at -40 C | 17.5 mV | extracted core | pedestal |
+| vddd_powerdown | ≤ 20 nA, at ff_hot | 0.09 nA | ff_hot | 19.91 nA | extracted core | powerdown |
+| wakeup_coincident_edges, CKIN at 115 ns | ≤ 2 us, at tt | 0.531 us | tt | 1.47 us | extracted core | wakeup |
+| wakeup_out_excess, OUT over HOLD from ENA to READY | ≤ 50 mV | 29.9 mV | ff_hot | 20.1 mV | extracted core | wakeup |
+| wakeup_vbp_undershoot, VBP below its settled level | ≤ 0.3 V | 0.145 V | ss_cold | 0.155 V | extracted core | wakeup |
 | release_ready_on_grid | 1, at tt | 1 | three release points | met | extracted core | release |
 | release_no_late_off_grid | 0, at tt | 0 | three release points | met | extracted core | release |
-| release_first_sample | ±1 mV, at tt | -0.47 mV | release at 200 ns | 0.53 mV | extracted core | release |
+| release_first_sample | ±1 mV, at tt | -0.31 mV | release at 200 ns | 0.69 mV | extracted core | release |
+| ground_divider_flatness, GRAIL to HOLDG at 50 MHz against 1 kHz | ±0.1 dB | +0.029 dB | ss_cold | 0.071 dB | project extraction | groundbw_project |
+| ground_leak_100mhz, rail tone in 2 (OUTG - OUT) | ≤ 5 % | 1.04 % | ss_cold | 3.96 % | extracted core | alias100m |
+| ground_leak_1ghz, the same at 1 GHz | ≤ 5 %, at tt | 1.07 % | tt | 3.93 % | extracted core | alias1g |
+| ground_pedestal, 30 samples | ±25 mV | -20.1 mV | ff_hot | 4.9 mV | extracted core | pedestal |
+| ground_pedestal_fast_cold, 30 samples | ±25 mV, ff at -40 C | -21.3 mV | ff_hot at -40 C | 3.7 mV | extracted core | pedestal |
+| ground_track_bandwidth_hot_low_supply, GRAIL to HOLDG | ≥ 1000 MHz, ss at 3.0 V, 85 C, rail 1.98 V, GRAIL 0.15 V | 1055 MHz | that crossing | 55 MHz | extracted core | groundbw |
+| powerdown_grail_tone, 50 mV at 100 MHz on GRAIL | ≤ 100 nA, at ff_hot | 56.1 nA | ff_hot | 43.9 nA | extracted core | powerdown |
+| wakeup_outg_excess, OUTG over HOLDG from ENA to READY | ≤ 50 mV | 35.9 mV | ff_hot | 14.1 mV | extracted core | wakeup |
 
 The two wake-up rows came with a new start-up injector in the bias and new power-down
-clamps in the buffer (finding S3 and review finding D5).
+clamps in the buffer (finding S3 and review finding D5). The ground channel's rows came
+with it (findings G1 to G6), and three of them changed the rail channel too: the dividers
+share their capacitors, the switch is 44/0.5, and the macro has 50 pF of decoupling
+(`doc/failures/ground-channel-matching.md`).
 
 The model's rows compare the real-number model, with values from block runs at each
-corner, against the transistors on one tone, and hold the divider's flatness that the
-model's own values give (`doc/model.md`). Their figures come from
-`signoff sim signoff/watrail.toml model --corner tt,ss_cold,ff_hot -j 3`, and
-`doc/failures/model-agreement.md` and `doc/failures/model-on-signoff-extraction.md` give
-the versions run before. The sequencer's rows run on its RTL, around the model, and on its own place and route with the stock OpenROAD flow
-(`doc/blocks.md` gives the test's cases and the flow's corners and constraints).
+corner, against the transistors on one tone for each channel, and hold the divider's
+flatness that the model's own values give (`doc/model.md`). `doc/failures/model-agreement.md`,
+`doc/failures/model-on-signoff-extraction.md` and `doc/failures/model-ground-channel.md`
+give the versions run before. The sequencer's rows run on its RTL, around the model, and on
+its own place and route with the stock OpenROAD flow (`doc/blocks.md` gives the test's cases
+and the flow's corners and constraints).
 
-Four planted faults are caught: the buffer layout's pair finger (LVS of the buffer), C2
-with two digits transposed (`divider_compensation`, and `model_divider_flatness` through the
-model's ratio_hf), the PHIB pull-up at a tenth of its width (`driver_skew`), and the sequencer's state
-register without its asynchronous clear (`sequencer_reset`). The patches are in
-`tests/faults/`.
+Five planted faults are caught, by six fault entries: the buffer layout's pair finger (LVS of the buffer), the rail
+divider's trim capacitor typed 16.1 um for 10.1 um (`divider_compensation`, and
+`model_divider_flatness` through the model's ratio_hf), the ground divider's trim typed
+17.1 um for 11.1 um (`ground_divider_flatness`), the PHIB pull-up at a tenth of its width
+(`driver_skew`), and the sequencer's state register without its asynchronous clear
+(`sequencer_reset`). The patches are in `tests/faults/`.
 
 | row | limit | worst | where | margin | bench |
 |---|---|---|---|---|---|
-| model_agreement, model against transistors at 400 MHz | ±0.5 dB | +0.175 dB | ss_cold | 0.325 dB | model |
-| model_agreement_tight, the same against the model's budget | ±0.2 dB | +0.175 dB | ss_cold | 0.025 dB | model |
-| model_divider_flatness, model's ratio_hf against ratio_dc | ±0.1 dB | -0.052 dB | ff_hot | 0.048 dB | model_divider |
+| model_agreement, model against transistors on OUT at 400 MHz | ±0.5 dB | -0.033 dB | ff_hot | 0.467 dB | model |
+| model_agreement_tight, the same against the model's budget | ±0.2 dB | -0.033 dB | ff_hot | 0.167 dB | model |
+| model_ground_agreement, the same on OUTG's ground-rail tone | ±0.5 dB | +0.082 dB | tt | 0.418 dB | model |
+| model_divider_flatness, model's ratio_hf against ratio_dc | ±0.1 dB | -0.027 dB | ff_hot | 0.073 dB | model_divider |
 | sequencer_bench, failed checks around the model | 0 | 0 | tt parameters | met | seqbench |
 | sequencer_reset, outputs unknown after reset | 0 | 0 | 640 input cases | met | seqreset |
 | sequencer_setup_slack | ≥ 0 ns | 9.247 ns | slow corner | 9.247 ns | seqflow |
@@ -115,7 +128,7 @@ onto MIRROR), which its LVS catches.
 
 | configuration | row | limit | tt | ss_cold | ff_hot | DRC, LVS |
 |---|---|---|---|---|---|---|
-| watrail_sampler | track-mode bandwidth | ≥ 400 MHz | 2058 MHz | 2145 MHz | 2095 MHz | 0 errors, match |
+| watrail_sampler | track-mode bandwidth | ≥ 400 MHz | 2029 MHz | 2122 MHz | 2090 MHz | 0 errors, match |
 | watrail_buffer | phase margin | ≥ 60 deg | 77.5 deg | 85.5 deg | 70.6 deg | 0 errors, match |
 | watrail_bias | bias current 1 us after the event | ≥ 4 uA | 10.0 uA | 7.0 uA | 14.0 uA | 0 errors, match |
 
@@ -135,6 +148,10 @@ figures.
 Set up and run the main figure (the 1 GHz alias at the typical corner) on a fresh clone:
 
     make alias1g
+
+and the ground channel's (the 1 GHz ground-rail alias on OUTG):
+
+    make ground1g
 
 Pass the tests (unit tests of the measurements and the sequencer):
 
@@ -179,12 +196,12 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pend
 
 | path | contents |
 |---|---|
-| `netlist/` | one subcircuit a block, and `watrail.spice`, the analog macro with its wire loads |
+| `netlist/` | one subcircuit a block, and `watrail.spice`, the analog macro with both channels and its wire loads |
 | `layout/` | one Magic script a drawn block (sampler, buffer, bias); `make layout` builds them into `build/layout/` |
 | `rtl/` | `watrail_seq.sv`, the wake-up sequencer, and `watrail_model.sv`, the real-number model of the macro around it |
 | `flow/` | the sequencer's ORFS configuration, SDC, flow script and timing and power session |
 | `bench/` | ngspice benches, one a row, and the two harnesses they include |
-| `tools/watrail_meas.py` | the sine fit, wake-up time, release check, noise sum and model agreement that ngspice cannot make |
+| `tools/watrail_meas.py` | the sine fit, ground-estimate leak, wake-up time, release check, noise sum and model agreement that ngspice cannot make |
 | `tools/watrail_params.py` | the model's values from its block simulations (`bench/model_params.sh`) |
 | `tools/model_records.py`, `tools/model_plots.py` | the model's sweep and droop records and their pictures |
 | `tools/layout_png.py` | renders a layout's GDS to the small PNG in `doc/` (`make pictures`) |

@@ -24,17 +24,16 @@ too much of a 1 GHz rail tone in the ground estimate, and its pedestal missed at
 The buffer brings its inverting input out as INN. The macro ties INN to OUT, so the buffer
 senses at the pad, and the bufloop bench breaks the loop there with Tian's method.
 
-At wake-up HOLD falls from RAIL to its track level with the divider's time constant, while
-the bias starts and the buffer's output comes up from VSSA. The bias injector sinks only
-about the reference current, so VBP falls at most 0.17 V below its settled level. The
-buffer's output sink is already on when ENA rises, because STAGE1 starts at VDDA, so OUT
-comes up to HOLD with the loop closed. It overshoots HOLD by at most 15.6, 8.8 and 32.8 mV
-as it arrives, within 300 ns of ENA and before the clock release, at tt, ss_cold and ff_hot.
-From ENA to READY the largest excess is 24.4, 22.2 and 32.8 mV, and VBP falls 0.145, 0.166
-and 0.113 V below its settled level. These figures are from
-`signoff sim signoff/watrail.toml wakeup --corner tt,ss_cold,ff_hot --samples 0` with the
-sampler, buffer and bias extracted. The rows `wakeup_out_excess` and `wakeup_vbp_undershoot`
-hold both. The bias and buffer notes in `doc/failures/` give the earlier behaviour.
+At wake-up each hold node falls from RAIL to its track level with its divider's time
+constant (about 17 ns for HOLD and 23 ns for HOLDG), while the bias starts and the buffers'
+outputs come up from VSSA. The bias injector sinks only about the reference current, so VBP
+falls at most 0.145 V below its settled level. The buffers' output sinks are already on when
+ENA rises, because STAGE1 starts at VDDA, so each output comes up to its hold node with the
+loop closed. From ENA to READY the largest excess of OUT over HOLD is 21.9, 18.2 and 29.9 mV,
+and of OUTG over HOLDG 29.2, 24.0 and 35.9 mV, at tt, ss_cold and ff_hot (the wakeup bench in
+the whole CI, sampler, buffer and bias extracted). The rows `wakeup_out_excess`,
+`wakeup_outg_excess` and `wakeup_vbp_undershoot` hold them. The bias and buffer notes in
+`doc/failures/` give the earlier behaviour.
 
 The sampler's PMOS well sits on RAIL through a low-pass filter (100 kΩ of res_high_po and
 0.3 pF of MIM, a corner near 5 kHz). The well is then quiet at the tone's frequency, so its
@@ -46,13 +45,14 @@ filter.
 ## Drawn blocks
 
 The sampler, buffer and bias are drawn, each by one Magic script in `layout/`, and every
-row of `signoff/watrail.toml` runs on their extracted netlists. The divider and the clock
-driver are simulated as schematics with the estimated loads of `netlist/watrail.spice`.
+row of `signoff/watrail.toml` runs on their extracted netlists. The dividers, the clock
+driver and the decoupling capacitor are simulated as schematics with the estimated loads of
+`netlist/watrail.spice`.
 HOLD and VBP join blocks that abut, so their estimates were removed.
 
 | block | size (um) | matching |
 |---|---|---|
-| watrail_sampler | 63.6 × 33.9 | pass gate and dummy halves mirrored about the group's centre line, a HOLD strip of both switches; clocks, MID and the well leave to the left, HOLD to the right |
+| watrail_sampler | 63.6 × 37.4 | pass gate and dummy halves mirrored about the group's centre line, a HOLD strip of both switches; clocks, MID and the well leave to the left, HOLD to the right |
 | watrail_buffer | 57.0 × 36.6 | input pair of 10/1.5 fingers in the order dummy, INN, INP, INP, INN, dummy in one well on TAIL; mirror loads of 7.5/5 fingers in one diffusion under it, in the order dummy, xmload1, xmload2, xmload2, xmload1, dummy |
 | watrail_bias | 56.6 × 30.7 | pair row of dummy, B B A B B, dummy over the source resistor |
 
@@ -76,11 +76,12 @@ and its bufloop bench under `signoff sim --schematic`). MIRROR (28 fF of wiring)
 (25 fF) and TAIL (50 fF, mostly the pair well) each take 1 to 1.5 deg of that at ff_hot,
 which is what bufloop gains when the net's wiring is struck from the extraction.
 
-C2 is trimmed on the project's extraction of the sampler, buffer and bias
-(`tools/watrail_extract.py`), so that RAIL to HOLD at 50 MHz equals the 1 kHz gain at tt.
-The trackbw bench prints that ratio (`flat_db`), the command bench trackbw_project runs it
-on the project's extraction, and the project row `divider_compensation` holds it within
-±0.1 dB at every corner.
+Both dividers' trim capacitors are set on the project's extraction of the sampler, buffer
+and bias (`tools/watrail_extract.py`), so that RAIL to HOLD and GRAIL to HOLDG at 50 MHz
+equal their 1 kHz gains at tt. The trackbw and groundbw benches print those ratios
+(`flat_db`), the command benches trackbw_project and groundbw_project run them on the
+project's extraction, and the project rows `divider_compensation` and
+`ground_divider_flatness` hold them within ±0.1 dB at every corner.
 
 The sampler carries HOLD on few p+ strips, because its PMOS well follows the rail with a
 30 ns time constant and moves during the hold after a rail step. The PMOS is two 0.84 um

@@ -6,20 +6,31 @@ joins of the specification's ranges, outside CI, with the sampler, buffer and bi
 extracted and one nominal run each (`--samples 0`). The crossings are defined in
 `bench/crossings.toml`.
 
-| crossing | process | VDDA (V) | temperature (C) | passives | rail (V) | VDDD (V) |
-|---|---|---|---|---|---|---|
-| ss_hot_low_supply | ss | 3.0 | 85 | high | 1.98 | 1.62 |
-| ff_hot_low_supply_low_rail | ff | 3.0 | 85 | low | 1.62 | 1.62 |
-| ff_hot_low_supply_high_rail | ff | 3.0 | 85 | low | 1.98 | 1.98 |
-| ff_cold_high_supply | ff | 3.6 | -40 | low | 1.98 | 1.98 |
-| ss_cold_high_supply | ss | 3.6 | -40 | high | 1.98 | 1.62 |
-| ss_passives_low | ss | 3.0 | -40 | low | 1.62 | 1.62 |
-| ff_passives_high | ff | 3.6 | 85 | high | 1.98 | 1.98 |
+| crossing | process | VDDA (V) | temperature (C) | passives | rail (V) | VDDD (V) | GRAIL (V) |
+|---|---|---|---|---|---|---|---|
+| ss_hot_low_supply | ss | 3.0 | 85 | high | 1.98 | 1.62 | 0.15 |
+| ff_hot_low_supply_low_rail | ff | 3.0 | 85 | low | 1.62 | 1.62 | 0 |
+| ff_hot_low_supply_high_rail | ff | 3.0 | 85 | low | 1.98 | 1.98 | 0.15 |
+| ff_cold_high_supply | ff | 3.6 | -40 | low | 1.98 | 1.98 | 0.15 |
+| ss_cold_high_supply | ss | 3.6 | -40 | high | 1.98 | 1.62 | 0.15 |
+| ss_passives_low | ss | 3.0 | -40 | low | 1.62 | 1.62 | 0 |
+| ff_passives_high | ff | 3.6 | 85 | high | 1.98 | 1.98 | 0.15 |
+
+GRAIL sits at 0.15 V with the highest rail, where MIDG is at its highest (0.57 V), and at
+0 V with the lowest. `make crossings` now also runs the ground channel's shortest benches,
+groundbw and groundbw_project, and the wakeup, pedestal and powerdown benches carry both
+channels.
 
 ## Results
 
-All figures below come from one `make crossings` run of the design as committed, with the
-1.8 pF sampler and the redrawn buffer. Every binding row is met at every crossing.
+The figures below come from one `make crossings` run of the one-channel design, with the
+1.8 pF sampler, the 30/0.5 switch and the redrawn buffer. Every binding row was met at every
+crossing. The crossings have not yet been run to the end on the two-channel design: a run
+started beside its second CI had finished trackbw, holdstep, wakeup, driver, bufloop,
+biasstart and powerdown, but not the other benches, when this record was written, and it
+prints its figures only at the end. The driver bench alone was run at every crossing on the
+two-channel design and gave a PHIB lag of 4.2 to 11.2 ps
+(`signoff sim bench/crossings.toml driver --samples 0`).
 
 | crossing | track bandwidth (MHz) | divider flatness (dB) | hold coupling, steps (%) | buffer phase margin (deg) | bias current (uA) | PHIB lag (ps) | ENA rise (ns) | OUT over HOLD at wake-up (mV) | VBP undershoot (V) | pedestal, nominal (mV) | power-down (nA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|

@@ -83,7 +83,25 @@ cancels in OUTG - OUT to the matching of the two channels. The GRAIL leg's foots
 its source on GRAIL, so about 90 uA of the divider's current flows into the core ground
 while the macro is awake, and none asleep.
 
-@@GROUNDTABLE@@
+| quantity | tt | ss_cold | ff_hot | limit | source |
+|---|---|---|---|---|---|
+| 1 GHz ground-rail alias on OUTG against the AC gain (dB) | -0.31 | | | ±1, at tt | extracted core, ground1g |
+| 100 MHz ground-rail alias on OUTG against half of the input (dB) | -0.36 | -0.30 | -0.43 | ±1 | extracted core, ground100m |
+| GRAIL to HOLDG at 50 MHz against 1 kHz (dB) | +0.007 | +0.029 | -0.015 | ±0.1, project row | project extraction, groundbw_project |
+| track-mode bandwidth, GRAIL to HOLDG, at ss, 3.0 V, 85 C, rail 1.98 V, GRAIL 0.15 V (MHz) | | 1055 | | ≥ 1000, project row | extracted core, groundbw |
+| rail tone in 2 (OUTG - OUT), 100 MHz (% of the tone) | 0.76 | 1.04 | 0.57 | ≤ 5, project row | extracted core, alias100m |
+| the same at 1 GHz (%) | 1.07 | | | ≤ 5 at tt, project row | extracted core, alias1g |
+| OUTG against RAIL/4 + GRAIL/2, mean ± 3 sigma of 30 samples (mV) | -17.6 to 2.1 | -15.7 to 3.7 | -20.1 to -0.3 | ±25, project row | extracted core, pedestal |
+| the same at ff, 3.6 V, -40 C (mV) | | | -21.3 to -1.4 | ±25, project row | extracted core, pedestal |
+| OUTG over HOLDG from ENA to READY (mV) | 29.2 | 24.0 | 35.9 | ≤ 50, project row | extracted core, wakeup |
+| power-down with 50 mV at 100 MHz on GRAIL (nA) | | | 56.1 | ≤ 100, project row | extracted core, powerdown |
+| model against transistors, OUTG's 200.25 MHz ground tone (dB) | +0.08 | +0.07 | -0.02 | ±0.5, project row | model against project extraction, model |
+
+The ground channel's offset sits 5 to 11 mV below the rail channel's (mean pedestal
+-6.0 to -11.3 mV against -0.7 to -0.2 mV on OUT), so 2 (OUTG - OUT) carries a DC error of about
+11 to 22 mV that a DC reading with GRAIL known can take out. The difference comes from VSSA's
+ring on its package inductance while PHI falls, which the hold capacitors and the VSSA legs
+follow and MIDG's GRAIL leg does not (`doc/failures/ground-channel-matching.md`).
 
 ## Operating conditions
 
@@ -92,40 +110,38 @@ while the macro is awake, and none asleep.
 | VDDA | 3.0 to 3.6 V |
 | VDDD | 1.62 to 1.98 V |
 | RAIL, DC | 1.62 to 1.98 V |
+| GRAIL, DC | 0 to 0.15 V |
 | junction temperature | -40 to 85 C |
 | CKIN | about 1 MHz, 50 ns high |
 | CLK_SYS | 50 MHz |
-| OUT load | 1 pF |
+| OUT and OUTG loads | 1 pF each |
 
-The sign-off corners are tt (3.3 V, 27 C, rail and VDDD 1.8 V), ss_cold (ss, 3.0 V,
--40 C, resistors and capacitors high, rail and VDDD 1.62 V) and ff_hot (ff, 3.6 V, 85 C,
-resistors and capacitors low, rail and VDDD 1.98 V). Seven crossings of these ranges are
+The sign-off corners are tt (3.3 V, 27 C, rail and VDDD 1.8 V, GRAIL 0 V), ss_cold (ss,
+3.0 V, -40 C, resistors and capacitors high, rail and VDDD 1.62 V, GRAIL 0.15 V) and ff_hot
+(ff, 3.6 V, 85 C, resistors and capacitors low, rail and VDDD 1.98 V, GRAIL 0 V). Seven crossings of these ranges are
 recorded in `doc/crossings.md`.
 
 ## Electrical characteristics
 
 | quantity | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|
-| 1 GHz alias against the AC gain (dB) | -0.35 | -0.16 | -0.46 | ±1, at tt | extracted core, alias1g |
-| 100 MHz alias against a quarter of the input (dB) | -0.53 | -0.39 | -0.64 | ±1 | extracted core, alias100m |
-| track-mode bandwidth, RAIL to HOLD (MHz) | 2037 | 2125 | 2070 | ≥ 400 (1000 stretch) | extracted core, trackbw |
-| the same on the project extraction (MHz) | 2231 | 2319 | 2287 | | project extraction, trackbw_project |
-| track-mode bandwidth at ss, 3.0 V, 85 C, rail 1.98 V (MHz) | | 1172 | | ≥ 1000, project row | extracted core, trackbw |
-| ratio at 50 MHz against 1 kHz (dB) | -0.004 | +0.043 | -0.052 | ±0.1, project row | project extraction, trackbw_project |
-| pedestal, mean ± 3 sigma of 30 samples (mV) | -15.0 to 4.3 | -13.9 to 5.6 | -16.9 to 2.6 | ±25 | extracted core, pedestal |
-| pedestal at ff, 3.6 V, -40 C (mV) | | | -19.7 to -0.1 | ±25, project row | extracted core, pedestal |
-| HOLD move over one hold under a 1 GHz tone (mV) | 0.034 | | | ±0.3, project row | extracted core, alias1g |
-| hold-node coupling from 1 ns after PHI falls, 1 GHz tone (%) | 1.39 | 1.21 | 1.86 | ≤ 3.5, project row | extracted core, alias1g |
-| the same after rail steps (%) | 2.49 | 2.24 | 2.80 | ≤ 3.5, project row | extracted core, holdstep |
-| hold-node noise, estimate (uV rms) | 47.5 | 40.6 | 53.5 | ≤ 64 stretch, reported | extracted core, holdnoise |
+| 1 GHz alias against the AC gain (dB) | -0.43 | | | ±1, at tt | extracted core, alias1g |
+| 100 MHz alias against a quarter of the input (dB) | -0.48 | -0.44 | -0.52 | ±1 | extracted core, alias100m |
+| track-mode bandwidth, RAIL to HOLD (MHz) | 2007 | 2100 | 2066 | ≥ 400 (1000 stretch) | extracted core, trackbw |
+| track-mode bandwidth at ss, 3.0 V, 85 C, rail 1.98 V (MHz) | | 1108 | | ≥ 1000, project row | extracted core, trackbw |
+| ratio at 50 MHz against 1 kHz (dB) | -0.007 | +0.012 | -0.027 | ±0.1, project row | project extraction, trackbw_project |
+| pedestal, mean ± 3 sigma of 30 samples (mV) | -7.7 to 6.9 | -7.9 to 6.6 | -7.5 to 7.1 | ±25 | extracted core, pedestal |
+| pedestal at ff, 3.6 V, -40 C (mV) | | | -7.5 to 7.0 | ±25, project row | extracted core, pedestal |
+| HOLD move over one hold under a 1 GHz tone (mV) | 0.035 | | | ±0.3, project row | extracted core, alias1g |
+| hold-node coupling from 1 ns after PHI falls, 1 GHz tone (%) | 1.59 | 1.43 | 1.70 | ≤ 3.5, project row | extracted core, alias1g |
+| the same after rail steps (%) | 2.44 | 2.21 | 2.73 | ≤ 3.5, project row | extracted core, holdstep |
+| hold-node noise, estimate (uV rms) | 33.4 | 28.3 | 38.0 | ≤ 64 stretch, reported | extracted core, holdnoise |
 | buffer phase margin at unity gain, 1 pF (deg) | 77.6 | 85.5 | 70.6 | ≥ 60 | extracted, bufloop |
-| buffer unity-gain frequency (MHz) | 29.0 | 25.4 | 32.9 | | extracted, bufloop |
-| buffer offset (mV) | -0.00 | 0.19 | -0.30 | | extracted, bufloop |
-| wake-up, EN to OUT within 2 mV (us) | 0.53 | 0.53 | 0.53 | ≤ 2 (1 stretch) | extracted core, wakeup |
-| OUT over HOLD from ENA to READY (mV) | 21.7 | 19.9 | 33.2 | ≤ 50, project row | extracted core, wakeup |
+| wake-up, EN to OUT and OUTG within 2 mV (us) | 0.531 | 0.530 | 0.532 | ≤ 2 (1 stretch) | extracted core, wakeup |
+| OUT over HOLD from ENA to READY (mV) | 21.9 | 18.2 | 29.9 | ≤ 50, project row | extracted core, wakeup |
 | bias current 1 us after enable (uA) | 10.0 | 7.0 | 14.0 | ≥ 4 | extracted, biasstart |
-| active power at 1 MHz (mW) | 0.61 | 0.41 | 0.90 | ≤ 2, at tt | extracted core, power |
-| model against transistors, 400 MHz alias (dB) | +0.10 | +0.17 | +0.07 | ±0.5 (±0.2, project row) | model against project extraction, model |
+| active power at 1 MHz, both channels (mW) | 1.40 | | | ≤ 2, at tt | extracted core, power |
+| model against transistors, 400 MHz alias on OUT (dB) | +0.01 | +0.00 | -0.03 | ±0.5 (±0.2, project row) | model against project extraction, model |
 
 The hold-node noise is an estimate from .noise. ngspice has no periodic noise analysis,
 and the kit gives a fully-on nfet_g5v0d10v5 a negative thermal term, so the estimate sums
@@ -136,11 +152,16 @@ only the positive device terms and prints kT/C of the 1.8 pF hold capacitor (48 
 
 ![Pedestal spread](datasheet_pedestal.png)
 
+These two curves were drawn by `tools/datasheet_plots.py` from a whole CI of the
+one-channel design and have not been redrawn since the ground channel was added.
+
 ## Aliased gain against frequency
 
 The aliased gain falls with the tone's frequency as the track-mode response and the
 aperture of the PHI fall take their share. The curve below is from the real-number model
 with tt parameters (`make model-sweep`), with transistor points (extracted core) beside it.
+It was recorded on the one-channel design with the 30/0.5 switch and has not been run
+again since the ground channel was added (`signoff/pending`).
 The gain is the 100 kHz amplitude at OUT over a quarter of the tone, so it includes the
 pad's share of the 50 ns track phase.
 
@@ -157,7 +178,7 @@ low at 2 GHz (`doc/model.md`, one `make model-sweep` run).
 ## Wake-up and EN-to-READY timing
 
 EN high starts the wake-up. The sequencer synchronises EN to CLK_SYS in two cycles,
-raises EN_ANALOG (ENIN), which closes the footswitch and starts the bias and buffer, and
+raises EN_ANALOG (ENIN), which closes the footswitches and starts the bias and buffers, and
 counts max(SETTLE, MIN_SETTLE) cycles of CLK_SYS with MIN_SETTLE = 24. It then raises
 CK_RELEASE (CKREL), which lets CKIN through to the sampler, and raises READY after the
 first synchronised CKIN fall after release, so that every sample READY marks is on the
@@ -168,9 +189,9 @@ CKIN grid. Falls of CKIN in the first three CLK_SYS cycles after release are ign
 | EN to EN_ANALOG | 2 to 3 CLK_SYS cycles | RTL, seqbench |
 | EN_ANALOG to CK_RELEASE | max(SETTLE, 24) CLK_SYS cycles | RTL, seqbench |
 | CK_RELEASE to READY | up to one CKIN period plus 3 to 4 CLK_SYS cycles | RTL, seqbench |
-| EN to OUT within 2 mV, SETTLE = 24 at 50 MHz | 0.53 us at every corner | extracted core, wakeup |
+| EN to OUT and OUTG within 2 mV, SETTLE = 24 at 50 MHz | 0.53 us at every corner | extracted core, wakeup |
 | EN to READY in the wakeup bench | 1.57 us | extracted core, wakeup |
-| EN to OUT within 2 mV with SETTLE = 0 (MIN_SETTLE applies) | 0.53 us at ss_cold | extracted core, wakeup |
+| EN to OUT and OUTG within 2 mV with SETTLE = 0 (MIN_SETTLE applies) | 0.53 us at ss_cold | extracted core, wakeup |
 
 The wake-up figure is the same at every corner because it is set by the settling count,
 so at another CLK_SYS frequency the wake-up time is about (2 + max(SETTLE, 24)) cycles of
@@ -193,14 +214,17 @@ not been checked against the analog settling at ss_cold.
 
 ![Wake-up at tt](datasheet_wakeup.png)
 
-Asleep, OUT is held at VSSA and HOLD sits at RAIL. When the enable reaches the analog
-blocks (ENA, about 48 ns after EN), HOLD falls to its track level with the divider's time constant (about 15 ns) while the bias
-starts, and OUT comes up to HOLD about 120 to 170 ns after ENA. From ENA to READY, OUT
-rises at most 33.2 mV above HOLD, at ff_hot, 133 ns after ENA (at tt and ss_cold the largest
-excess, 21.7 and 19.9 mV, comes at a hold edge after the clock release). VBP falls at most
-0.166 V below its settled level, at ss_cold. These figures are from the wakeup bench at tt,
-ss_cold and ff_hot on the extracted core, and so is the curve above. OUT must still be ignored
-until READY.
+This curve was drawn by `tools/datasheet_plots.py` from a whole CI of the one-channel
+design and shows the rail channel only; it has not been redrawn since the ground channel was added.
+
+Asleep, OUT and OUTG are held at VSSA and HOLD and HOLDG sit at RAIL. When the enable
+reaches the analog blocks (ENA, about 48 ns after EN), the hold nodes fall to their track
+levels with the dividers' time constants (about 17 and 23 ns) while the bias starts, and
+the outputs come up to their hold nodes. From ENA to READY, OUT rises at most 29.9 mV above
+HOLD and OUTG at most 35.9 mV above HOLDG, both at ff_hot, and VBP falls at most 0.145 V
+below its settled level, at ss_cold. These figures are from the wakeup bench at tt,
+ss_cold and ff_hot on the extracted core. The curve above shows the rail channel. Both
+outputs must still be ignored until READY.
 
 EN low clears the sequencer at once, without CLK_SYS, and the macro sleeps. Power-down
 needs no CLK_SYS edge.
@@ -209,39 +233,45 @@ needs no CLK_SYS edge.
 
 | state | VDDA | RAIL | VDDD | source |
 |---|---|---|---|---|
-| awake, tt, 1 MHz sampling | 136 uA (0.450 mW) | 89 uA (0.161 mW) | 0.03 uA (0.06 uW) for the clock driver | extracted core, power |
-| asleep, ff_hot, CKIN running | 6.4 nA | 14.5 nA | 0.08 nA for the clock driver | extracted core, powerdown |
+| awake, tt, 1 MHz sampling, both channels | 254 uA (0.839 mW) | 312 uA (0.562 mW) | 0.03 uA (0.06 uW) for the clock driver | extracted core, power |
+| asleep, ff_hot, CKIN running | 14.2 nA | 36.4 nA | 0.09 nA for the clock driver | extracted core, powerdown |
 | sequencer leakage, ff at 100 C and 1.95 V | | | 0.75 uA (1454 nW) | sequencer's place and route, seqflow |
 
-The power-down row of the specification sums VDDA and RAIL (21.0 nA at ff_hot against
-100 nA). VDDD is given apart. Note that the sequencer's standard cells leak about 0.75 uA
-from VDDD at the fast, hot corner, far more than the rest of the macro asleep. The
-d_cosim sequencer in the transistor benches draws no current, so this figure comes from
-OpenSTA's power report on the routed sequencer. The bias block draws 0.92 nA asleep at
-ff_hot and is included in VDDA.
+The power-down row of the specification sums VDDA and RAIL (50.6 nA at ff_hot against
+100 nA, and 56.1 nA with a 50 mV, 100 MHz tone on GRAIL). Asleep, 14.5 nA of the RAIL
+current leaves through GRAIL, most of it the GRAIL footswitch's leakage. Awake, GRAIL sinks
+about 90 uA of the ground divider's current. VDDD is given apart. Note that the sequencer's
+standard cells leak about 0.75 uA from VDDD at the fast, hot corner, far more than the rest
+of the macro asleep. The d_cosim sequencer in the transistor benches draws no current, so
+this figure comes from OpenSTA's power report on the routed sequencer.
 
 ## Layout
 
 | block | size (um) | matching |
 |---|---|---|
-| watrail_sampler | 63.6 × 33.9 | pass gate and dummy halves mirrored about the group's centre line, a HOLD strip of both switches; clocks, MID and the well leave to the left, HOLD to the right |
+| watrail_sampler | 63.6 × 37.4 | pass gate and dummy halves mirrored about the group's centre line, a HOLD strip of both switches; clocks, MID and the well leave to the left, HOLD to the right |
 | watrail_buffer | 57.0 × 36.6 | input pair dummy, INN, INP, INP, INN, dummy in one well on TAIL, mirror loads dummy, A, B, B, A, dummy in one diffusion |
 | watrail_bias | 56.6 × 30.7 | pair row dummy, B B A B B, dummy |
 
-The divider and the clock driver are not drawn yet.
+The dividers, the clock driver and the decoupling capacitor are not drawn yet, and the
+macro is not assembled.
 
 ![Sampler](watrail_sampler.png) ![Buffer](watrail_buffer.png) ![Bias](watrail_bias.png)
 
 ## Known limits
 
-- The divider and clock driver are simulated as schematics with estimated wire loads.
+- The dividers, the clock driver and the decoupling capacitor are simulated as schematics
+  with estimated wire loads.
 - Magic extracts about 79 fF between the plates of the 1.8 pF hold capacitor beyond the
   device, which looks like metal4 over the top plate counted against the bottom plate.
-  The divider is trimmed on the project's extraction, which drops it, and the rows that
-  run on Magic's extraction carry it on HOLD.
+  The dividers are trimmed on the project's extraction, which drops it, and the rows that
+  run on Magic's extraction carry it on HOLD and HOLDG.
 - The hold-node noise is an estimate, not a periodic noise analysis.
-- The model reads 0.07 to 0.18 dB high at 400 MHz against the transistors, inside its
-  ±0.2 dB row, and 0.2004 dB low at 2 GHz in the sweep, just outside ±0.2 dB.
+- The ground channel's offset sits about 5 to 11 mV below the rail channel's, so the
+  ground estimate 2 (OUTG - OUT) needs a DC calibration.
+- The track bandwidth at ss, 3.0 V, 85 C is 1108 MHz from RAIL and 1055 MHz from GRAIL,
+  close to the 1000 MHz of the architecture.
+- The aliased-gain sweep and the droop record of the model are of the one-channel design.
 - The sequencer leaks about 0.75 uA from VDDD at the fast, hot corner.
-- The pass gate's PMOS never conducts at the 0.4 to 0.5 V input and serves only charge
+- The pass gate's PMOS never conducts at the 0.4 to 0.57 V input and serves only charge
   balance.

@@ -208,34 +208,32 @@ product of the two tones lands on either alias (at 200 kHz their difference woul
 The row model_agreement holds error_db within ±0.5 dB and the project row
 model_agreement_tight within ±0.2 dB. The project row model_ground_agreement holds
 ground_error_db within ±0.5 dB, and ±0.2 dB is the aim for it as for the rail channel. Both
-hold at every corner. The figures below come from one run at each corner on the design as
-committed with this document: `signoff sim signoff/watrail.toml model --corner ss_cold -j 1`,
-and at tt and ff_hot the same bench through a configuration of two lines that includes
-`signoff/watrail.toml` and sets patience = 3, because runs with the bench's 15 minutes ran
-out of time while other benches loaded the machine (`doc/failures/model-ground-channel.md`).
+hold at every corner. The figures below come from the whole CI on a fresh clone of the
+design as committed with this document (the model bench of `signoff run
+signoff/watrail.toml` at each corner), with the 44/0.5 switch, the matched dividers and the
+decoupling capacitor.
 
 | corner | OUT, model (mV) | OUT, transistors (mV) | error_db | OUTG, model (mV) | OUTG, transistors (mV) | ground_error_db |
 |---|---|---|---|---|---|---|
-| tt | 12.125 | 11.965 | +0.115 | 21.132 | 20.865 | +0.111 |
-| ss_cold | 12.492 | 12.217 | +0.193 | 21.157 | 20.862 | +0.122 |
-| ff_hot | 11.868 | 11.783 | +0.062 | 20.927 | 20.905 | +0.009 |
+| tt | 11.843 | 11.830 | +0.009 | 21.134 | 20.936 | +0.082 |
+| ss_cold | 11.971 | 11.970 | +0.001 | 21.118 | 20.940 | +0.074 |
+| ff_hot | 11.718 | 11.763 | -0.033 | 20.943 | 20.984 | -0.017 |
 
-The ground channel reaches the ±0.2 dB aim at every corner, reading 0.01 to 0.12 dB high
-with 0.078 dB to spare at ss_cold. Against 21.46 mV, the staircase's fundamental for an
-ideal GRAIL weight of 0.5 (25 mV · sinc(0.3)), OUTG reads −0.13 dB on the model and −0.24 dB
-on the transistors at tt.
+The ground channel reaches the ±0.2 dB aim at every corner, and so does the rail channel.
+On the 30/0.5 switch with the rail divider's 22.4 um capacitors and no decoupling, the first
+version of the ground channel's bench read +0.115, +0.193 and +0.062 dB on OUT and +0.111,
++0.122 and +0.009 dB on OUTG (`signoff sim` of model at each corner, some through a
+configuration that only raised signoff's patience).
 
-Each corner's run took 14.6 to 15.3 minutes on one thread (two corners at once beside other
-benches), of which the parameter decks took about 7 minutes (the holdstep deck about 4,
-model_hold.sp about 2.4) and the transistor run 7.4 to 7.7 (times between the run folder's
-files). The ground rail's tone lengthens the transistor run by about 15 % (395 against 344 s
-in runs of the deck on its own at tt), so the bench takes about 7 % longer than with GRAIL
-at DC. Every deck has grown with the second channel, because every run simulates both, and
-on a loaded machine the bench can run past its 15 minutes.
+Each corner's run took about 15 minutes on one thread beside other benches, of which the
+parameter decks took about 7 minutes (the holdstep deck about 4, model_hold.sp about 2.4)
+and the transistor run 7.4 to 7.7 (times between the run folder's files, on the first
+version). The ground rail's tone lengthens the transistor run by about 15 % (395 against
+344 s in runs of the deck on its own at tt). Every deck has grown with the second channel,
+because every run simulates both, and the bench's time-out is 25 minutes.
 
-The rail channel reads 0.06 to 0.19 dB high, with 0.007 dB to spare at ss_cold. Before the
-ground channel was added it read 0.07 to 0.18 dB high. The model's rail channel is
-unchanged, and the ground rail's tone moves the transistors' OUT by up to 0.2 % with its
+Before the ground channel was added the rail channel read 0.07 to 0.18 dB high. The model's
+rail channel is unchanged, and the ground rail's tone moves the transistors' OUT by up to 0.2 % with its
 frequency (`doc/failures/model-ground-channel.md`, which also records the versions of the
 ground channel's bench that were run). `doc/failures/model-agreement.md` gives the versions
 of the model that were run and what each changed, and
@@ -253,23 +251,23 @@ pedestal slope at ss_cold (0.030) is the largest of the three corners, as its er
 
 The model bench also prints flat_db = 20 log10(ratio_hf / ratio_dc) from the model's own
 parameters (`tools/watrail_params.py flatness`), the divider's gain above its corner against
-its DC gain as the model carries it: −0.004 dB at tt, +0.043 dB at ss_cold and −0.052 dB
-at ff_hot in the runs named above. The project row model_divider_flatness holds the same
+its DC gain as the model carries it: -0.007 dB at tt, +0.012 dB at ss_cold and -0.027 dB
+at ff_hot in the CI named above. The project row model_divider_flatness holds the same
 figure within ±0.1 dB at every corner, read from the bench model_divider
 (`bench/model_divider.sh`), which runs the parameter script's AC deck alone and takes
 ratio_dc and ratio_hf from it as the full script does (`tools/watrail_params.py divider`).
 That bench takes seconds a corner where the model bench takes minutes, which keeps the
-fault below within CI's time. `signoff sim signoff/watrail.toml model_divider --corner tt
--j 1` read −0.0042 dB on the design as committed with this document, as the model bench did,
-and the deck's ground channel runs add about a second to it.
+fault below within CI's time. The deck's ground channel runs add about a second to it.
 
-With the planted fault on C2 (`tests/faults/divider_c2_digits.patch`, two digits of its side
-transposed, 22.24 um typed as 24.22 um), `signoff sim signoff/watrail.toml model
-trackbw_project --corner tt` on a copy of the design with the patch applied read
-flat_db = −0.376 dB, as divider_compensation does (−0.376 dB), while the model still
-agreed with the transistors (+0.150 dB, since both carry the fault). model_divider on the
-same copy read −0.376, −0.335 and −0.413 dB at tt, ss_cold and ff_hot, all outside the row.
-The fault entry `divider_c2_digits_model` names that row.
+With the planted fault of that time on C2 (two digits of its side transposed, 22.24 um
+typed as 24.22 um), `signoff sim signoff/watrail.toml model trackbw_project --corner tt` on
+a copy of the design with the patch applied read flat_db = -0.376 dB, as
+divider_compensation did (-0.376 dB), while the model still agreed with the transistors
+(+0.150 dB, since both carry the fault). model_divider on the same copy read -0.376, -0.335
+and -0.413 dB at tt, ss_cold and ff_hot, all outside the row. The present fault
+(`tests/faults/divider_trim_digits.patch`) types the trim part of C2 as 16.1 um for 10.1 um,
+and the fault entry `divider_trim_digits_model` names the row, which the CI's faults check
+finds failing.
 
 ## Aliased gain against frequency
 

@@ -1,36 +1,35 @@
 # Run times
 
-Times of one run of each bench on one thread, from the whole CI (`bash .ci/run` on a fresh
-clone with an empty HOME, `signoff run` on eight workers) of the design with the 1.8 pF
-sampler and the redrawn buffer, before the bench model_divider was added. Each is the span
+Times of one run of a bench on one thread, from the whole CI (`bash .ci/run` on a fresh
+clone, `signoff run` on eight workers) of the design with both channels. Each is the span
 between the first and the last file written in the run folder, so it is wall time with
 eight runs sharing the machine.
 
 | bench | corner | time | note |
 |---|---|---|---|
-| model | each corner | 442 to 488 s | four parameter decks, the model in Icarus and the transistors at 400 MHz |
-| alias1g | each corner | 449 to 484 s | 11.4 us at steps of at most 25 ps, with the ac reference; every corner for hold_coupling |
-| seqbench | tt | 301 s | the parameter decks at tt, then the bench around the model |
-| holdstep | each corner | 135 to 139 s | |
-| alias100m | each corner | 118 to 122 s | 11.4 us at steps of at most 100 ps |
-| release | tt | 84 to 85 s a run | one release point a run, three runs |
-| wakeup | each corner and condition | 61 to 74 s | |
-| power | tt | 69 s | |
-| seqflow | tt | 69 s | OpenROAD on two threads |
-| powerdown | ff_hot | 41 s | 22 us at steps of at most 1 ns |
-| driver | each corner | 33 to 36 s | VDDA of the corner, 3.0 V and 3.6 V |
-| pedestal | each sample | 26 to 36 s | 120 samples of 3.1 us over three corners and ff_hot at -40 C, 949 s from the first to the last |
-| bufloop | each corner | 24 to 25 s | |
-| seqreset, supplyorder, holdnoise, biasstart, trackbw, trackbw_project | each corner | 3 s or less | |
+| ground1g | tt | 1143 s | 11.4 us at steps of at most 25 ps, with the ac reference |
+| alias1g | each corner | 951 s at the shortest | the same, every corner for hold_coupling |
+| model | each corner | about 15 min | the first version of the ground channel's bench, on one thread beside other benches |
+| ground100m | each corner | 313 to 354 s | 11.4 us at steps of at most 100 ps |
+| alias100m | each corner | 285 to 299 s | |
+| driver | each corner and supply | 51 to 67 s | |
+| bufloop | each corner | 34 to 39 s | |
+| holdnoise, supplyorder, seqreset, biasstart, trackbw, trackbw_project, groundbw, groundbw_project | each corner | 8 s or less | |
 
-That CI took 36 min 42 s of wall time with nothing else running: the `spec` check of
-`signoff/watrail.toml` 1089 s and its `faults` check 1026 s, over the 30 minutes that CI
-aims at. The fault `divider_c2_digits_model` took 17 minutes of that, since it reran the
-model bench at three corners on a share of the workers. Its row, model_divider_flatness,
-now reads the bench model_divider, which runs the parameter script's AC deck alone
-(a few seconds a corner) and gives the same figure as the model bench. The whole CI of
-that design then took 20 min 51 s on a fresh clone with nothing else running: `spec` 1098 s
-and `faults` 71 s.
+These spans are from the second CI of this design, which ran with `make crossings` beside
+it on two threads. The folders of the other benches hold files that signoff writes when the
+whole check ends, so their spans do not give a run's time and are left out.
 
-Outside CI, `make model-sweep` took 39 minutes on one thread and `make crossings` 11 minutes,
-both beside other runs (spans of their run folders).
+The whole CI of this design took 36 min 7 s of wall time on a fresh clone with an empty
+HOME and nothing else running: the `spec` check of `signoff/watrail.toml` 1908 s and its
+`faults` check 134 s. That is over the 30 minutes that CI aims at, and it is recorded here as
+a miss. The second channel doubled the analog devices that every bench of the macro
+simulates, so the model bench went from about 8 to about 15 minutes a corner and alias1g
+from about 8 to about 13, and the new ground1g, at tt, takes as long as alias1g. The CI
+spent 247 minutes of user CPU time in all. The model's time-out went from 15 to 25 minutes.
+
+The previous design, with one channel, took 20 min 51 s (`spec` 1098 s, `faults` 71 s).
+
+Outside CI, `make crossings` on the two-channel design ran for more than 40 minutes beside
+the second CI and had not finished when this record was written. `make model-sweep` took 39 minutes on one thread on the one-channel design and
+has not been run on this one.
