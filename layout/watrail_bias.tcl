@@ -1,49 +1,7 @@
 if {[catch {
 
-drc off
-load watrail_bias -silent
-cellname delete (UNNAMED)
-
-proc um {value} {format %.3fum $value}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc via1 {x y} {
-    foreach layer {metal1 metal2} {
-        rect $layer [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    }
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc stack {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-}
+source [file join [file dirname [info script]] common.tcl]
+start watrail_bias
 
 # places a device by the lower left of its fixed box, on which the centre
 # line of its guard ring lies, and returns the right edge of that box
@@ -310,9 +268,7 @@ vwire metal1 $xright $yl [expr {$yl + 2.09}] 0.23
 set ytop [expr {$yl + 2.09}]
 pin VDDA metal1 0 [expr {$ytop - 0.115}] $width [expr {$ytop + 0.85}]
 
-select top cell
-writeall force
-gds write watrail_bias.gds
+finish watrail_bias
 
 } message]} {
     puts stderr $message

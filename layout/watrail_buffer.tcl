@@ -1,75 +1,7 @@
 if {[catch {
 
-drc off
-load watrail_buffer -silent
-cellname delete (UNNAMED)
-
-proc um {value} {format %.3fum $value}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc mcon {x y} {
-    foreach layer {locali metal1} {
-        rect $layer [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-    }
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-proc via1 {x y} {
-    foreach layer {metal1 metal2} {
-        rect $layer [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    }
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    foreach layer {metal3 metal4} {
-        rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    }
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc stack {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-}
-
-# places a generated cell with its centre at x y
-proc place {name device x y args} {
-    box 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    set def [instance list celldef $name]
-    delete
-    getcell $def child 0 0 parent [um $x] [um $y]
-    identify $name
-    select clear
-}
+source [file join [file dirname [info script]] common.tcl]
+start watrail_buffer
 
 # a cell contacted on one side only has its channel moved towards the other
 proc device {name kind x y w l nf args} {
@@ -369,9 +301,7 @@ via3 $xr $ycomp
 hwire metal4 $ycomp [expr {$xcomp - 0.3}] $xr 0.6
 vwire metal4 $xcomp [expr {$ycap + 6.5}] [expr {$ycomp + 0.3}] 0.6
 
-select top cell
-writeall force
-gds write watrail_buffer.gds
+finish watrail_buffer
 
 } message]} {
     puts stderr $message

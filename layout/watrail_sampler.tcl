@@ -1,62 +1,8 @@
 if {[catch {
 
-proc um {value} {
-    return [format %.3fum $value]
-}
+source [file join [file dirname [info script]] common.tcl]
+start watrail_sampler
 
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# one generated device with its origin at x y
-proc place {name device x y orient args} {
-    box 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    set def [instance list celldef $name]
-    delete
-    getcell $def {*}$orient child 0 0 parent [um $x] [um $y]
-    identify $name
-    select clear
-}
-
-proc pad {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc mcon {x y} {
-    pad locali $x $y 0.29
-    pad metal1 $x $y 0.29
-    pad mcon $x $y 0.17
-}
-
-proc via1 {x y} {
-    pad metal1 $x $y 0.32
-    pad metal2 $x $y 0.32
-    pad via1 $x $y 0.26
-}
-
-proc via2 {x y} {
-    pad metal2 $x $y 0.4
-    pad metal3 $x $y 0.5
-    pad via2 $x $y 0.28
-}
-
-proc via3 {x y} {
-    pad metal3 $x $y 0.5
-    pad metal4 $x $y 0.5
-    pad via3 $x $y 0.32
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-}
-
-load watrail_sampler
 
 # group centre, nmos finger width, nmos ring bottom, pmos ring bottom, top edge, right edge
 set x0 27.0
@@ -75,20 +21,20 @@ set nfet sky130_fd_pr__nfet_g5v0d10v5
 set pfet sky130_fd_pr__pfet_g5v0d10v5
 set yc [expr {$yn + 0.955 + $wf / 2}]
 set strip [expr {$yc + $wf / 2}]
-place mn $nfet $x0 $yc {} w $wf l 0.5 nf 4 topc 0 botc 1
-place mnd1 $nfet [expr {$x0 - 4.205}] $yc {} w $wf l 0.5 nf 1 topc 0 botc 1
-place mnd2 $nfet [expr {$x0 + 4.205}] $yc {} w $wf l 0.5 nf 1 topc 0 botc 1
-place mp $pfet $x0 [expr {$yp + 1.4}] {} w 0.84 l 0.5 nf 2 topc 1 botc 0
-place mpd1 $pfet [expr {$x0 - 3.415}] [expr {$yp + 1.19}] {} w 0.42 l 0.5 nf 1 topc 1 botc 0
-place mpd2 $pfet [expr {$x0 + 3.415}] [expr {$yp + 1.19}] {} w 0.42 l 0.5 nf 1 topc 1 botc 0
+place mn $nfet $x0 $yc w $wf l 0.5 nf 4 topc 0 botc 1
+place mnd1 $nfet [expr {$x0 - 4.205}] $yc w $wf l 0.5 nf 1 topc 0 botc 1
+place mnd2 $nfet [expr {$x0 + 4.205}] $yc w $wf l 0.5 nf 1 topc 0 botc 1
+place mp $pfet $x0 [expr {$yp + 1.4}] w 0.84 l 0.5 nf 2 topc 1 botc 0
+place mpd1 $pfet [expr {$x0 - 3.415}] [expr {$yp + 1.19}] w 0.42 l 0.5 nf 1 topc 1 botc 0
+place mpd2 $pfet [expr {$x0 + 3.415}] [expr {$yp + 1.19}] w 0.42 l 0.5 nf 1 topc 1 botc 0
 rect nwell [expr {$x0 - 4.955}] [expr {$yp - 0.33}] [expr {$x0 + 4.955}] [expr {$yp + 3.13}]
 
 # well filter and hold capacitor
 # The well resistor is five straight 20 um segments in series. A snake of the
 # same drawn length extracts about 4 % short.
-place rwell sky130_fd_pr__res_high_po_0p35 2.665 13.41 {} w 0.35 l 20 nx 5
-place cwell sky130_fd_pr__cap_mim_m3_1 12.73 7.7 {} w 12 l 12
-place chold sky130_fd_pr__cap_mim_m3_1 48.2 17.43 90 w 30 l 30
+place rwell sky130_fd_pr__res_high_po_0p35 2.665 13.41 w 0.35 l 20 nx 5
+place cwell sky130_fd_pr__cap_mim_m3_1 12.73 7.7 w 12 l 12
+place chold sky130_fd_pr__cap_mim_m3_1 48.2 17.43 -orient 90 w 30 l 30
 
 # vssa strap
 rect metal1 0 0 $right 1.0
@@ -221,9 +167,7 @@ via1 1.005 [expr {$top - 0.5}]
 via2 1.005 [expr {$top - 0.5}]
 pin RAIL metal3 0.805 [expr {$top - 0.7}] 1.205 $top
 
-select top cell
-writeall force
-gds write watrail_sampler.gds
+finish watrail_sampler
 
 } message]} {
     puts stderr $message
