@@ -6,7 +6,7 @@ CROSSINGS := ss_hot_low_supply,ff_hot_low_supply_low_rail,ff_hot_low_supply_high
 CROSSING_BENCHES := trackbw trackbw_project groundbw groundbw_project holdstep wakeup driver bufloop biasstart pedestal powerdown
 PYTHON ?= python3
 PYTHON_EXE ?= python3
-LAYOUTS := watrail_sampler watrail_buffer watrail_bias
+LAYOUTS := watrail_sampler watrail_buffer watrail_bias watrail_decap
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all rtl layout pictures test test-meas test-rtl signoff crossings model-sweep model-droop model-plots datasheet-plots ci clean $(BENCHES)
