@@ -122,3 +122,49 @@ def test_missing_extraction_or_layout_fails(tmp_path, capsys):
     assert extract.main(["lone_mim", str(tmp_path), str(schematic), "--hierarchy", str(tmp_path / "absent.spice")]) == 1
     assert extract.main(["lone_mim", str(tmp_path), str(schematic)]) == 1
     assert "error" in capsys.readouterr().err
+
+
+NESTED = """\
+.subckt leaf A VSSA
+X0 A n1 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+C0 n1 VSSA 1.0f
+.ends
+.subckt macro A VSSA
+Xxleaf A VSSA leaf
+C0 xleaf/n1# VSSA -0.4f
+C1 A VSSA 2.0f
+.ends
+"""
+
+
+def test_a_leaf_net_meets_the_correction_made_above_it():
+    text, _ = extract.correct(NESTED, "macro", ["A", "VSSA"], "VSSA")
+    assert "Cw1 VSSA xleaf_n1 6e-16" in text
+    assert text.count("xleaf_n1 6e-16") == 1
+
+
+WIRES = """\
+.subckt macro_wires PHI PHIB VSSA
+C0 PHI VSSA 12.0f
+C1 PHI PHIB 3.0f
+C2 PHIB VSSA 20.0f
+C3 PHI PHI 7.0f
+.ends
+"""
+
+
+def test_wire_loads_count_substrate_and_coupling_once_each():
+    loads = extract.wire_loads(WIRES, "macro_wires", ["PHIB", "PHI"])
+    assert loads["PHI"] == pytest.approx(15e-15)
+    assert loads["PHIB"] == pytest.approx(23e-15)
+
+
+@pytest.mark.parametrize("text,nets", [
+    (WIRES, ["PHI", "ENA"]),
+    (WIRES.replace("20.0f", "-20.0f"), ["PHI"]),
+    (WIRES.replace("C0 PHI VSSA 12.0f", "C0 PHI VSSA twelve"), ["PHI"]),
+    (WIRES.replace("macro_wires", "other"), ["PHI"]),
+])
+def test_wire_loads_fail_on_a_missing_net_or_a_bad_netlist(text, nets):
+    with pytest.raises(extract.ExtractError):
+        extract.wire_loads(text, "macro_wires", nets)

@@ -39,6 +39,29 @@ if {[catch {
 quit -noprompt
 """
 
+# the top cell's own wires: every instance removed, the cell renamed so that nothing of
+# the layout is overwritten
+WIRES_SCRIPT = """\
+if {[catch {
+    load %(cell)s
+    foreach instance [cellname list childinst %(cell)s] {
+        select cell $instance
+        delete
+    }
+    cellname rename %(cell)s %(cell)s_wires
+    select top cell
+    extract do local
+    extract all
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice -o %(output)s
+} message]} {
+    puts stderr "watrail_extract: $message"
+    exit 1
+}
+quit -noprompt
+"""
+
 MIM_MODELS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
 MOS_PATTERN = re.compile(r"^sky130_fd_pr__[np]fet_")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18, "": 1.0}
@@ -136,10 +159,11 @@ def flatten(circuits, top, substrate):
     devices, capacitors = [], []
     plates, strips = [], []
 
-    def walk(circuit, mapping, prefix, depth):
+    # Magic calls an instance "X" + its id, and names the nets inside it "id/net"
+    def walk(circuit, mapping, prefix, net_prefix, depth):
         if depth > 16:
             raise ExtractError(f"{circuit.name} nests too deeply")
-        node = lambda name: mapping.get(name) or (substrate if name == "VSUBS" else plain(prefix + name))
+        node = lambda name: mapping.get(name) or (substrate if name == "VSUBS" else plain(net_prefix + name))
         mims = [device for device in circuit.devices if device[2] in MIM_MODELS]
         own_plates = set()
         if mims and circuit is not circuits[top]:
@@ -159,9 +183,11 @@ def flatten(circuits, top, substrate):
             definition = circuits[child]
             if len(nodes) != len(definition.ports):
                 raise ExtractError(f"{name} gives {child} {len(nodes)} nodes for {len(definition.ports)} ports")
-            walk(definition, {port: node(each) for port, each in zip(definition.ports, nodes)}, prefix + name + "_", depth + 1)
+            instance = name[1:] if name[:1] in "Xx" else name
+            walk(definition, {port: node(each) for port, each in zip(definition.ports, nodes)},
+                 prefix + name + "_", net_prefix + instance + "_", depth + 1)
 
-    walk(circuits[top], {}, "", 0)
+    walk(circuits[top], {}, "", "", 0)
     for name, nodes, model, parameters, shorted_inside in devices:
         if MOS_PATTERN.match(model) and nodes[0] == nodes[2]:
             if shorted_inside:
@@ -218,6 +244,40 @@ def correct(hierarchical, cell, ports, substrate):
     return text, report
 
 
+def wire_loads(text, cell, nets):
+    """Each named net's capacitance, to the substrate and to every other wire, in a netlist
+    of the top cell's wires alone (WIRES_SCRIPT)."""
+    circuits = parse(text)
+    if cell not in circuits:
+        raise ExtractError(f"the netlist has no subcircuit {cell}")
+    capacitors = circuits[cell].capacitors
+    if any(value < 0 for *_, value in capacitors):
+        raise ExtractError(f"{cell} holds a negative capacitance")
+    named = {plain(a) for _, a, b, _ in capacitors} | {plain(b) for _, a, b, _ in capacitors}
+    missing = [net for net in nets if net not in named]
+    if missing:
+        raise ExtractError(f"no wire of {cell} is labelled {' '.join(missing)}")
+    return {net: sum(value for _, a, b, value in capacitors if plain(a) != plain(b) and net in (plain(a), plain(b)))
+            for net in nets}
+
+
+def extract_wires(folder, cell, magicrc):
+    """Run Magic on folder/cell.mag with its instances removed, and return the netlist."""
+    folder = Path(folder)
+    if not (folder / f"{cell}.mag").is_file():
+        raise ExtractError(f"{folder}/{cell}.mag: no such layout")
+    output = f"{cell}.wires.spice"
+    (folder / output).unlink(missing_ok=True)
+    script = folder / f"{cell}.wires.tcl"
+    script.write_text(WIRES_SCRIPT % {"cell": cell, "output": output})
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", magicrc, script.name], cwd=folder,
+                         stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
+    (folder / f"{cell}.wires.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or not (folder / output).is_file():
+        raise ExtractError(f"Magic did not extract the wires of {cell}; see {folder}/{cell}.wires.log")
+    return (folder / output).read_text(errors="replace")
+
+
 def extract_hierarchy(folder, cell, magicrc):
     """Run Magic on folder/cell.mag and return its hierarchical netlist."""
     folder = Path(folder)
@@ -244,17 +304,23 @@ def main(argv=None):
     parser.add_argument("--hierarchy", help="read this netlist of Magic's instead of running Magic")
     parser.add_argument("--substrate", default="VSSA", help="net of the substrate where no tap names it")
     parser.add_argument("--magicrc", default=None)
+    parser.add_argument("--wires", nargs="+", metavar="NET", help="print these nets' capacitance in CELL's own wires, and write no netlist")
     arguments = parser.parse_args(argv)
     try:
         ports = schematic_ports(arguments.schematic, arguments.cell)
+        import os
+        magicrc = arguments.magicrc or f"{os.environ['PDK_ROOT']}/sky130A/libs.tech/magic/sky130A.magicrc"
+        if arguments.wires:
+            wires = extract_wires(arguments.folder, arguments.cell, magicrc)
+            loads = wire_loads(wires, arguments.cell + "_wires", arguments.wires)
+            print("\n".join(f"{net} = {1e15 * value:.4g} fF" for net, value in loads.items()))
+            return 0
         if arguments.hierarchy:
             path = Path(arguments.hierarchy)
             if not path.is_file():
                 raise ExtractError(f"{path}: no such file")
             hierarchical = path.read_text(errors="replace")
         else:
-            import os
-            magicrc = arguments.magicrc or f"{os.environ['PDK_ROOT']}/sky130A/libs.tech/magic/sky130A.magicrc"
             hierarchical = extract_hierarchy(arguments.folder, arguments.cell, magicrc)
         text, report = correct(hierarchical, arguments.cell, ports, arguments.substrate)
     except (ExtractError, OSError, KeyError) as error:
