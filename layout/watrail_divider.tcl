@@ -48,7 +48,6 @@ proc topbar {name} {
 }
 
 set width 58.0
-set height 142.0
 
 # vssa strap
 rect metal1 0 0 $width 1.0
