@@ -6,7 +6,8 @@ CROSSINGS := ss_hot_low_supply,ff_hot_low_supply_low_rail,ff_hot_low_supply_high
 CROSSING_BENCHES := trackbw trackbw_project groundbw groundbw_project holdstep wakeup driver bufloop biasstart pedestal powerdown
 PYTHON ?= python3
 PYTHON_EXE ?= python3
-LAYOUTS := watrail_sampler watrail_buffer watrail_bias watrail_decap
+LAYOUTS := watrail_sampler watrail_buffer watrail_bias watrail_decap watrail_divider watrail_gdivider
+LEAVES := watrail_divider watrail_gdivider watrail_clkdrv watrail_sampler watrail_buffer watrail_bias watrail_decap
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all rtl layout pictures test test-meas test-rtl signoff crossings model-sweep model-droop model-plots datasheet-plots ci clean $(BENCHES)
@@ -31,6 +32,16 @@ build/layout/%.gds: layout/$$(notdir $$*).tcl
 	rm -rf $(dir $@) && mkdir -p $(dir $@)
 	cd $(dir $@) && $(MAGIC) $(CURDIR)/$< < /dev/null > magic.log 2>&1
 	test -s $@ || { cat $(dir $@)magic.log; exit 1; }
+
+# the macro from the drawn leaves, with its LEF, and its schematic for LVS: every leaf and
+# the top level without the wire estimates, which the macro's extraction replaces
+layout: build/layout/watrail/watrail.gds build/netlist/watrail.spice
+
+build/layout/watrail/watrail.gds: $(foreach cell,$(LAYOUTS),build/layout/$(cell)/$(cell).gds)
+
+build/netlist/watrail.spice: netlist/watrail.spice $(foreach cell,$(LEAVES),netlist/$(cell).spice)
+	mkdir -p $(dir $@)
+	{ cat $(foreach cell,$(LEAVES),netlist/$(cell).spice); grep -v '^cwire_' netlist/watrail.spice; } > $@
 
 build/layout/%.extracted.spice: build/layout/%.gds tools/watrail_extract.py netlist/$$(notdir $$*).spice
 	$(PYTHON) tools/watrail_extract.py $(notdir $*) $(dir $@) netlist/$(notdir $*).spice > $(dir $@)extract.txt
