@@ -152,10 +152,6 @@ vwire metal2 $xgate [pad xmk2] $track(rail) 0.4
 # capacitor block: C1 in the bottom row, C2 in the two rows above
 # The left column is mirrored so that every plate contact strip lies outside
 # and the top plates face the gap, where mid rises between the columns.
-# Top plate contacts cover 40 % of each plate, on its gap side. Magic counts
-# metal 4 over the whole contact as coupling to the bottom plate, and at full
-# cover that artefact is more than the block's real wiring, so signoff would
-# refuse the project's extraction.
 set xleft 13.5
 set xright 42.36
 set row0 78.0
@@ -167,9 +163,9 @@ foreach {name x y orient} [list \
     xc2a $xleft $row1 h xc2b $xright $row1 {} \
     xc2c $xleft $row2 h xc2d $xright $row2 {}] {
     if {$orient eq ""} {
-        place $name sky130_fd_pr__cap_mim_m3_1 $x $y w 24 l 24 ccov +40
+        place $name sky130_fd_pr__cap_mim_m3_1 $x $y w 24 l 24
     } else {
-        place $name sky130_fd_pr__cap_mim_m3_1 $x $y -orient $orient w 24 l 24 ccov +40
+        place $name sky130_fd_pr__cap_mim_m3_1 $x $y -orient $orient w 24 l 24
     }
 }
 set gapleft [expr {$xleft + 12.93}]
@@ -212,7 +208,7 @@ foreach y [list $row1 $row2] {
 # trim beside the resistor row, mid brought across on metal3
 set xtrim 50.02
 set ytrim 40.0
-place xc2t sky130_fd_pr__cap_mim_m3_1 $xtrim $ytrim w 10.1 l 10.1 ccov +40
+place xc2t sky130_fd_pr__cap_mim_m3_1 $xtrim $ytrim w 10.1 l 10.1
 rect metal3 [expr {$xtrim + 5.9}] [expr {$ytrim - 5.25}] $xvss [expr {$ytrim + 5.25}]
 set xvia [expr {$xtrim - 7.5}]
 hwire metal3 $ytrim $xmid [expr {$xvia + 0.25}] 0.5

@@ -130,12 +130,9 @@ hwire metal2 $row(6) 1.0 $outer(right) 0.4
 via2 1.0 $row(6)
 
 # trim capacitor beside the row, bottom plate down to the strap
-# Every capacitor has its top-plate contacts over 70 % of the plate, on the side that
-# is wired. Magic counts metal 4 over the plate as coupling to the bottom plate, and at
-# full cover that false term was more than the block's real wiring.
 set xtrim 56.88
 set ytrim $row(2)
-place xc3 sky130_fd_pr__cap_mim_m3_1 $xtrim $ytrim w 11.1 l 11.1 ccov +70
+place xc3 sky130_fd_pr__cap_mim_m3_1 $xtrim $ytrim w 11.1 l 11.1
 rect metal3 54.0 0 56.0 [expr {$ytrim - 5.0}]
 foreach x {54.5 55.5} {
     via2 $x 0.5
@@ -161,12 +158,12 @@ set cx2 41.6
 set cy1 55.8
 set cy2 81.8
 set cy3 107.8
-place xc2a sky130_fd_pr__cap_mim_m3_1 $cx1 $cy1 -orient h w 24 l 24 ccov +70
-place xc2b sky130_fd_pr__cap_mim_m3_1 $cx2 $cy1 w 24 l 24 ccov +70
-place xc2c sky130_fd_pr__cap_mim_m3_1 $cx1 $cy2 -orient h w 24 l 24 ccov +70
-place xc2d sky130_fd_pr__cap_mim_m3_1 $cx2 $cy2 w 24 l 24 ccov +70
-place xc1a sky130_fd_pr__cap_mim_m3_1 $cx1 $cy3 -orient h w 24 l 24 ccov +70
-place xc1b sky130_fd_pr__cap_mim_m3_1 $cx2 $cy3 w 24 l 24 ccov +70
+place xc2a sky130_fd_pr__cap_mim_m3_1 $cx1 $cy1 -orient h w 24 l 24
+place xc2b sky130_fd_pr__cap_mim_m3_1 $cx2 $cy1 w 24 l 24
+place xc2c sky130_fd_pr__cap_mim_m3_1 $cx1 $cy2 -orient h w 24 l 24
+place xc2d sky130_fd_pr__cap_mim_m3_1 $cx2 $cy2 w 24 l 24
+place xc1a sky130_fd_pr__cap_mim_m3_1 $cx1 $cy3 -orient h w 24 l 24
+place xc1b sky130_fd_pr__cap_mim_m3_1 $cx2 $cy3 w 24 l 24
 set xgap [expr {($cx1 + $cx2) / 2.0}]
 
 # grail: the four bottom plates joined, out to the right edge and down to xmfg
