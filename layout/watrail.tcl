@@ -1,7 +1,7 @@
 if {[catch {
 
 source [file join [file dirname [info script]] common.tcl]
-foreach leaf {watrail_sampler watrail_buffer watrail_bias watrail_decap watrail_divider} {
+foreach leaf {watrail_sampler watrail_buffer watrail_bias watrail_decap watrail_divider watrail_gdivider} {
     addpath [file join .. $leaf]
 }
 start watrail
@@ -24,8 +24,9 @@ proc edge {name layer x1 y1 x2 y2 class use} {
 
 # floorplan: decap at the pad side, then the samplers, buffers and bias, then the
 # dividers and the driver; the rail channel left of the axis, the ground channel mirrored right
-set width 348.0
-set axis 174.0
+set inner 43.3
+set width 362.0
+set axis [expr {$width / 2.0}]
 set row 88.0
 set sampler_top [expr {$row + 37.4}]
 set buffer_top [expr {$row + 36.6}]
@@ -44,13 +45,20 @@ proc at {side dx} {
     expr {$axis + $side * $dx}
 }
 
-leaf xdecap watrail_decap 24.5 6.0
+# x of a point d out from the sampler's inner edge, on the channel's side
+proc in {side d} {
+    global inner
+    at $side [expr {$inner + $d}]
+}
+
+leaf xdecap watrail_decap [expr {$axis - 149.5}] 6.0
 leaf xbias watrail_bias [expr {$axis - 28.3}] $row
-leaf xsampler watrail_sampler [at -1 36.3] $row h
-leaf xsamplerg watrail_sampler [at 1 36.3] $row
-leaf xbuffer watrail_buffer [at -1 107.9] $row h
-leaf xbufferg watrail_buffer [at 1 107.9] $row
-leaf xdivider watrail_divider [at -1 36.3] $upper h
+leaf xsampler watrail_sampler [in -1 0] $row h
+leaf xsamplerg watrail_sampler [in 1 0] $row
+leaf xbuffer watrail_buffer [in -1 71.6] $row h
+leaf xbufferg watrail_buffer [in 1 71.6] $row
+leaf xdivider watrail_divider [in -1 0] $upper h
+leaf xgdivider watrail_gdivider [in 1 0] $upper
 
 # band between the rows: m2 tracks across both channels, RAIL on m4
 set track(VBP) 130.0
@@ -61,86 +69,86 @@ set track(OUT) 134.5
 set track(PHIB) 136.5
 set track(RAIL) 138.5
 
-hwire metal2 $track(VBP) [at -1 106.4] [at 1 106.4]
-hwire metal2 $track(ENA) [at -1 103.4] [at 1 103.4]
-hwire metal2 $track(ENAB) [at -1 168.4] [at 1 168.4]
-hwire metal2 $track(PHI) [at -1 57.5] [at 1 57.5] 1.0
-hwire metal2 $track(PHIB) [at -1 56.7] [at 1 56.7] 1.0
-hwire metal4 $track(RAIL) [at -1 37.305] [at 1 37.305] 1.0
+hwire metal2 $track(VBP) [in -1 70.1] [in 1 70.1]
+hwire metal2 $track(ENA) [in -1 67.1] [in 1 67.1]
+hwire metal2 $track(ENAB) [in -1 132.1] [in 1 132.1]
+hwire metal2 $track(PHI) [in -1 21.2] [in 1 21.2] 1.0
+hwire metal2 $track(PHIB) [in -1 20.4] [in 1 20.4] 1.0
+hwire metal4 $track(RAIL) [in -1 1.005] [in 1 1.005] 1.0
 foreach net {VBP ENA ENAB PHI PHIB} {
     name $net metal2 [expr {$axis - 10.0}] $track($net)
 }
 
 # one channel's sampler and buffer, mirrored about the axis
-proc channel {side out hold mid} {
+proc channel {side out hold mid enable} {
     global row track sampler_top upper
 
     # clocks into the sampler's top edge; rail and the divider's output straight down
     # from the divider's bottom edge, which lines up with the sampler's pins
-    vwire metal3 [at $side 57.5] $sampler_top $track(PHI)
-    via2 [at $side 57.5] $track(PHI)
-    vwire metal3 [at $side 56.7] $sampler_top $track(PHIB)
-    via2 [at $side 56.7] $track(PHIB)
-    vwire metal3 [at $side 37.305] $sampler_top $upper
-    via3 [at $side 37.305] $track(RAIL)
-    vwire metal3 [at $side 62.51] $sampler_top $upper 0.3
-    name $mid metal3 [at $side 62.51] [expr {$sampler_top + 1.0}]
+    vwire metal3 [in $side 21.2] $sampler_top $track(PHI)
+    via2 [in $side 21.2] $track(PHI)
+    vwire metal3 [in $side 20.4] $sampler_top $track(PHIB)
+    via2 [in $side 20.4] $track(PHIB)
+    vwire metal3 [in $side 1.005] $sampler_top $upper
+    via3 [in $side 1.005] $track(RAIL)
+    vwire metal3 [in $side 26.21] $sampler_top $upper 0.3
+    name $mid metal3 [in $side 26.21] [expr {$sampler_top + 1.0}]
 
     # enable up the divider's inner edge into its metal 1 pin
-    set y [expr {$upper + 12.83}]
-    vwire metal3 [at $side 34.8] $track(ENA) $y
-    via2 [at $side 34.8] $track(ENA)
-    stack [at $side 34.8] $y
-    hwire metal1 $y [at $side 34.8] [at $side 36.5] 0.23
+    set y [expr {$upper + $enable}]
+    vwire metal3 [in $side -1.5] $track(ENA) $y
+    via2 [in $side -1.5] $track(ENA)
+    stack [in $side -1.5] $y
+    hwire metal1 $y [in $side -1.5] [in $side 0.2] 0.23
 
     # hold, from the sampler's metal 4 pin down to the buffer's input
     set y [expr {$row + 17.4}]
-    rect metal4 [at $side 99.5] [expr {$y - 0.25}] [at $side 102.15] [expr {$y + 0.25}]
-    via3 [at $side 101.9] $y
-    vwire metal3 [at $side 101.9] [expr {$row + 12.5}] $y
-    via2 [at $side 101.9] [expr {$row + 12.5}]
-    hwire metal2 [expr {$row + 12.5}] [at $side 101.9] [at $side 108.0]
-    name $hold metal2 [at $side 104.0] [expr {$row + 12.5}]
+    rect metal4 [in $side 63.2] [expr {$y - 0.25}] [in $side 65.85] [expr {$y + 0.25}]
+    via3 [in $side 65.6] $y
+    vwire metal3 [in $side 65.6] [expr {$row + 12.5}] $y
+    via2 [in $side 65.6] [expr {$row + 12.5}]
+    hwire metal2 [expr {$row + 12.5}] [in $side 65.6] [in $side 71.7]
+    name $hold metal2 [in $side 67.7] [expr {$row + 12.5}]
 
     # enable into the buffer's metal 3 pin
     set y [expr {$row + 19.5}]
-    vwire metal3 [at $side 103.4] [expr {$y - 0.2}] $track(ENA)
-    via2 [at $side 103.4] $track(ENA)
-    hwire metal3 $y [at $side 103.4] [at $side 108.1]
+    vwire metal3 [in $side 67.1] [expr {$y - 0.2}] $track(ENA)
+    via2 [in $side 67.1] $track(ENA)
+    hwire metal3 $y [in $side 67.1] [in $side 71.8]
 
     # feedback from the output wire into the buffer's inverting input
     set y [expr {$row + 26.5}]
-    vwire metal3 [at $side 104.9] $y $track(OUT)
-    via2 [at $side 104.9] $y
-    via2 [at $side 104.9] $track(OUT)
-    hwire metal2 $y [at $side 104.9] [at $side 108.0]
-    hwire metal2 $track(OUT) [at $side 104.9] [at $side 166.4]
+    vwire metal3 [in $side 68.6] $y $track(OUT)
+    via2 [in $side 68.6] $y
+    via2 [in $side 68.6] $track(OUT)
+    hwire metal2 $y [in $side 68.6] [in $side 71.7]
+    hwire metal2 $track(OUT) [in $side 68.6] [in $side 130.1]
 
     # bias voltage into the buffer's metal 1 pin
     set y [expr {$row + 29.86}]
-    vwire metal3 [at $side 106.4] $y $track(VBP)
-    via2 [at $side 106.4] $track(VBP)
-    stack [at $side 106.4] $y
-    hwire metal1 $y [at $side 106.4] [at $side 108.0]
+    vwire metal3 [in $side 70.1] $y $track(VBP)
+    via2 [in $side 70.1] $track(VBP)
+    stack [in $side 70.1] $y
+    hwire metal1 $y [in $side 70.1] [in $side 71.7]
 
     # output down the outer edge to the pad side
     set y [expr {$row + 19.0}]
-    hwire metal3 $y [at $side 164.5] [at $side 166.9] 0.5
-    vwire metal3 [at $side 166.4] 0 [expr {$track(OUT) + 0.5}] 1.0
-    via2 [at $side 166.4] $track(OUT)
+    hwire metal3 $y [in $side 128.2] [in $side 130.6] 0.5
+    vwire metal3 [in $side 130.1] 0 [expr {$track(OUT) + 0.5}] 1.0
+    via2 [in $side 130.1] $track(OUT)
 
     # disable into the buffer's clamp, on the outer edge
     set y [expr {$row + 3.83}]
-    vwire metal3 [at $side 168.4] [expr {$y - 0.15}] $track(ENAB)
-    via2 [at $side 168.4] $track(ENAB)
-    via2 [at $side 168.4] $y
-    rect metal2 [at $side 164.6] [expr {$y - 0.15}] [at $side 168.4] [expr {$y + 0.15}]
+    vwire metal3 [in $side 132.1] [expr {$y - 0.15}] $track(ENAB)
+    via2 [in $side 132.1] $track(ENAB)
+    via2 [in $side 132.1] $y
+    rect metal2 [in $side 128.3] [expr {$y - 0.15}] [in $side 132.1] [expr {$y + 0.15}]
 
-    edge $out metal3 [at $side 165.9] 0 [at $side 166.9] 1.0 output signal
+    edge $out metal3 [in $side 129.6] 0 [in $side 130.6] 1.0 output signal
 }
 
-channel -1 OUT HOLD MID
-channel 1 OUTG HOLDG MIDG
+channel -1 OUT HOLD MID 12.83
+channel 1 OUTG HOLDG MIDG 11.43
 
 # bias: enables from the left gap, VBP up the right gap
 set x [expr {$axis - 33.0}]
@@ -166,6 +174,17 @@ vwire metal5 $axis 0 [expr {$track(RAIL) + 0.8}] 2.0
 via4 $axis $track(RAIL)
 edge RAIL metal5 [expr {$axis - 1.0}] 0 [expr {$axis + 1.0}] 1.0 input signal
 
+# ground rail up the ground channel's sampler-buffer gap on metal 5, into the ground
+# divider's right edge
+set x [in 1 66.7]
+set y [expr {$upper + 55.8}]
+vwire metal5 $x 0 [expr {$y + 0.8}] 2.0
+via4 $x $y
+via3 $x $y
+via2 $x $y
+hwire metal3 $y [in 1 63.3] [expr {$x + 0.25}] 3.0
+edge GRAIL metal5 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] 1.0 input signal
+
 # supplies: VSSA up the left edge and VDDA up the right edge on metal 4, with straps
 # along the leaves' bottom and top edges
 set height 160.0
@@ -188,8 +207,8 @@ proc strap {y1 y2 x1 x2 end} {
 strap [expr {$row - 2.0}] $row 1.0 [expr {$width - 4.0}] 1.25
 strap [expr {$sampler_top + 1.2}] [expr {$sampler_top + 3.2}] 4.0 [expr {$width - 1.0}] [expr {$width - 1.25}]
 strap [expr {$upper - 2.0}] $upper 1.0 [expr {$width - 4.0}] 1.25
-rect metal1 [at -1 164.9] $buffer_top [at -1 107.9] [expr {$sampler_top + 1.2}]
-rect metal1 [at 1 107.9] $buffer_top [at 1 164.9] [expr {$sampler_top + 1.2}]
+rect metal1 [in -1 128.6] $buffer_top [in -1 71.6] [expr {$sampler_top + 1.2}]
+rect metal1 [in 1 71.6] $buffer_top [in 1 128.6] [expr {$sampler_top + 1.2}]
 foreach dx {-20.0 0 20.0} {
     rect metal1 [expr {$axis + $dx - 1.0}] $bias_top [expr {$axis + $dx + 1.0}] [expr {$sampler_top + 1.2}]
 }
