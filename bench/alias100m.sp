@@ -1,4 +1,12 @@
 watrail alias100m: 100 MHz rail tone sampled at 0.999 MHz
+* every leaf, so that a configuration listing only one block still finds the others
+.include ../netlist/watrail_divider.spice
+.include ../netlist/watrail_gdivider.spice
+.include ../netlist/watrail_clkdrv.spice
+.include ../netlist/watrail_sampler.spice
+.include ../netlist/watrail_buffer.spice
+.include ../netlist/watrail_bias.spice
+.include ../netlist/watrail_decap.spice
 .include ../netlist/watrail.spice
 
 .param settle = 24

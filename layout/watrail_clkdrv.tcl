@@ -3,9 +3,9 @@ if {[catch {
 source [file join [file dirname [info script]] common.tcl]
 start watrail_clkdrv
 
-# one generated device with its channel's lower edge at bottom; side 1 puts
-# the gate contacts above the channel, -1 below it
-proc dev {name kind x bottom w l nf side args} {
+# one generated device with its channel's lower edge at bottom, and its gate
+# contacts above the channel (side 1) or below it (side -1)
+proc device {name kind x bottom w l nf side args} {
     global dev
     array set cells {n5 nfet_g5v0d10v5 p5 pfet_g5v0d10v5 n18 nfet_01v8 p18 pfet_01v8}
     set shift [expr {[string index $kind 0] eq "n" ? 0.155 : 0.18}]
@@ -163,7 +163,7 @@ set yp3 69.5
 # VSSA along the bottom edge and VDDA across the middle are the ports. A second
 # VSSA strap lies under the top tier and short VDDA and VDDD rails along the
 # top edge, and third metal joins them to the ports at both sides.
-proc strap2 {y1 y2 x1 x2} {
+proc rail {y1 y2 x1 x2} {
     rect metal1 $x1 $y1 $x2 $y2
     rect metal2 $x1 $y1 $x2 $y2
     for {set x [expr {$x1 + 0.6}]} {$x < $x2 - 0.5} {set x [expr {$x + 1.2}]} {
@@ -173,7 +173,7 @@ proc strap2 {y1 y2 x1 x2} {
     }
 }
 
-proc join3 {x1 x2 y1 y2} {
+proc field {x1 x2 y1 y2} {
     for {set x [expr {$x1 + 0.3}]} {$x < $x2 - 0.2} {set x [expr {$x + 0.6}]} {
         for {set y [expr {$y1 + 0.3}]} {$y < $y2 - 0.2} {set y [expr {$y + 0.6}]} {
             via2 $x $y
@@ -181,40 +181,40 @@ proc join3 {x1 x2 y1 y2} {
     }
 }
 
-strap2 0 3.0 0 $width
+rail 0 3.0 0 $width
 pin VSSA metal2 0 0 $width 3.0
-strap2 27.0 30.0 0 $width
+rail 27.0 30.0 0 $width
 pin VDDA metal2 0 27.0 $width 30.0
-strap2 54.0 56.0 0 $width
-strap2 81.0 $height 0 35.2
-strap2 81.0 $height 35.9 52.1
-strap2 81.0 $height 52.8 $width
+rail 54.0 56.0 0 $width
+rail 81.0 $height 0 35.2
+rail 81.0 $height 35.9 52.1
+rail 81.0 $height 52.8 $width
 pin VDDD metal1 35.9 81.0 52.1 $height
 
 foreach {x1 x2} {0.3 1.5 78.4 79.6} {
     rect metal3 $x1 0.3 $x2 55.7
-    join3 $x1 $x2 0.3 2.7
-    join3 $x1 $x2 54.3 55.7
+    field $x1 $x2 0.3 2.7
+    field $x1 $x2 54.3 55.7
 }
 foreach {x1 x2} {2.0 3.2 76.7 77.9} {
     rect metal3 $x1 27.3 $x2 82.7
-    join3 $x1 $x2 27.3 29.7
-    join3 $x1 $x2 81.3 82.7
+    field $x1 $x2 27.3 29.7
+    field $x1 $x2 81.3 82.7
 }
 
 # output stage
-# PHI, PHIB and the output drivers' straps carry the final stages' edge
-# currents, 14.5 mA peak at tt and 0.33 mA rms (driver bench). Drains are
-# joined on second and third metal 2.5 um high with five via rows, the pins are
-# 3 um of third metal, and the supply strips leave on 0.4 um of first metal.
-dev xm29 n5 34.935 $yn1 8.4 0.5 10 1 viagb 100
-dev xm35 n5 19.175 $yn1 7.5 0.5 2 1 viagb 100
-dev xm31 n5 43.485 $yn1 8.21 0.5 6 1 viagb 100
-dev xm33 n5 60.825 $yn1 7.5 0.5 2 1 viagb 100
-dev xm30 p5 30.985 $yp1 9.43 0.5 20 -1 viagt 100
-dev xm36 p5 19.175 $yp1 9.44 0.5 4 -1 viagt 100
-dev xm32 p5 47.435 $yp1 9.42 0.5 16 -1 viagt 100
-dev xm34 p5 60.825 $yp1 9.44 0.5 4 -1 viagt 100
+# PHI, PHIB and the output stages' straps carry the edge currents, 16.4 mA
+# peak at ff_hot and under 0.4 mA rms in the driver bench. The drain straps
+# (2.5 um of metals 2 and 3), the 3 um PHI and PHIB pins and the 3 um VSSA and
+# VDDA strips carry that peak within the kit's average limits.
+device xm29 n5 34.935 $yn1 8.4 0.5 10 1 viagb 100
+device xm35 n5 19.175 $yn1 7.5 0.5 2 1 viagb 100
+device xm31 n5 43.485 $yn1 8.21 0.5 6 1 viagb 100
+device xm33 n5 60.825 $yn1 7.5 0.5 2 1 viagb 100
+device xm30 p5 30.985 $yp1 9.43 0.5 20 -1 viagt 100
+device xm36 p5 19.175 $yp1 9.44 0.5 4 -1 viagt 100
+device xm32 p5 47.435 $yp1 9.42 0.5 16 -1 viagt 100
+device xm34 p5 60.825 $yp1 9.44 0.5 4 -1 viagt 100
 
 tie xm29 {0 2 4 6 8 10} 1.5 0.4
 tie xm35 {0 2} 1.5 0.4
@@ -271,16 +271,16 @@ via2 [expr {$phi + 1.0}] 14.8
 via1 60.825 14.8
 
 # split and branches
-dev xm20 p5 $xc $yp2 8.46 0.5 12 1 viagb 100
-dev xm22 p5 27.4 $yp2 9.78 0.5 8 1 viagb 100
-dev xm24 p5 52.6 $yp2 8.70 0.5 14 1 viagb 100
-dev xm28 p5 19.14 $yp2 9.25 0.5 1 1 viagb 100
-dev xm26 p5 60.86 $yp2 9.25 0.5 1 1 viagb 100
-dev xm19 n5 $xc $yn2 6.75 0.5 6 -1 viagt 100
-dev xm21 n5 27.4 $yn2 8.0 0.5 4 -1 viagt 100
-dev xm23 n5 52.6 $yn2 7.62 0.5 4 -1 viagt 100
-dev xm27 n5 19.14 $yn2 3.77 0.5 1 -1 viagt 100
-dev xm25 n5 60.86 $yn2 3.77 0.5 1 -1 viagt 100
+device xm20 p5 $xc $yp2 8.46 0.5 12 1 viagb 100
+device xm22 p5 27.4 $yp2 9.78 0.5 8 1 viagb 100
+device xm24 p5 52.6 $yp2 8.70 0.5 14 1 viagb 100
+device xm28 p5 19.14 $yp2 9.25 0.5 1 1 viagb 100
+device xm26 p5 60.86 $yp2 9.25 0.5 1 1 viagb 100
+device xm19 n5 $xc $yn2 6.75 0.5 6 -1 viagt 100
+device xm21 n5 27.4 $yn2 8.0 0.5 4 -1 viagt 100
+device xm23 n5 52.6 $yn2 8.25 0.5 4 -1 viagt 100
+device xm27 n5 19.14 $yn2 3.77 0.5 1 -1 viagt 100
+device xm25 n5 60.86 $yn2 3.77 0.5 1 -1 viagt 100
 
 tie xm20 {0 2 4 6 8 10 12} 28.5
 tie xm24 {0 2 4 6 8 10 12 14} 28.5
@@ -382,7 +382,7 @@ foreach {name kind x w l nf} {
     xm15 n5 70.83 1.3 0.5 1
     xm17 n5 73.955 6.75 0.5 1
 } {
-    dev $name $kind $x $yn3 $w $l $nf 1 viagb 100
+    device $name $kind $x $yn3 $w $l $nf 1 viagb 100
 }
 foreach {name kind x w l nf} {
     xm55 p5 9.0 10 0.5 4
@@ -402,7 +402,7 @@ foreach {name kind x w l nf} {
     xm16 p5 70.83 3.25 0.5 1
     xm18 p5 74.35 8.5 0.5 2
 } {
-    dev $name $kind $x $yp3 $w $l $nf -1 viagt 100
+    device $name $kind $x $yp3 $w $l $nf -1 viagt 100
 }
 
 rect nwell 6.275 67.98 31.13 80.66

@@ -53,7 +53,9 @@ xm22 ck2 VSSA ckp VDDA sky130_fd_pr__pfet_g5v0d10v5 w=78.25 l=0.5 nf=8 ad=11.346
 
 * phib branch
 * nmos sets the lag at the hold edge, pmos the lag at the track edge
-xm23 ckn ck2 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=30.5 l=0.5 nf=4 ad=4.4225 as=6.6337 pd=31.66 ps=47.49
+* nmos at 33 um to hold the lag once drawn. The extracted wiring slows ckn more than ckp,
+* and 30.5 um gave 14.1 ps at tt and 16.5 ps at ff_hot.
+xm23 ckn ck2 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=33 l=0.5 nf=4 ad=4.785 as=7.1775 pd=34.16 ps=51.24
 xm24 ckn ck2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=121.75 l=0.5 nf=14 ad=17.6537 as=20.1757 pd=125.81 ps=143.783
 
 * inner alignment
