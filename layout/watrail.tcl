@@ -1,7 +1,7 @@
 if {[catch {
 
 source [file join [file dirname [info script]] common.tcl]
-foreach leaf {watrail_sampler watrail_buffer watrail_bias watrail_decap watrail_divider watrail_gdivider} {
+foreach leaf {watrail_sampler watrail_buffer watrail_bias watrail_decap watrail_divider watrail_gdivider watrail_clkdrv} {
     addpath [file join .. $leaf]
 }
 start watrail
@@ -32,6 +32,7 @@ set sampler_top [expr {$row + 37.4}]
 set buffer_top [expr {$row + 36.6}]
 set bias_top [expr {$row + 30.71}]
 set upper 142.5
+set height 288.0
 
 # a net's name on one of its wires, so that the extraction keeps the schematic's name
 proc name {net layer x y} {
@@ -59,6 +60,7 @@ leaf xbuffer watrail_buffer [in -1 71.6] $row h
 leaf xbufferg watrail_buffer [in 1 71.6] $row
 leaf xdivider watrail_divider [in -1 0] $upper h
 leaf xgdivider watrail_gdivider [in 1 0] $upper
+leaf xdriver watrail_clkdrv [expr {$axis - 40.0}] $upper
 
 # band between the rows: m2 tracks across both channels, RAIL on m4
 set track(VBP) 130.0
@@ -174,6 +176,46 @@ vwire metal5 $axis 0 [expr {$track(RAIL) + 0.8}] 2.0
 via4 $axis $track(RAIL)
 edge RAIL metal5 [expr {$axis - 1.0}] 0 [expr {$axis + 1.0}] 1.0 input signal
 
+# driver: PHI and PHIB down into their tracks, the enables into theirs, both 3 um
+# wide for the edge currents down to the tracks
+rect metal3 [expr {$axis - 3.5}] [expr {$track(PHI) - 0.5}] [expr {$axis - 0.5}] $upper
+rect metal3 [expr {$axis + 0.5}] [expr {$track(PHIB) - 0.5}] [expr {$axis + 3.5}] $upper
+foreach dx {-3.0 -2.0 -1.0} {
+    via2 [expr {$axis + $dx}] $track(PHI)
+    via2 [expr {$axis - $dx}] $track(PHIB)
+}
+vwire metal3 [expr {$axis - 36.0}] $track(ENA) $upper 0.6
+via2 [expr {$axis - 36.0}] $track(ENA)
+vwire metal3 [expr {$axis - 34.9}] $track(ENAB) $upper 0.6
+via2 [expr {$axis - 34.9}] $track(ENAB)
+
+# driver's VDDA strip out through the slot beside it, up on metal 4 and across to
+# the VDDA edge strap on metal 5, above the ground rail's end
+set y [expr {$upper + 28.5}]
+set top [expr {$upper + 62.5}]
+set x [expr {$axis + 41.0}]
+rect metal2 [expr {$axis + 39.9}] [expr {$y - 1.5}] [expr {$x + 0.6}] [expr {$y + 1.5}]
+foreach dy {-1.0 0 1.0} {
+    via2 $x [expr {$y + $dy}]
+    via3 $x [expr {$y + $dy}]
+}
+vwire metal4 $x [expr {$y - 1.5}] [expr {$top + 0.7}] 1.2
+via4 $x $top
+via4 [expr {$width - 1.25}] $top
+hwire metal5 $top $x $width 2.0
+
+# logic inputs and VDDD up to the top edge between the dividers
+foreach {net x} {ENIN 40.95 CKREL 42.2 CKIN 47.2} {
+    set x [expr {$axis - 40.0 + $x}]
+    vwire metal3 $x [expr {$upper + 82.5}] $height 0.4
+    edge $net metal3 [expr {$x - 0.2}] [expr {$height - 1.0}] [expr {$x + 0.2}] $height input signal
+}
+set x [expr {$axis - 40.0 + 37.0}]
+via2 $x [expr {$upper + 82.0}]
+via3 $x [expr {$upper + 82.0}]
+vwire metal4 $x [expr {$upper + 81.75}] $height 2.0
+edge VDDD metal4 [expr {$x - 1.0}] [expr {$height - 1.0}] [expr {$x + 1.0}] $height inout power
+
 # ground rail up the ground channel's sampler-buffer gap on metal 5, into the ground
 # divider's right edge
 set x [in 1 66.7]
@@ -187,7 +229,6 @@ edge GRAIL metal5 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] 1.0 input signal
 
 # supplies: VSSA up the left edge and VDDA up the right edge on metal 4, with straps
 # along the leaves' bottom and top edges
-set height 160.0
 rect metal4 0 0 2.5 $height
 rect metal4 [expr {$width - 2.5}] 0 $width $height
 edge VSSA metal4 0 0 2.5 2.5 inout ground
@@ -214,13 +255,13 @@ foreach dx {-20.0 0 20.0} {
 }
 
 # decap plates onto the edge straps on metal 4
-rect metal4 0 6.0 30.0 7.0
-rect metal4 [expr {$width - 30.0}] 83.0 $width 84.0
-foreach x {26.0 28.0} {
-    via3 $x 6.5
-}
-foreach x [list [expr {$width - 28.0}] [expr {$width - 26.0}]] {
-    via3 $x 83.5
+set left [expr {$axis - 149.5}]
+set right [expr {$axis + 149.5}]
+rect metal4 0 6.0 [expr {$left + 6.0}] 7.0
+rect metal4 [expr {$right - 6.0}] 83.0 $width 84.0
+foreach dx {1.5 3.0 4.5} {
+    via3 [expr {$left + $dx}] 6.5
+    via3 [expr {$right - $dx}] 83.5
 }
 
 # the abstract: the macro's outline, its ports, and every other piece of metal hidden

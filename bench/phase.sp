@@ -1,0 +1,39 @@
+watrail phase: PHIB's lag behind PHI at the hold edge, at the samplers, in the whole macro
+.include ../netlist/watrail_divider.spice
+.include ../netlist/watrail_gdivider.spice
+.include ../netlist/watrail_clkdrv.spice
+.include ../netlist/watrail_sampler.spice
+.include ../netlist/watrail_buffer.spice
+.include ../netlist/watrail_bias.spice
+.include ../netlist/watrail_decap.spice
+.include ../netlist/watrail.spice
+
+.param settle = 24
+.param ck_period = 1u
+.param ck_delay = 100n
+.param t_enable = 100n
+.param t_disable = 1
+.param clk_cycles = 1e6
+.include watrail_wake.inc
+
+vrailsrc rail_src 0 dc {vrail}
+vgrailsrc grail_src 0 dc {vgrail}
+
+.control
+save v(xmacro.phi) v(xmacro.phib) v(ready)
+tran 20p 2.3u 0 20p
+* the last hold edge, well after READY
+let t_phi_fall = 0
+meas tran t_phi_fall when v(xmacro.phi) = {vdd / 2} fall = last
+let t_phib_rise = 1
+meas tran t_phib_rise when v(xmacro.phib) = {vdd / 2} rise = last
+let ready_end = 0
+meas tran ready_end find v(ready) at = 2.29u
+let lag_ps = 1e12 * (t_phib_rise - t_phi_fall)
+* no lag is read unless the macro was awake and both edges fell in the last period
+if ready_end < {vlogic / 2} or t_phi_fall < 1.3u or abs(t_phib_rise - t_phi_fall) > 1n
+    let lag_ps = 1e6
+end
+print lag_ps
+.endc
+.end
