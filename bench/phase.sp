@@ -21,17 +21,19 @@ vgrailsrc grail_src 0 dc {vgrail}
 
 .control
 save v(xmacro.phi) v(xmacro.phib) v(ready)
-tran 20p 2.3u 0 20p
+tran 20p 1.4u 0 20p
+let vh = @vvdda[dc]
+let vl = @vvddd[dc]
 * the last hold edge, well after READY
 let t_phi_fall = 0
-meas tran t_phi_fall when v(xmacro.phi) = {vdd / 2} fall = last
+meas tran t_phi_fall when v(xmacro.phi)={vh/2} fall=last
 let t_phib_rise = 1
-meas tran t_phib_rise when v(xmacro.phib) = {vdd / 2} rise = last
+meas tran t_phib_rise when v(xmacro.phib)={vh/2} rise=last
 let ready_end = 0
-meas tran ready_end find v(ready) at = 2.29u
+meas tran ready_end find v(ready) at = 1.39u
 let lag_ps = 1e12 * (t_phib_rise - t_phi_fall)
 * no lag is read unless the macro was awake and both edges fell in the last period
-if ready_end < {vlogic / 2} or t_phi_fall < 1.3u or abs(t_phib_rise - t_phi_fall) > 1n
+if ready_end < vl / 2 or t_phi_fall < 1.0u or abs(t_phib_rise - t_phi_fall) > 1n
     let lag_ps = 1e6
 end
 print lag_ps
