@@ -50,6 +50,7 @@ build/layout/%.extracted.spice: build/layout/%.gds tools/watrail_extract.py netl
 pictures: layout
 	$(PYTHON_EXE) -c "import matplotlib" 2>/dev/null || $(PYTHON_EXE) -m pip install -q --disable-pip-version-check matplotlib
 	for cell in $(LAYOUTS); do $(PYTHON_EXE) tools/layout_png.py build/layout/$$cell/$$cell.gds doc/$$cell.png 480 || exit 1; done
+	$(PYTHON_EXE) tools/layout_png.py build/layout/watrail/watrail.gds doc/watrail.png 720
 
 # one bench at one corner, e.g. make alias1g CORNER=ss_cold
 $(BENCHES): rtl layout

@@ -413,9 +413,11 @@ Review of the drawn core
      - Project row ``model_divider_flatness`` (±0.1 dB): -0.004, +0.043 and -0.052 dB
        on the one-channel design. With the patch of that time (C2 of 22.24 um typed
        24.22 um), -0.376, -0.335 and -0.413 dB, so the row failed (``signoff sim`` of
-       model_divider on a patched copy). On the present design the row reads -0.007,
-       +0.012 and -0.027 dB, and the patch types the trim part of C2 as 16.1 um for
-       10.1 um; the CI's faults check finds the row failing with it. Met.
+       model_divider on a patched copy). With the divider drawn, the fault
+       ``divider_trim_drawn_model`` draws the trim part of C2 as 12.1 um for 10.1 um
+       (``signoff sim`` of model_divider at tt on the patched layout read -0.1275 dB), and
+       the CI's faults check finds the row failing with it. A trim typed wrong in the
+       schematic alone (``divider_trim_digits``) now fails the divider's LVS. Met.
 
 Ground channel
 --------------
@@ -442,7 +444,9 @@ belongs to the random-sampling mode, which is not built yet.
      - Project row ``ground_divider_flatness`` (±0.1 dB, GRAIL to HOLDG at 50 MHz against
        1 kHz, groundbw_project): +0.007, +0.029 and -0.015 dB at tt, ss_cold and ff_hot. Locked rows ``ground_alias_100mhz``:
        -0.36, -0.30 and -0.43 dB, ``ground_alias_1ghz``: -0.31 dB at tt. The planted fault
-       ``gdivider_trim_digits`` (trim 17.1 um) fails the flatness row. Met.
+       ``gdivider_trim_drawn`` (trim drawn 13.1 um, -0.110 dB at tt in ``signoff sim`` of
+       groundbw_project on the patched layout) fails the flatness row, and
+       ``gdivider_trim_digits`` (trim typed 17.1 um) fails the ground divider's LVS. Met.
    * - G2
      - An output that follows its hold node cannot stay under 0.75 V at wake-up.
      - Moderate

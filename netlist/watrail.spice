@@ -16,24 +16,23 @@ xgdivider RAIL GRAIL MIDG ENA VSSA watrail_gdivider
 xsamplerg RAIL MIDG HOLDG PHI PHIB VSSA watrail_sampler
 xbufferg HOLDG OUTG OUTG VBP ENA ENAB VDDA VSSA watrail_buffer
 
-* estimated wire loads
-* The samplers' hold nodes (metal 4) and the buffers' INP (metal 2), and the bias's VBP and
-* the buffers', sit at other heights in the drawn blocks, so the wires that join them are
-* estimated until the macro's own layout draws them.
-cwire_hold HOLD VSSA 10f
-cwire_holdg HOLDG VSSA 10f
-* VBP runs from the bias to both buffers
-cwire_vbp VBP VSSA 40f
-* MID and MIDG are short met2 runs from each divider to its sampler
-cwire_mid MID VSSA 20f
-cwire_midg MIDG VSSA 20f
-* PHI and PHIB run from the driver, between the channels, to both samplers
-cwire_phi PHI VSSA 30f
-cwire_phib PHIB VSSA 30f
-* ENA crosses the macro to both dividers' footswitches, the bias and both buffers
-cwire_ena ENA VSSA 60f
-cwire_enab ENAB VSSA 40f
-cwire_out OUT VSSA 30f
-cwire_outg OUTG VSSA 30f
+* wires between the blocks
+* Each load is the net's capacitance in the assembled macro's own wires, to the substrate and
+* to every other wire, lumped to VSSA (tools/watrail_extract.py --wires on
+* build/layout/watrail). The leaves' own wiring is in their extractions, and the macro's
+* configuration simulates its whole extraction in place of these.
+cwire_hold HOLD VSSA 1.3f
+* HOLDG runs under GRAIL's metal 5
+cwire_holdg HOLDG VSSA 1.5f
+cwire_mid MID VSSA 2.1f
+cwire_midg MIDG VSSA 2.1f
+cwire_vbp VBP VSSA 30.5f
+cwire_phi PHI VSSA 23.3f
+cwire_phib PHIB VSSA 22.3f
+cwire_ena ENA VSSA 41.0f
+cwire_enab ENAB VSSA 48.3f
+* OUT and OUTG include their runs to the macro's edge
+cwire_out OUT VSSA 23.2f
+cwire_outg OUTG VSSA 23.4f
 
 .ends watrail

@@ -100,12 +100,13 @@ give the versions run before. The sequencer's rows run on its RTL, around the mo
 its own place and route with the stock OpenROAD flow (`doc/blocks.md` gives the test's cases
 and the flow's corners and constraints).
 
-Five planted faults are caught, by six fault entries: the buffer layout's pair finger (LVS of the buffer), the rail
-divider's trim capacitor typed 16.1 um for 10.1 um (`divider_compensation`, and
-`model_divider_flatness` through the model's ratio_hf), the ground divider's trim typed
-17.1 um for 11.1 um (`ground_divider_flatness`), the PHIB pull-up at a tenth of its width
-(`driver_skew`), and the sequencer's state register without its asynchronous clear
-(`sequencer_reset`). The patches are in `tests/faults/`.
+Eight planted faults are caught, by nine fault entries: the buffer layout's pair finger (LVS of the buffer), the rail
+divider's trim capacitor typed 16.1 um for 10.1 um in its schematic (LVS of the divider) and drawn 12.1 um
+for 10.1 um (`divider_compensation`, and `model_divider_flatness` through the model's ratio_hf), the
+ground divider's trim typed 17.1 um for 11.1 um (LVS of the ground divider) and drawn 13.1 um
+(`ground_divider_flatness`), the PHIB pull-up typed at a tenth of its width (LVS of the driver), the
+driver's branch NMOS drawn and typed at its undrawn size of 30.5 um (`driver_skew`), and the sequencer's
+state register without its asynchronous clear (`sequencer_reset`). The patches are in `tests/faults/`.
 
 | row | limit | worst | where | margin | bench |
 |---|---|---|---|---|---|

@@ -1,8 +1,8 @@
 # Blocks
 
 The analog macro `watrail` (`netlist/watrail.spice`) instantiates seven leaf subcircuits,
-the sampler and the buffer twice (once a channel), and adds the estimated wire loads of the
-nets that leave a drawn block. Each leaf is one file in `netlist/`, with the reason for each
+the sampler and the buffer twice (once a channel), and adds the loads of the wires between
+the blocks, taken from the assembled macro. Each leaf is one file in `netlist/`, with the reason for each
 device size beside the device.
 
 | block | ports | function |
@@ -44,17 +44,47 @@ filter.
 
 ## Drawn blocks
 
-The sampler, buffer and bias are drawn, each by one Magic script in `layout/`, and every
-row of `signoff/watrail.toml` runs on their extracted netlists. The dividers, the clock
-driver and the decoupling capacitor are simulated as schematics with the estimated loads of
-`netlist/watrail.spice`.
-HOLD and VBP join blocks that abut, so their estimates were removed.
+Every leaf is drawn by one Magic script in `layout/`, which places the kit's generated
+devices and draws the wires by hand with the primitives of `layout/common.tcl`. Every row of
+`signoff/watrail.toml` runs on the extracted leaves. The buffer, bias, driver and decoupling
+capacitor are simulated on the project's extraction (`tools/watrail_extract.py`). signoff
+refuses that extraction for the sampler and both dividers, whose MIM plate terms are most
+of what Magic finds, so those three run on signoff's own extraction, and the command benches
+named in `signoff/pending` read their figures again on the project's.
 
 | block | size (um) | matching |
 |---|---|---|
 | watrail_sampler | 63.6 × 37.4 | pass gate and dummy halves mirrored about the group's centre line, a HOLD strip of both switches; clocks, MID and the well leave to the left, HOLD to the right |
 | watrail_buffer | 57.0 × 36.6 | input pair of 10/1.5 fingers in the order dummy, INN, INP, INP, INN, dummy in one well on TAIL; mirror loads of 7.5/5 fingers in one diffusion under it, in the order dummy, xmload1, xmload2, xmload2, xmload1, dummy |
 | watrail_bias | 56.6 × 30.7 | pair row of dummy, B B A B B, dummy over the source resistor |
+| watrail_divider | 58.0 × 141.4 | resistor row dummy, R1, R1, R2, R1, R1, R2, R1, R1, dummy, symmetric about its centre; C1 and C2 side by side in two mirrored columns, top plates facing the gap where MID rises |
+| watrail_gdivider | 63.6 × 121.7 | resistor row dummy, xr1b, xr3a, xr2, xr3b, xr1a, dummy; the six 24 um capacitors side by side in two columns of three |
+| watrail_clkdrv | 80.0 × 83.0 | PHI and PHIB paths mirrored about the cell's centre line; the 1.8 V gates in their own VDDD well, 2.8 um from the thick-oxide devices |
+| watrail_decap | 299.0 × 78.0 | six 7-finger devices of 20 um squares in two columns of three rows |
+
+Each divider's resistor units are one row of generated res_high_po units with a dummy unit at
+each end, whose both ends sit on VSSA, so that LVS drops them. The footswitches' source
+strips run straight down to the VSSA strap, and their drains sit on metal-2 bars 1.8 um
+(rail divider) and 2.6 um (ground divider) wide. RAIL and MID (MIDG) leave each divider's
+bottom edge at the x of the sampler's pins, so that the macro joins them with straight
+wires, and GRAIL leaves the ground divider's right edge on 3 um of metal 3. The MIM
+capacitors keep the generator's full top-plate contact cover. Contacts over part of each
+plate would have cut Magic's false plate term and let signoff accept the project's
+extraction, but the change served only the check and was not kept
+(`doc/failures/layout-watrail_divider-plate-artefact.md`).
+
+The clock driver's output stages peak at 16.4 mA at ff_hot and carry under 0.4 mA rms in
+the driver bench. PHI and PHIB leave the bottom edge on 3 um pins, the drain straps are
+2.5 um of metals 2 and 3 with five via rows, and the VSSA and VDDA strips are 3 um wide,
+within the kit's average limits. The wiring of the drawn driver slows ckn more than ckp,
+so the branch inverter's NMOS (xm23) is 33 um where the schematic alone needed 30.5 um
+(`doc/failures/layout-watrail_clkdrv-phib-lag.md`). PHIB then lags PHI by 8.5, 4.9 and
+10.9 ps at tt, ss_cold and ff_hot in the driver bench.
+
+The decoupling capacitor's gates are joined on metal-2 bars above and below each row, its
+sources, drains and rings on a metal-2 bar through each row's middle, and both run to metal-3
+ports along its bottom (VSSA) and top (VDDA) edges. Its own configuration,
+`signoff/watrail_decap.toml`, holds its extracted capacitance at 1 MHz at 45 pF or more.
 
 The buffer is drawn in three rows. The bottom row holds the footswitch, the load row, the
 output sink and the OUT clamp, and the pair row sits over the load row with both centred on
@@ -94,6 +124,41 @@ Note that Magic extracts a generated MIM with about 84 aF/um² between its plate
 the device (79.0 fF on the 30 um hold capacitor), which looks like the metal4 over the top
 plate counted against the bottom plate. The project's extraction drops it, and signoff's
 own extraction, on which the other rows run, keeps it on HOLD.
+
+## The assembled macro
+
+`layout/watrail.tcl` places the leaves and draws the nets between them. The macro is
+362.0 × 288.0 um. The decoupling capacitor lies along the pad side, with OUT, RAIL, GRAIL,
+OUTG, VSSA and VDDA on the bottom edge. Above it the rail channel's buffer and sampler sit
+left of the axis and the ground channel's right of it, mirrored, with the bias between the
+samplers. A band of metal-2 tracks above them carries VBP, ENA, ENAB, PHI and PHIB across
+both channels and RAIL on metal 4. The dividers sit over their samplers, with their RAIL and
+MID pins straight above the sampler's, and the clock driver between them, with PHI and PHIB
+side by side on the axis, so both samplers are reached over mirrored wires of equal length.
+CKIN, CKREL, ENIN and VDDD leave the top edge. VSSA and VDDA run as metal-4 straps up the
+left and right edges and as metal-1 and metal-2 straps along the leaves' bottom and top
+edges. The driver's VDDA strip reaches the right edge on metal 5 above the end of GRAIL.
+RAIL and GRAIL rise from the bottom edge on metal 5, RAIL on the axis over the decoupling
+capacitor and the bias, GRAIL in the ground channel's gap between sampler and buffer.
+
+The wires between blocks carry the loads that `netlist/watrail.spice` holds for the
+configurations that simulate the leaves, from `tools/watrail_extract.py --wires`, which
+extracts the macro's own wires with its instances removed.
+
+| net | load (fF) | net | load (fF) |
+|---|---|---|---|
+| HOLD | 1.3 | HOLDG | 1.5 |
+| MID | 2.1 | MIDG | 2.1 |
+| PHI | 23.3 | PHIB | 22.3 |
+| ENA | 41.0 | ENAB | 48.3 |
+| VBP | 30.5 | OUT, OUTG | 23.2, 23.4 |
+
+The macro's configuration, `signoff/watrail_macro.toml`, checks its DRC, LVS and LEF and
+runs the 100 MHz alias rows, the rail's leak into the ground estimate and PHIB's lag on its
+whole flat extraction, signoff's own. Its LVS compares the layout with `netlist/watrail.spice`
+less its wire loads (`make build/netlist/watrail.spice`). That extraction holds capacitance
+only, so both samplers hang on one PHI node and one PHIB node, and the lag is the same at
+each of them.
 
 ## Sequencer
 

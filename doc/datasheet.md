@@ -8,14 +8,14 @@ gain. The macro sleeps below 100 nA and is woken and put to sleep by a SystemVer
 sequencer on the 1.8 V logic supply.
 
 Each figure below names the run that made it and says whether it comes from the
-extracted layout, the schematic or the model. "Extracted core" means that the sampler,
-buffer and bias are simulated from their extracted layouts while the dividers, the clock
-driver and the decoupling capacitor are simulated as schematics with estimated wire loads.
-Unless a row names another run, figures are from the whole `signoff run` of
-`signoff/watrail.toml` in `.ci/run` on a fresh clone of the design as committed with this
-datasheet, as left in its `values.csv`. "Project extraction" means every drawn block on the
-project's own extraction (`tools/watrail_extract.py`), which leaves out Magic's plate term
-across each MIM (`signoff/pending`).
+extracted layout, the schematic or the model. "Extracted leaves" means that every leaf
+block is simulated from its extracted layout, with the wires between the blocks as the loads
+that the assembled macro's extraction gives them. "Whole macro" means the flat extraction of
+the assembled macro (`signoff/watrail_macro.toml`). Unless a row names another run, figures
+are from the whole CI (`.ci/run`) on a fresh clone of the design as committed with this
+datasheet, as left in the `values.csv` of each configuration. "Project extraction" means
+every drawn block on the project's own extraction (`tools/watrail_extract.py`), which leaves
+out Magic's plate term across each MIM (`signoff/pending`).
 
 ## Block diagram
 
@@ -247,21 +247,56 @@ this figure comes from OpenSTA's power report on the routed sequencer.
 
 ## Layout
 
-| block | size (um) | matching |
-|---|---|---|
-| watrail_sampler | 63.6 × 37.4 | pass gate and dummy halves mirrored about the group's centre line, a HOLD strip of both switches; clocks, MID and the well leave to the left, HOLD to the right |
-| watrail_buffer | 57.0 × 36.6 | input pair dummy, INN, INP, INP, INN, dummy in one well on TAIL, mirror loads dummy, A, B, B, A, dummy in one diffusion |
-| watrail_bias | 56.6 × 30.7 | pair row dummy, B B A B B, dummy |
+The macro is 362.0 × 288.0 um (104,256 um²), one cell `watrail` with its GDS and a LEF
+abstract of class BLOCK, built by `make layout` into `build/layout/watrail/`. The analog
+pins sit on the bottom edge, which faces the pads, and the logic pins together on the top
+edge. In the LEF every other piece of metal, from metal 1 to metal 5, lies under one
+obstruction a layer.
 
-The dividers, the clock driver and the decoupling capacitor are not drawn yet, and the
-macro is not assembled.
+| pin | edge | layer | x (um) | use |
+|---|---|---|---|---|
+| VSSA | bottom, and the left edge strap | met4 | 0.0 to 2.5 | ground |
+| OUT | bottom | met3 | 7.1 to 8.1 | output |
+| RAIL | bottom | met5 | 180.0 to 182.0 | input |
+| GRAIL | bottom | met5 | 290.0 to 292.0 | input |
+| OUTG | bottom | met3 | 353.9 to 354.9 | output |
+| VDDA | bottom, and the right edge strap | met4 | 359.5 to 362.0 | power |
+| VDDD | top | met4 | 177.0 to 179.0 | power |
+| ENIN | top | met3 | 181.75 to 182.15 | input |
+| CKREL | top | met3 | 183.0 to 183.4 | input |
+| CKIN | top | met3 | 188.0 to 188.4 | input |
+
+The pins and their layers are those of `build/layout/watrail/watrail.lef`. The sequencer is
+synthesised apart and drives ENIN and CKREL from the digital side.
+
+![The macro](watrail.png)
+
+The decoupling capacitor lies along the bottom edge. Above it are the rail channel's buffer
+and sampler left of the axis and the ground channel's right of it, mirrored, with the bias
+between the samplers. The dividers sit over their samplers and the clock driver between
+them, with PHI and PHIB on the axis, so both samplers are reached over equal wires.
+`doc/blocks.md` describes each leaf and the wiring.
+
+| block | size (um) |
+|---|---|
+| watrail_sampler (two) | 63.6 × 37.4 |
+| watrail_buffer (two) | 57.0 × 36.6 |
+| watrail_bias | 56.6 × 30.7 |
+| watrail_divider | 58.0 × 141.4 |
+| watrail_gdivider | 63.6 × 121.7 |
+| watrail_clkdrv | 80.0 × 83.0 |
+| watrail_decap | 299.0 × 78.0 |
 
 ![Sampler](watrail_sampler.png) ![Buffer](watrail_buffer.png) ![Bias](watrail_bias.png)
+![Rail divider](watrail_divider.png) ![Ground divider](watrail_gdivider.png)
+![Clock driver](watrail_clkdrv.png) ![Decoupling capacitor](watrail_decap.png)
 
 ## Known limits
 
-- The dividers, the clock driver and the decoupling capacitor are simulated as schematics
-  with estimated wire loads.
+- The extractions hold capacitance only. Wire resistance, and so the supply drop across
+  the straps and any spread of the PHI edge between the two samplers, is not simulated.
+- The sampler and both dividers are simulated on signoff's own extraction, which counts
+  Magic's false coupling across each MIM's top plate (`signoff/pending`).
 - Magic extracts about 79 fF between the plates of the 1.8 pF hold capacitor beyond the
   device, which looks like metal4 over the top plate counted against the bottom plate.
   The dividers are trimmed on the project's extraction, which drops it, and the rows that

@@ -264,10 +264,11 @@ typed as 24.22 um), `signoff sim signoff/watrail.toml model trackbw_project --co
 a copy of the design with the patch applied read flat_db = -0.376 dB, as
 divider_compensation did (-0.376 dB), while the model still agreed with the transistors
 (+0.150 dB, since both carry the fault). model_divider on the same copy read -0.376, -0.335
-and -0.413 dB at tt, ss_cold and ff_hot, all outside the row. The present fault
-(`tests/faults/divider_trim_digits.patch`) types the trim part of C2 as 16.1 um for 10.1 um,
-and the fault entry `divider_trim_digits_model` names the row, which the CI's faults check
-finds failing.
+and -0.413 dB at tt, ss_cold and ff_hot, all outside the row. Since the divider is drawn,
+the fault (`tests/faults/divider_trim_drawn.patch`) draws the trim part of C2 as 12.1 um
+for 10.1 um, and the fault entry `divider_trim_drawn_model` names the row, which the CI's
+faults check finds failing. model_divider read -0.1275 dB at tt on the patched layout
+(`signoff sim`).
 
 ## Aliased gain against frequency
 
