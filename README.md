@@ -163,8 +163,9 @@ Run the sequencer's reset test and its place and route (into `build/seqflow/`):
     make seqreset
     make seqflow
 
-Build the drawn blocks' layouts (Magic, into `build/layout/`), their pictures in `doc/`,
-and the runs at the crossings of the specification's ranges:
+Build the leaves' and the macro's layouts with the macro's LEF (Magic, into
+`build/layout/`), their pictures in `doc/`, and the runs at the crossings of the
+specification's ranges:
 
     make layout
     make pictures
@@ -186,8 +187,10 @@ and draw the datasheet's curves from the last whole `signoff run` (matplotlib):
     make datasheet-plots
 
 `.ci/run` installs what it needs, builds the sequencer and the layouts, calls `make test`
-and then runs `signoff run` on every configuration in `signoff/`: the macro and the three
-drawn blocks.
+and then runs `signoff run` on every configuration in `signoff/`: the models configuration
+of every row (`watrail.toml`), one configuration for each drawn leaf, and the assembled macro
+(`watrail_macro.toml`), whose DRC, LVS and LEF checks and alias rows run on the whole
+layout. The models configuration runs on six workers beside the others on two.
 
 `signoff` is the sign-off command this project needs; it is installed on the build
 machine and is not part of this repository. Its last line is the verdict, and only
@@ -198,7 +201,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pend
 | path | contents |
 |---|---|
 | `netlist/` | one subcircuit a block, and `watrail.spice`, the analog macro with both channels and its wire loads |
-| `layout/` | one Magic script a drawn block (sampler, buffer, bias); `make layout` builds them into `build/layout/` |
+| `layout/` | one Magic script a leaf, `watrail.tcl` for the assembled macro and its LEF, and `common.tcl`, the drawing primitives they share; `make layout` builds them into `build/layout/` |
 | `rtl/` | `watrail_seq.sv`, the wake-up sequencer, and `watrail_model.sv`, the real-number model of the macro around it |
 | `flow/` | the sequencer's ORFS configuration, SDC, flow script and timing and power session |
 | `bench/` | ngspice benches, one a row, and the two harnesses they include |
@@ -206,6 +209,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pend
 | `tools/watrail_params.py` | the model's values from its block simulations (`bench/model_params.sh`) |
 | `tools/model_records.py`, `tools/model_plots.py` | the model's sweep and droop records and their pictures |
 | `tools/layout_png.py` | renders a layout's GDS to the small PNG in `doc/` (`make pictures`) |
+| `tools/watrail_extract.py` | the project's extraction of a drawn block, and the loads of the macro's own wires (`--wires`) |
+| `tools/project_cells.py` | swaps the project's extraction into a netlist of cells, for the command benches that run on it |
 | `tests/` | unit tests, their inputs in `tests/cases/`, the sequencer's directed and reset tests, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and corners, and the pending list |
 | `doc/` | design review, blocks and sequencer, the real-number model, design failures and run times |
