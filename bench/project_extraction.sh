@@ -13,6 +13,11 @@ cd "$SIGNOFF_DIR"
 [ "$SIGNOFF_HEADER" -ef header.spice ] || cp "$SIGNOFF_HEADER" header.spice
 python3 "$root/tools/project_cells.py" "$SIGNOFF_NETLIST" "$root" > project_cells.spice
 
+# the harnesses, with the project's root written in for d_cosim's sequencer
+for include in $(grep -io '^\.include [a-z_]*\.inc' "$root/$deck" | cut -d' ' -f2); do
+    sed "s#\$ROOT#$root#g" "$root/bench/$include" > "$include"
+done
+
 {
     head -n 1 "$root/$deck"
     echo ".include header.spice"
@@ -25,11 +30,11 @@ python3 "$root/tools/project_cells.py" "$SIGNOFF_NETLIST" "$root" > project_cell
             if (cell in held) next
         }
         { print }' \
-        | sed "s#^\.include \.\./netlist/#.include $root/netlist/#; s#^\.include \([a-z_]*\.inc\)#.include $root/bench/\1#"
+        | sed "s#^\.include \.\./netlist/#.include $root/netlist/#; s#\$ROOT#$root#g"
 } > run.sp
 
 status=0
-ngspice -b run.sp > run.log 2>&1 || status=$?
+ngspice -b run.sp < /dev/null > run.log 2>&1 || status=$?
 cat run.log
 if [ "$status" -ne 0 ] || grep -qiE "^error|error:|cannot open|timestep too small|aborted" run.log; then
     echo "project_extraction: ngspice failed on $deck" >&2
