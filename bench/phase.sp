@@ -27,13 +27,14 @@ let vl = @vvddd[dc]
 * the last hold edge, well after READY
 let t_phi_fall = 0
 meas tran t_phi_fall when v(xmacro.phi)={vh/2} fall=last
-let t_phib_rise = 1
-meas tran t_phib_rise when v(xmacro.phib)={vh/2} rise=last
+* the lag from one measure, because the edge times alone print to 1 ps
+let lag = 1
+meas tran lag trig v(xmacro.phi) val={vh/2} fall=last targ v(xmacro.phib) val={vh/2} rise=last
 let ready_end = 0
 meas tran ready_end find v(ready) at = 1.39u
-let lag_ps = 1e12 * (t_phib_rise - t_phi_fall)
+let lag_ps = 1e12 * lag
 * no lag is read unless the macro was awake and both edges fell in the last period
-if ready_end < vl / 2 or t_phi_fall < 1.0u or abs(t_phib_rise - t_phi_fall) > 1n
+if ready_end < vl / 2 or t_phi_fall < 1.0u or abs(lag) > 1n
     let lag_ps = 1e6
 end
 print lag_ps
