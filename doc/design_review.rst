@@ -112,8 +112,9 @@ Ordinary operation
      - Moderate
      - Divider units 2.85 um wide; PHI and PHIB from one shifter output through paths of
        equal depth.
-     - Project row ``driver_skew``: 8.2 to 10.5 ps over the corners. Pedestal row:
-       \|mean\| + 3 sigma of 15.0 to 15.7 mV over the corners, against 25 mV. Met.
+     - Project row ``driver_skew``: 4.9 to 10.9 ps over the corners on the drawn driver.
+       Pedestal row: \|mean\| + 3 sigma of 12.4 to 13.2 mV over the corners, against
+       25 mV, every leaf extracted. Met.
    * - O5
      - A minimum level shifter cannot switch with VDDD at 1.62 V against VDDA at 3.6 V.
      - Serious
@@ -271,7 +272,7 @@ Review of the first circuit
      - Both PMOS at l = 0.25 with widths raised by 5/3 (5.6/0.25 and 1.4/0.25). Note in
        ``doc/failures/``: clock driver VDDD leakage.
      - Project row ``vddd_powerdown``: 0.05 nA at ff_hot, against 20 nA. The PHIB lag
-       (``driver_skew``) stays at 8.2 to 10.5 ps. Met.
+       (``driver_skew``) stays at 4.9 to 10.9 ps on the drawn driver. Met.
    * - C4
      - Extraction moves the divider's compensation, which was trimmed on the schematic.
      - Moderate
@@ -442,8 +443,9 @@ belongs to the random-sampling mode, which is not built yet.
        with the load inside the VSSA leg's Cg and an 11.1 um trim, set on the project's
        extraction.
      - Project row ``ground_divider_flatness`` (±0.1 dB, GRAIL to HOLDG at 50 MHz against
-       1 kHz, groundbw_project): +0.007, +0.029 and -0.015 dB at tt, ss_cold and ff_hot. Locked rows ``ground_alias_100mhz``:
-       -0.36, -0.30 and -0.43 dB, ``ground_alias_1ghz``: -0.31 dB at tt. The planted fault
+       1 kHz, groundbw_project): +0.003, +0.025 and -0.020 dB at tt, ss_cold and ff_hot, the divider drawn. Locked rows ``ground_alias_100mhz``:
+       -0.26, -0.22 and -0.31 dB, ``ground_alias_1ghz``: -0.42 dB at tt, every leaf
+       extracted. The planted fault
        ``gdivider_trim_drawn`` (trim drawn 13.1 um, -0.110 dB at tt in ``signoff sim`` of
        groundbw_project on the patched layout) fails the flatness row, and
        ``gdivider_trim_digits`` (trim typed 17.1 um) fails the ground divider's LVS. Met.
@@ -452,8 +454,9 @@ belongs to the random-sampling mode, which is not built yet.
      - Moderate
      - The wake-up rows bound each output's excess over its own hold node, and VBP's
        undershoot.
-     - Project rows ``wakeup_out_excess`` 21.9, 18.2 and 29.9 mV and ``wakeup_outg_excess``
-       29.2, 24.0 and 35.9 mV (at most 50 mV), ``wakeup_vbp_undershoot`` 0.118, 0.145 and 0.078 V (at most 0.3 V).
+     - Project rows ``wakeup_out_excess`` 21.3, 17.8 and 29.9 mV and ``wakeup_outg_excess``
+       29.2, 23.8 and 35.7 mV (at most 50 mV), ``wakeup_vbp_undershoot`` 0.118, 0.146 and 0.079 V (at most 0.3 V),
+       every leaf extracted.
        Met.
    * - G3
      - The channels' hold instants differ with their input levels, so a skew budget
@@ -463,8 +466,9 @@ belongs to the random-sampling mode, which is not built yet.
        8.9 % of a 1 GHz rail tone, because the two dividers presented 2.07 and 7.36 pF to
        their samplers and the track poles differed by a third; the rail divider now uses
        the ground divider's capacitors (``doc/failures/ground-channel-matching.md``).
-     - Project rows ``ground_leak_100mhz`` (alias100m, every corner): 0.76, 1.04 and 0.57 %, and
-       ``ground_leak_1ghz`` (alias1g, tt): 1.07 %, against 5 %. Met.
+     - Project rows ``ground_leak_100mhz`` (alias100m, every corner): 0.77, 1.02 and 0.62 %, and
+       ``ground_leak_1ghz`` (alias1g, tt): 0.89 %, against 5 %, every leaf extracted. On the
+       whole macro's extraction ``ground_leak_100mhz_macro`` reads 0.74, 0.99 and 0.57 %. Met.
    * - G4
      - The GRAIL footswitch's Vgs reaches the negative peak of the core's ground bounce
        while the macro sleeps.

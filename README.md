@@ -27,64 +27,82 @@ input gates and the sequencer run from the 1.8 V logic supply (VDDD).
 
 ## Results
 
-The sampler, buffer and bias are drawn, and every row runs on their extracted layouts
-(marked "extracted core"): the buffer and the bias on the project's own extraction
-(`tools/watrail_extract.py`), the sampler on signoff's, which signoff keeps for it
-(`signoff/pending`). The rows marked "project extraction" and the model's rows run every
-drawn block on the project's extraction. The two dividers, the clock driver and the
-decoupling capacitor are simulated as schematics with estimated wire loads. The figures
-are the values that the whole CI (`bash .ci/run` on a fresh clone) left
-in `build/signoff/watrail/spec/values.csv` for the design as committed with this file. The
-pedestal rows draw 30 fixed-seed mismatch samples and give the mean plus or minus 3 sigma
-that lies furthest out. The worst figure is the one nearest its limit over the corners and
-conditions run, and the margin is its distance from that limit. Open items are in
-`signoff/pending`.
+Every leaf is drawn, and every row of `signoff/watrail.toml` runs on the extracted leaves
+(marked "extracted leaves"), with the wires between the blocks as the loads that the
+assembled macro's extraction gives them. The buffer, bias, clock driver and decoupling
+capacitor run on the project's own extraction (`tools/watrail_extract.py`), the sampler and
+both dividers on signoff's, which signoff keeps for them (`signoff/pending`). The rows marked
+"project extraction" and the model's rows run every drawn block on the project's extraction,
+and the rows marked "whole macro" run on the flat extraction of the assembled macro
+(`signoff/watrail_macro.toml`). The figures are the values that the whole CI (`bash .ci/run`
+on a fresh clone) left in `build/signoff/*/spec/values.csv` for the design as committed
+with this file. The pedestal rows draw 30 fixed-seed mismatch samples and give the mean
+plus or minus 3 sigma that lies furthest out. The worst figure is the one nearest its limit
+over the corners and conditions run, and the margin is its distance from that limit. Open
+items are in `signoff/pending`.
 
 | row | limit | worst | where | margin | netlist | bench |
 |---|---|---|---|---|---|---|
-| 1 GHz alias against the AC gain | ±1 dB, at tt | -0.43 dB | tt | 0.57 dB | extracted core | alias1g |
-| 100 MHz alias against a quarter of the input | ±1 dB | -0.52 dB | ff_hot | 0.48 dB | extracted core | alias100m |
-| 1 GHz ground-rail alias on OUTG against the AC gain | ±1 dB, at tt | -0.31 dB | tt | 0.69 dB | extracted core | ground1g |
-| 100 MHz ground-rail alias on OUTG against half of the input | ±1 dB | -0.43 dB | ff_hot | 0.57 dB | extracted core | ground100m |
-| track-mode bandwidth | ≥ 400 MHz (1000 stretch) | 2007 MHz | tt | 1607 MHz | extracted core | trackbw |
-| wake-up to within 2 mV, both outputs | ≤ 2 us (1 stretch) | 0.532 us | ff_hot | 1.47 us | extracted core | wakeup |
-| power-down current, VDDA and RAIL | ≤ 100 nA, at ff_hot | 50.6 nA | ff_hot | 49.4 nA | extracted core | powerdown |
-| active power at 1 MHz | ≤ 2 mW, at tt | 1.40 mW | tt | 0.60 mW | extracted core | power |
-| pedestal, 30 samples | ±25 mV | -7.9 mV | ss_cold | 17.1 mV | extracted core | pedestal |
+| 1 GHz alias against the AC gain | ±1 dB, at tt | -0.50 dB | tt | 0.50 dB | extracted leaves | alias1g |
+| 100 MHz alias against a quarter of the input | ±1 dB | -0.41 dB | ff_hot | 0.59 dB | extracted leaves | alias100m |
+| 1 GHz ground-rail alias on OUTG against the AC gain | ±1 dB, at tt | -0.42 dB | tt | 0.58 dB | extracted leaves | ground1g |
+| 100 MHz ground-rail alias on OUTG against half of the input | ±1 dB | -0.31 dB | ff_hot | 0.69 dB | extracted leaves | ground100m |
+| track-mode bandwidth | ≥ 400 MHz (1000 stretch) | 2074 MHz | tt | 1674 MHz | extracted leaves | trackbw |
+| wake-up to within 2 mV, both outputs | ≤ 2 us (1 stretch) | 0.532 us | ff_hot | 1.47 us | extracted leaves | wakeup |
+| power-down current, VDDA and RAIL | ≤ 100 nA, at ff_hot | 51.9 nA | ff_hot | 48.1 nA | extracted leaves | powerdown |
+| active power at 1 MHz | ≤ 2 mW, at tt | 1.41 mW | tt | 0.59 mW | extracted leaves | power |
+| pedestal, 30 samples | ±25 mV | +13.2 mV | ff_hot | 11.8 mV | extracted leaves | pedestal |
 | buffer phase margin | ≥ 60 deg | 70.6 deg | ff_hot | 10.6 deg | extracted | bufloop |
 | bias current 1 us after the event | ≥ 4 uA | 7.0 uA | ss_cold | 3.0 uA | extracted | biasstart |
-| hold-node noise, estimate from .noise | ≤ 64 uV, stretch | 38.0 uV | ff_hot | 26.0 uV | extracted core | holdnoise |
+| hold-node noise, estimate from .noise | ≤ 64 uV, stretch | 36.9 uV | ff_hot | 27.1 uV | extracted leaves | holdnoise |
 
 The project's own rows hold the fixes of the design review (`doc/design_review.rst`).
 
 | row | limit | worst | where | margin | netlist | bench |
 |---|---|---|---|---|---|---|
-| supply_order_no_vddd, VDDA and RAIL with VDDD off | ≤ 100 nA | 52.4 nA | ff_hot | 47.6 nA | extracted core | supplyorder |
-| supply_order_no_vdda, RAIL with VDDA off | ≤ 100 nA, at ff_hot | 41.4 nA | ff_hot | 58.6 nA | extracted core | supplyorder |
-| driver_skew, PHIB after PHI at the hold edge | 0 to 15 ps | 10.6 ps | ff_hot | 4.4 ps | schematic | driver |
-| driver_contention, ENIN to ENA | ≤ 10 ns, at ss_cold | 3.8 ns | ss_cold, 3.0 V | 6.2 ns | schematic | driver |
-| wakeup_settle_zero | ≤ 2 us, at ss_cold | 0.530 us | ss_cold | 1.47 us | extracted core | wakeup |
-| hold_coupling, HOLD's move from 1 ns after PHI falls, 1 GHz tone | ≤ 3.5 % | 1.70 % | ff_hot | 1.80 % | extracted core | alias1g |
-| hold_coupling_step, the same after rail steps | ≤ 3.5 % | 2.73 % | ff_hot | 0.77 % | extracted core | holdstep |
-| hold_move, HOLD over one hold | ±0.3 mV, at tt | 0.035 mV | tt | 0.27 mV | extracted core | alias1g |
-| track_bandwidth_hot_low_supply | ≥ 1000 MHz, ss at 3.0 V, 85 C, rail 1.98 V | 1108 MHz | that crossing | 108 MHz | extracted core | trackbw |
-| divider_compensation, 50 MHz against 1 kHz | ±0.1 dB | -0.027 dB | ff_hot | 0.073 dB | project extraction | trackbw_project |
-| pedestal_fast_cold, 30 samples | ±25 mV, ff at -40 C | -7.5 mV | ff_hot at -40 C | 17.5 mV | extracted core | pedestal |
-| vddd_powerdown | ≤ 20 nA, at ff_hot | 0.09 nA | ff_hot | 19.91 nA | extracted core | powerdown |
-| wakeup_coincident_edges, CKIN at 115 ns | ≤ 2 us, at tt | 0.531 us | tt | 1.47 us | extracted core | wakeup |
-| wakeup_out_excess, OUT over HOLD from ENA to READY | ≤ 50 mV | 29.9 mV | ff_hot | 20.1 mV | extracted core | wakeup |
-| wakeup_vbp_undershoot, VBP below its settled level | ≤ 0.3 V | 0.145 V | ss_cold | 0.155 V | extracted core | wakeup |
-| release_ready_on_grid | 1, at tt | 1 | three release points | met | extracted core | release |
-| release_no_late_off_grid | 0, at tt | 0 | three release points | met | extracted core | release |
-| release_first_sample | ±1 mV, at tt | -0.31 mV | release at 200 ns | 0.69 mV | extracted core | release |
-| ground_divider_flatness, GRAIL to HOLDG at 50 MHz against 1 kHz | ±0.1 dB | +0.029 dB | ss_cold | 0.071 dB | project extraction | groundbw_project |
-| ground_leak_100mhz, rail tone in 2 (OUTG - OUT) | ≤ 5 % | 1.04 % | ss_cold | 3.96 % | extracted core | alias100m |
-| ground_leak_1ghz, the same at 1 GHz | ≤ 5 %, at tt | 1.07 % | tt | 3.93 % | extracted core | alias1g |
-| ground_pedestal, 30 samples | ±25 mV | -20.1 mV | ff_hot | 4.9 mV | extracted core | pedestal |
-| ground_pedestal_fast_cold, 30 samples | ±25 mV, ff at -40 C | -21.3 mV | ff_hot at -40 C | 3.7 mV | extracted core | pedestal |
-| ground_track_bandwidth_hot_low_supply, GRAIL to HOLDG | ≥ 1000 MHz, ss at 3.0 V, 85 C, rail 1.98 V, GRAIL 0.15 V | 1055 MHz | that crossing | 55 MHz | extracted core | groundbw |
-| powerdown_grail_tone, 50 mV at 100 MHz on GRAIL | ≤ 100 nA, at ff_hot | 56.1 nA | ff_hot | 43.9 nA | extracted core | powerdown |
-| wakeup_outg_excess, OUTG over HOLDG from ENA to READY | ≤ 50 mV | 35.9 mV | ff_hot | 14.1 mV | extracted core | wakeup |
+| supply_order_no_vddd, VDDA and RAIL with VDDD off | ≤ 100 nA | 55.1 nA | ff_hot | 44.9 nA | extracted leaves | supplyorder |
+| supply_order_no_vdda, RAIL with VDDA off | ≤ 100 nA, at ff_hot | 44.1 nA | ff_hot | 55.9 nA | extracted leaves | supplyorder |
+| driver_skew, PHIB after PHI at the hold edge | 0 to 15 ps | 10.9 ps | ff_hot | 4.1 ps | extracted leaves | driver |
+| driver_contention, ENIN to ENA | ≤ 10 ns, at ss_cold | 5.74 ns | ss_cold, 3.0 V | 4.26 ns | extracted leaves | driver |
+| wakeup_settle_zero | ≤ 2 us, at ss_cold | 0.530 us | ss_cold | 1.47 us | extracted leaves | wakeup |
+| hold_coupling, HOLD's move from 1 ns after PHI falls, 1 GHz tone | ≤ 3.5 % | 1.99 % | ff_hot | 1.51 % | extracted leaves | alias1g |
+| hold_coupling_step, the same after rail steps | ≤ 3.5 % | 2.80 % | ff_hot | 0.70 % | extracted leaves | holdstep |
+| hold_move, HOLD over one hold | ±0.3 mV, at tt | 0.033 mV | tt | 0.27 mV | extracted leaves | alias1g |
+| track_bandwidth_hot_low_supply | ≥ 1000 MHz, ss at 3.0 V, 85 C, rail 1.98 V | 1126 MHz | that crossing | 126 MHz | extracted leaves | trackbw |
+| divider_compensation, 50 MHz against 1 kHz | ±0.1 dB | -0.044 dB | ff_hot | 0.056 dB | project extraction | trackbw_project |
+| pedestal_fast_cold, 30 samples | ±25 mV, ff at -40 C | +13.2 mV | ff_hot at -40 C | 11.8 mV | extracted leaves | pedestal |
+| vddd_powerdown | ≤ 20 nA, at ff_hot | 0.09 nA | ff_hot | 19.91 nA | extracted leaves | powerdown |
+| wakeup_coincident_edges, CKIN at 115 ns | ≤ 2 us, at tt | 0.532 us | tt | 1.47 us | extracted leaves | wakeup |
+| wakeup_out_excess, OUT over HOLD from ENA to READY | ≤ 50 mV | 29.9 mV | ff_hot | 20.1 mV | extracted leaves | wakeup |
+| wakeup_vbp_undershoot, VBP below its settled level | ≤ 0.3 V | 0.146 V | ss_cold | 0.154 V | extracted leaves | wakeup |
+| release_ready_on_grid | 1, at tt | 1 | three release points | met | extracted leaves | release |
+| release_no_late_off_grid | 0, at tt | 0 | three release points | met | extracted leaves | release |
+| release_first_sample | ±1 mV, at tt | -0.38 mV | release at 200 ns | 0.62 mV | extracted leaves | release |
+| ground_divider_flatness, GRAIL to HOLDG at 50 MHz against 1 kHz | ±0.1 dB | +0.025 dB | ss_cold | 0.075 dB | project extraction | groundbw_project |
+| ground_leak_100mhz, rail tone in 2 (OUTG - OUT) | ≤ 5 % | 1.02 % | ss_cold | 3.98 % | extracted leaves | alias100m |
+| ground_leak_1ghz, the same at 1 GHz | ≤ 5 %, at tt | 0.89 % | tt | 4.11 % | extracted leaves | alias1g |
+| ground_pedestal, 30 samples | ±25 mV | -21.4 mV | ff_hot | 3.6 mV | extracted leaves | pedestal |
+| ground_pedestal_fast_cold, 30 samples | ±25 mV, ff at -40 C | -22.7 mV | ff_hot at -40 C | 2.3 mV | extracted leaves | pedestal |
+| ground_track_bandwidth_hot_low_supply, GRAIL to HOLDG | ≥ 1000 MHz, ss at 3.0 V, 85 C, rail 1.98 V, GRAIL 0.15 V | 1071 MHz | that crossing | 71 MHz | extracted leaves | groundbw |
+| powerdown_grail_tone, 50 mV at 100 MHz on GRAIL | ≤ 100 nA, at ff_hot | 59.3 nA | ff_hot | 40.7 nA | extracted leaves | powerdown |
+| wakeup_outg_excess, OUTG over HOLDG from ENA to READY | ≤ 50 mV | 35.7 mV | ff_hot | 14.3 mV | extracted leaves | wakeup |
+
+Each drawn leaf has its own configuration, which checks its DRC and LVS and runs its row
+with only that leaf extracted, and the assembled macro's configuration runs the alias rows
+and two project rows on its whole flat extraction.
+
+| row | configuration | limit | worst | where | margin | netlist | bench |
+|---|---|---|---|---|---|---|---|
+| 100 MHz alias against a quarter of the input | watrail_macro | ±1 dB | -0.415 dB | ff_hot | 0.585 dB | whole macro | alias100m |
+| 100 MHz ground-rail alias on OUTG against half of the input | watrail_macro | ±1 dB | -0.328 dB | ff_hot | 0.672 dB | whole macro | ground100m |
+| ground_leak_100mhz_macro, rail tone in 2 (OUTG - OUT) | watrail_macro | ≤ 5 % | 0.99 % | ss_cold | 4.01 % | whole macro | alias100m |
+| phase_lag_macro, PHIB after PHI at the hold edge | watrail_macro | 0 to 15 ps | 2.05 ps | ss_cold | 2.05 ps | whole macro | phase |
+| track-mode bandwidth, the divider extracted | watrail_divider | ≥ 400 MHz | 2354 MHz | tt | 1954 MHz | divider extracted | trackbw |
+| the same on the project's extraction of the divider | watrail_divider | ≥ 400 MHz | 2295 MHz | tt | 1895 MHz | project extraction | trackbw_project |
+| 100 MHz ground-rail alias, the ground divider extracted | watrail_gdivider | ±1 dB | -0.186 dB | ff_hot | 0.814 dB | ground divider extracted | ground100m |
+| the same on the project's extraction of the ground divider | watrail_gdivider | ±1 dB | -0.284 dB | ff_hot | 0.716 dB | project extraction | ground100m_project |
+| 100 MHz alias, the clock driver extracted | watrail_clkdrv | ±1 dB | -0.331 dB | ff_hot | 0.669 dB | driver extracted | alias100m |
+| decoupling capacitance at 1 MHz | watrail_decap | ≥ 45 pF | 49.45 pF | tt | 4.45 pF | extracted | decap |
 
 The two wake-up rows came with a new start-up injector in the bias and new power-down
 clamps in the buffer (finding S3 and review finding D5). The ground channel's rows came
@@ -110,10 +128,10 @@ state register without its asynchronous clear (`sequencer_reset`). The patches a
 
 | row | limit | worst | where | margin | bench |
 |---|---|---|---|---|---|
-| model_agreement, model against transistors on OUT at 400 MHz | ±0.5 dB | -0.033 dB | ff_hot | 0.467 dB | model |
-| model_agreement_tight, the same against the model's budget | ±0.2 dB | -0.033 dB | ff_hot | 0.167 dB | model |
-| model_ground_agreement, the same on OUTG's ground-rail tone | ±0.5 dB | +0.082 dB | tt | 0.418 dB | model |
-| model_divider_flatness, model's ratio_hf against ratio_dc | ±0.1 dB | -0.027 dB | ff_hot | 0.073 dB | model_divider |
+| model_agreement, model against transistors on OUT at 400 MHz | ±0.5 dB | -0.074 dB | ff_hot | 0.426 dB | model |
+| model_agreement_tight, the same against the model's budget | ±0.2 dB | -0.074 dB | ff_hot | 0.126 dB | model |
+| model_ground_agreement, the same on OUTG's ground-rail tone | ±0.5 dB | -0.132 dB | ff_hot | 0.368 dB | model |
+| model_divider_flatness, model's ratio_hf against ratio_dc | ±0.1 dB | -0.044 dB | ff_hot | 0.056 dB | model_divider |
 | sequencer_bench, failed checks around the model | 0 | 0 | tt parameters | met | seqbench |
 | sequencer_reset, outputs unknown after reset | 0 | 0 | 640 input cases | met | seqreset |
 | sequencer_setup_slack | ≥ 0 ns | 9.247 ns | slow corner | 9.247 ns | seqflow |

@@ -85,21 +85,21 @@ while the macro is awake, and none asleep.
 
 | quantity | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|
-| 1 GHz ground-rail alias on OUTG against the AC gain (dB) | -0.31 | | | ±1, at tt | extracted core, ground1g |
-| 100 MHz ground-rail alias on OUTG against half of the input (dB) | -0.36 | -0.30 | -0.43 | ±1 | extracted core, ground100m |
-| GRAIL to HOLDG at 50 MHz against 1 kHz (dB) | +0.007 | +0.029 | -0.015 | ±0.1, project row | project extraction, groundbw_project |
-| track-mode bandwidth, GRAIL to HOLDG, at ss, 3.0 V, 85 C, rail 1.98 V, GRAIL 0.15 V (MHz) | | 1055 | | ≥ 1000, project row | extracted core, groundbw |
-| rail tone in 2 (OUTG - OUT), 100 MHz (% of the tone) | 0.76 | 1.04 | 0.57 | ≤ 5, project row | extracted core, alias100m |
-| the same at 1 GHz (%) | 1.07 | | | ≤ 5 at tt, project row | extracted core, alias1g |
-| OUTG against RAIL/4 + GRAIL/2, mean ± 3 sigma of 30 samples (mV) | -17.6 to 2.1 | -15.7 to 3.7 | -20.1 to -0.3 | ±25, project row | extracted core, pedestal |
-| the same at ff, 3.6 V, -40 C (mV) | | | -21.3 to -1.4 | ±25, project row | extracted core, pedestal |
-| OUTG over HOLDG from ENA to READY (mV) | 29.2 | 24.0 | 35.9 | ≤ 50, project row | extracted core, wakeup |
-| power-down with 50 mV at 100 MHz on GRAIL (nA) | | | 56.1 | ≤ 100, project row | extracted core, powerdown |
-| model against transistors, OUTG's 200.25 MHz ground tone (dB) | +0.08 | +0.07 | -0.02 | ±0.5, project row | model against project extraction, model |
+| 1 GHz ground-rail alias on OUTG against the AC gain (dB) | -0.42 | | | ±1, at tt | extracted leaves, ground1g |
+| 100 MHz ground-rail alias on OUTG against half of the input (dB) | -0.26 | -0.22 | -0.31 | ±1 | extracted leaves, ground100m |
+| GRAIL to HOLDG at 50 MHz against 1 kHz (dB) | +0.003 | +0.025 | -0.020 | ±0.1, project row | project extraction, groundbw_project |
+| track-mode bandwidth, GRAIL to HOLDG, at ss, 3.0 V, 85 C, rail 1.98 V, GRAIL 0.15 V (MHz) | | 1071 | | ≥ 1000, project row | extracted leaves, groundbw |
+| rail tone in 2 (OUTG - OUT), 100 MHz (% of the tone) | 0.77 | 1.02 | 0.62 | ≤ 5, project row | extracted leaves, alias100m |
+| the same at 1 GHz (%) | 0.89 | | | ≤ 5 at tt, project row | extracted leaves, alias1g |
+| OUTG against RAIL/4 + GRAIL/2, mean ± 3 sigma of 30 samples (mV) | -18.8 to 2.6 | -17.1 to 4.4 | -21.4 to 0.0 | ±25, project row | extracted leaves, pedestal |
+| the same at ff, 3.6 V, -40 C (mV) | | | -22.7 to -1.2 | ±25, project row | extracted leaves, pedestal |
+| OUTG over HOLDG from ENA to READY (mV) | 29.2 | 23.8 | 35.7 | ≤ 50, project row | extracted leaves, wakeup |
+| power-down with 50 mV at 100 MHz on GRAIL (nA) | | | 59.3 | ≤ 100, project row | extracted leaves, powerdown |
+| model against transistors, OUTG's 200.25 MHz ground tone (dB) | -0.05 | -0.02 | -0.13 | ±0.5, project row | model against project extraction, model |
 
-The ground channel's offset sits 5 to 11 mV below the rail channel's (mean pedestal
--6.0 to -11.3 mV against -0.7 to -0.2 mV on OUT), so 2 (OUTG - OUT) carries a DC error of about
-11 to 22 mV that a DC reading with GRAIL known can take out. The difference comes from VSSA's
+The ground channel's offset sits 7 to 12 mV below the rail channel's (mean pedestal
+-6.3 to -10.7 mV against 0.6 to 1.2 mV on OUT), so 2 (OUTG - OUT) carries a DC error of about
+14 to 24 mV that a DC reading with GRAIL known can take out. The difference comes from VSSA's
 ring on its package inductance while PHI falls, which the hold capacitors and the VSSA legs
 follow and MIDG's GRAIL leg does not (`doc/failures/ground-channel-matching.md`).
 
@@ -125,23 +125,27 @@ recorded in `doc/crossings.md`.
 
 | quantity | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|
-| 1 GHz alias against the AC gain (dB) | -0.43 | | | ±1, at tt | extracted core, alias1g |
-| 100 MHz alias against a quarter of the input (dB) | -0.48 | -0.44 | -0.52 | ±1 | extracted core, alias100m |
-| track-mode bandwidth, RAIL to HOLD (MHz) | 2007 | 2100 | 2066 | ≥ 400 (1000 stretch) | extracted core, trackbw |
-| track-mode bandwidth at ss, 3.0 V, 85 C, rail 1.98 V (MHz) | | 1108 | | ≥ 1000, project row | extracted core, trackbw |
-| ratio at 50 MHz against 1 kHz (dB) | -0.007 | +0.012 | -0.027 | ±0.1, project row | project extraction, trackbw_project |
-| pedestal, mean ± 3 sigma of 30 samples (mV) | -7.7 to 6.9 | -7.9 to 6.6 | -7.5 to 7.1 | ±25 | extracted core, pedestal |
-| pedestal at ff, 3.6 V, -40 C (mV) | | | -7.5 to 7.0 | ±25, project row | extracted core, pedestal |
-| HOLD move over one hold under a 1 GHz tone (mV) | 0.035 | | | ±0.3, project row | extracted core, alias1g |
-| hold-node coupling from 1 ns after PHI falls, 1 GHz tone (%) | 1.59 | 1.43 | 1.70 | ≤ 3.5, project row | extracted core, alias1g |
-| the same after rail steps (%) | 2.44 | 2.21 | 2.73 | ≤ 3.5, project row | extracted core, holdstep |
-| hold-node noise, estimate (uV rms) | 33.4 | 28.3 | 38.0 | ≤ 64 stretch, reported | extracted core, holdnoise |
+| 1 GHz alias against the AC gain (dB) | -0.50 | | | ±1, at tt | extracted leaves, alias1g |
+| 100 MHz alias against a quarter of the input (dB) | -0.39 | -0.35 | -0.41 | ±1 | extracted leaves, alias100m |
+| track-mode bandwidth, RAIL to HOLD (MHz) | 2074 | 2176 | 2140 | ≥ 400 (1000 stretch) | extracted leaves, trackbw |
+| track-mode bandwidth at ss, 3.0 V, 85 C, rail 1.98 V (MHz) | | 1126 | | ≥ 1000, project row | extracted leaves, trackbw |
+| ratio at 50 MHz against 1 kHz (dB) | -0.023 | -0.002 | -0.044 | ±0.1, project row | project extraction, trackbw_project |
+| pedestal, mean ± 3 sigma of 30 samples (mV) | -10.9 to 12.8 | -11.1 to 12.4 | -10.7 to 13.2 | ±25 | extracted leaves, pedestal |
+| pedestal at ff, 3.6 V, -40 C (mV) | | | -10.7 to 13.2 | ±25, project row | extracted leaves, pedestal |
+| HOLD move over one hold under a 1 GHz tone (mV) | 0.033 | | | ±0.3, project row | extracted leaves, alias1g |
+| hold-node coupling from 1 ns after PHI falls, 1 GHz tone (%) | 1.57 | 1.42 | 1.99 | ≤ 3.5, project row | extracted leaves, alias1g |
+| the same after rail steps (%) | 2.51 | 2.28 | 2.80 | ≤ 3.5, project row | extracted leaves, holdstep |
+| hold-node noise, estimate (uV rms) | 32.4 | 27.5 | 36.9 | ≤ 64 stretch, reported | extracted leaves, holdnoise |
 | buffer phase margin at unity gain, 1 pF (deg) | 77.6 | 85.5 | 70.6 | ≥ 60 | extracted, bufloop |
-| wake-up, EN to OUT and OUTG within 2 mV (us) | 0.531 | 0.530 | 0.532 | ≤ 2 (1 stretch) | extracted core, wakeup |
-| OUT over HOLD from ENA to READY (mV) | 21.9 | 18.2 | 29.9 | ≤ 50, project row | extracted core, wakeup |
+| wake-up, EN to OUT and OUTG within 2 mV (us) | 0.531 | 0.530 | 0.532 | ≤ 2 (1 stretch) | extracted leaves, wakeup |
+| OUT over HOLD from ENA to READY (mV) | 21.3 | 17.8 | 29.9 | ≤ 50, project row | extracted leaves, wakeup |
 | bias current 1 us after enable (uA) | 10.0 | 7.0 | 14.0 | ≥ 4 | extracted, biasstart |
-| active power at 1 MHz, both channels (mW) | 1.40 | | | ≤ 2, at tt | extracted core, power |
-| model against transistors, 400 MHz alias on OUT (dB) | +0.01 | +0.00 | -0.03 | ±0.5 (±0.2, project row) | model against project extraction, model |
+| active power at 1 MHz, both channels (mW) | 1.41 | | | ≤ 2, at tt | extracted leaves, power |
+| model against transistors, 400 MHz alias on OUT (dB) | -0.03 | +0.02 | -0.07 | ±0.5 (±0.2, project row) | model against project extraction, model |
+| 100 MHz alias against a quarter of the input (dB) | -0.39 | -0.35 | -0.42 | ±1 | whole macro, alias100m |
+| 100 MHz ground-rail alias on OUTG against half of the input (dB) | -0.28 | -0.24 | -0.33 | ±1 | whole macro, ground100m |
+| rail tone in 2 (OUTG - OUT), 100 MHz (% of the tone) | 0.74 | 0.99 | 0.57 | ≤ 5, project row | whole macro, alias100m |
+| PHIB after PHI at the hold edge, at both samplers (ps) | 6.0 | 2.1 | 8.0 | 0 to 15, project row | whole macro, phase |
 
 The hold-node noise is an estimate from .noise. ngspice has no periodic noise analysis,
 and the kit gives a fully-on nfet_g5v0d10v5 a negative thermal term, so the estimate sums
@@ -159,7 +163,7 @@ one-channel design and have not been redrawn since the ground channel was added.
 
 The aliased gain falls with the tone's frequency as the track-mode response and the
 aperture of the PHI fall take their share. The curve below is from the real-number model
-with tt parameters (`make model-sweep`), with transistor points (extracted core) beside it.
+with tt parameters (`make model-sweep`), with transistor points (sampler, buffer and bias extracted) beside it.
 It was recorded on the one-channel design with the 30/0.5 switch and has not been run
 again since the ground channel was added (`signoff/pending`).
 The gain is the 100 kHz amplitude at OUT over a quarter of the tone, so it includes the
@@ -189,9 +193,9 @@ CKIN grid. Falls of CKIN in the first three CLK_SYS cycles after release are ign
 | EN to EN_ANALOG | 2 to 3 CLK_SYS cycles | RTL, seqbench |
 | EN_ANALOG to CK_RELEASE | max(SETTLE, 24) CLK_SYS cycles | RTL, seqbench |
 | CK_RELEASE to READY | up to one CKIN period plus 3 to 4 CLK_SYS cycles | RTL, seqbench |
-| EN to OUT and OUTG within 2 mV, SETTLE = 24 at 50 MHz | 0.53 us at every corner | extracted core, wakeup |
-| EN to READY in the wakeup bench | 1.57 us | extracted core, wakeup |
-| EN to OUT and OUTG within 2 mV with SETTLE = 0 (MIN_SETTLE applies) | 0.53 us at ss_cold | extracted core, wakeup |
+| EN to OUT and OUTG within 2 mV, SETTLE = 24 at 50 MHz | 0.53 us at every corner | extracted leaves, wakeup |
+| EN to READY in the wakeup bench | 1.57 us | extracted leaves, wakeup |
+| EN to OUT and OUTG within 2 mV with SETTLE = 0 (MIN_SETTLE applies) | 0.53 us at ss_cold | extracted leaves, wakeup |
 
 The wake-up figure is the same at every corner because it is set by the settling count,
 so at another CLK_SYS frequency the wake-up time is about (2 + max(SETTLE, 24)) cycles of
@@ -221,9 +225,9 @@ Asleep, OUT and OUTG are held at VSSA and HOLD and HOLDG sit at RAIL. When the e
 reaches the analog blocks (ENA, about 48 ns after EN), the hold nodes fall to their track
 levels with the dividers' time constants (about 17 and 23 ns) while the bias starts, and
 the outputs come up to their hold nodes. From ENA to READY, OUT rises at most 29.9 mV above
-HOLD and OUTG at most 35.9 mV above HOLDG, both at ff_hot, and VBP falls at most 0.145 V
+HOLD and OUTG at most 35.7 mV above HOLDG, both at ff_hot, and VBP falls at most 0.146 V
 below its settled level, at ss_cold. These figures are from the wakeup bench at tt,
-ss_cold and ff_hot on the extracted core. The curve above shows the rail channel. Both
+ss_cold and ff_hot on the extracted leaves. The curve above shows the rail channel. Both
 outputs must still be ignored until READY.
 
 EN low clears the sequencer at once, without CLK_SYS, and the macro sleeps. Power-down
@@ -233,12 +237,12 @@ needs no CLK_SYS edge.
 
 | state | VDDA | RAIL | VDDD | source |
 |---|---|---|---|---|
-| awake, tt, 1 MHz sampling, both channels | 254 uA (0.839 mW) | 312 uA (0.562 mW) | 0.03 uA (0.06 uW) for the clock driver | extracted core, power |
-| asleep, ff_hot, CKIN running | 14.2 nA | 36.4 nA | 0.09 nA for the clock driver | extracted core, powerdown |
+| awake, tt, 1 MHz sampling, both channels | 256 uA (0.846 mW) | 312 uA (0.562 mW) | 0.06 uA (0.11 uW) for the clock driver | extracted leaves, power |
+| asleep, ff_hot, CKIN running | 14.6 nA | 37.2 nA | 0.09 nA for the clock driver | extracted leaves, powerdown |
 | sequencer leakage, ff at 100 C and 1.95 V | | | 0.75 uA (1454 nW) | sequencer's place and route, seqflow |
 
-The power-down row of the specification sums VDDA and RAIL (50.6 nA at ff_hot against
-100 nA, and 56.1 nA with a 50 mV, 100 MHz tone on GRAIL). Asleep, 14.5 nA of the RAIL
+The power-down row of the specification sums VDDA and RAIL (51.9 nA at ff_hot against
+100 nA, and 59.3 nA with a 50 mV, 100 MHz tone on GRAIL). Asleep, 14.8 nA of the RAIL
 current leaves through GRAIL, most of it the GRAIL footswitch's leakage. Awake, GRAIL sinks
 about 90 uA of the ground divider's current. VDDD is given apart. Note that the sequencer's
 standard cells leak about 0.75 uA from VDDD at the fast, hot corner, far more than the rest
@@ -302,9 +306,9 @@ them, with PHI and PHIB on the axis, so both samplers are reached over equal wir
   The dividers are trimmed on the project's extraction, which drops it, and the rows that
   run on Magic's extraction carry it on HOLD and HOLDG.
 - The hold-node noise is an estimate, not a periodic noise analysis.
-- The ground channel's offset sits about 5 to 11 mV below the rail channel's, so the
+- The ground channel's offset sits about 7 to 12 mV below the rail channel's, so the
   ground estimate 2 (OUTG - OUT) needs a DC calibration.
-- The track bandwidth at ss, 3.0 V, 85 C is 1108 MHz from RAIL and 1055 MHz from GRAIL,
+- The track bandwidth at ss, 3.0 V, 85 C is 1126 MHz from RAIL and 1071 MHz from GRAIL,
   close to the 1000 MHz of the architecture.
 - The aliased-gain sweep and the droop record of the model are of the one-channel design.
 - The sequencer leaks about 0.75 uA from VDDD at the fast, hot corner.

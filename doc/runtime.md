@@ -1,35 +1,33 @@
 # Run times
 
-Times of one run of a bench on one thread, from the whole CI (`bash .ci/run` on a fresh
-clone, `signoff run` on eight workers) of the design with both channels. Each is the span
-between the first and the last file written in the run folder, so it is wall time with
-eight runs sharing the machine.
+Times from the whole CI (`bash .ci/run` on a fresh clone with an empty HOME) of the design
+with every leaf drawn and the macro assembled. `.ci/run` runs `signoff/watrail.toml` on six
+workers and, beside it, the leaf and macro configurations one after another on two, so
+every run shares the machine with seven others.
 
-| bench | corner | time | note |
-|---|---|---|---|
-| ground1g | tt | 1143 s | 11.4 us at steps of at most 25 ps, with the ac reference |
-| alias1g | each corner | 951 s at the shortest | the same, every corner for hold_coupling |
-| model | each corner | about 15 min | the first version of the ground channel's bench, on one thread beside other benches |
-| ground100m | each corner | 313 to 354 s | 11.4 us at steps of at most 100 ps |
-| alias100m | each corner | 285 to 299 s | |
-| driver | each corner and supply | 51 to 67 s | |
-| bufloop | each corner | 34 to 39 s | |
-| holdnoise, supplyorder, seqreset, biasstart, trackbw, trackbw_project, groundbw, groundbw_project | each corner | 8 s or less | |
+The whole CI took 98 min 54 s of wall time and 607 min of user CPU time, and passed. That is over the 30 minutes that CI aims at, and it
+stands in `signoff/pending` as a miss. The extracted leaves made every transistor run of the
+macro slower than on the schematics with estimated wires. The clock driver's extraction has
+159 devices, one a finger, against 55 in its schematic, and the decoupling capacitor 42
+against one. The two 1 GHz benches and the model bench went past the 25 minutes that the
+model had, so each now has 45 minutes a run. The design before the leaves were drawn took
+36 min 7 s with `signoff/watrail.toml` alone on eight workers.
 
-These spans are from the second CI of this design, which ran with `make crossings` beside
-it on two threads. The folders of the other benches hold files that signoff writes when the
-whole check ends, so their spans do not give a run's time and are left out.
+| bench | configuration | corner | time | note |
+|---|---|---|---|---|
+| alias1g | watrail | tt | 1471 s | 11.4 us at steps of at most 25 ps, with the ac reference |
+| ground1g | watrail | tt | 1773 s | the same on GRAIL |
+| model | watrail | each corner | over 25 min | timed out at 25 min in a first CI of this design |
+| alias100m | watrail | each corner | 398 to 426 s | |
+| alias100m | watrail_clkdrv | each corner | 222 to 353 s | driver extracted, the rest schematic |
+| ground100m | watrail_gdivider | each corner | 484 to 599 s | |
+| ground100m_project | watrail_gdivider | each corner | 110 to 126 s | |
 
-The whole CI of this design took 36 min 7 s of wall time on a fresh clone with an empty
-HOME and nothing else running: the `spec` check of `signoff/watrail.toml` 1908 s and its
-`faults` check 134 s. That is over the 30 minutes that CI aims at, and it is recorded here as
-a miss. The second channel doubled the analog devices that every bench of the macro
-simulates, so the model bench went from about 8 to about 15 minutes a corner and alias1g
-from about 8 to about 13, and the new ground1g, at tt, takes as long as alias1g. The CI
-spent 247 minutes of user CPU time in all. The model's time-out went from 15 to 25 minutes.
+Each time is the span between the first and the last file written in the run's folder.
+The other benches' folders in this CI give spans far longer than a run (4217 s for
+holdstep, whose runs are short), so those folders were written to before their runs
+started, and their spans are left out.
 
-The previous design, with one channel, took 20 min 51 s (`spec` 1098 s, `faults` 71 s).
-
-Outside CI, `make crossings` on the two-channel design ran for more than 40 minutes beside
-the second CI and had not finished when this record was written. `make model-sweep` took 39 minutes on one thread on the one-channel design and
-has not been run on this one.
+The first CI of this design stopped on a command bench that hung on the sequencer's
+co-simulation (`bench/project_extraction.sh` did not yet write the project's root into the
+harness) and on the model bench's 25 minute limit. Both were fixed before the CI above.
