@@ -261,38 +261,33 @@ def wire_loads(text, cell, nets):
             for net in nets}
 
 
-def extract_wires(folder, cell, magicrc):
-    """Run Magic on folder/cell.mag with its instances removed, and return the netlist."""
+def run_magic(folder, cell, magicrc, template, stem, what):
+    """Run one of the Magic scripts above on folder/cell.mag and return the netlist it
+    writes, folder/cell.stem.spice, with its script and log beside it."""
     folder = Path(folder)
     if not (folder / f"{cell}.mag").is_file():
         raise ExtractError(f"{folder}/{cell}.mag: no such layout")
-    output = f"{cell}.wires.spice"
+    output = f"{cell}.{stem}.spice"
     (folder / output).unlink(missing_ok=True)
-    script = folder / f"{cell}.wires.tcl"
-    script.write_text(WIRES_SCRIPT % {"cell": cell, "output": output})
+    script = folder / f"{cell}.{stem}.tcl"
+    script.write_text(template % {"cell": cell, "output": output})
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", magicrc, script.name], cwd=folder,
                          stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
-    (folder / f"{cell}.wires.log").write_text(run.stdout + run.stderr)
+    log = folder / f"{cell}.{stem}.log"
+    log.write_text(run.stdout + run.stderr)
     if run.returncode != 0 or not (folder / output).is_file():
-        raise ExtractError(f"Magic did not extract the wires of {cell}; see {folder}/{cell}.wires.log")
+        raise ExtractError(f"Magic did not extract {what}; see {log}")
     return (folder / output).read_text(errors="replace")
+
+
+def extract_wires(folder, cell, magicrc):
+    """Magic's netlist of folder/cell.mag with its instances removed."""
+    return run_magic(folder, cell, magicrc, WIRES_SCRIPT, "wires", f"the wires of {cell}")
 
 
 def extract_hierarchy(folder, cell, magicrc):
-    """Run Magic on folder/cell.mag and return its hierarchical netlist."""
-    folder = Path(folder)
-    if not (folder / f"{cell}.mag").is_file():
-        raise ExtractError(f"{folder}/{cell}.mag: no such layout")
-    output = f"{cell}.hierarchy.spice"
-    (folder / output).unlink(missing_ok=True)
-    script = folder / f"{cell}.extract.tcl"
-    script.write_text(MAGIC_SCRIPT % {"cell": cell, "output": output})
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", magicrc, script.name], cwd=folder,
-                         stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
-    (folder / f"{cell}.extract.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or not (folder / output).is_file():
-        raise ExtractError(f"Magic did not extract {cell}; see {folder}/{cell}.extract.log")
-    return (folder / output).read_text(errors="replace")
+    """Magic's hierarchical netlist of folder/cell.mag."""
+    return run_magic(folder, cell, magicrc, MAGIC_SCRIPT, "hierarchy", cell)
 
 
 def main(argv=None):
