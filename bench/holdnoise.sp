@@ -1,4 +1,4 @@
-watrail holdnoise: hold-node noise in track, an estimate from .noise
+watrail holdnoise: hold-node noise in track, the .noise terms and kT/C
 .include ../netlist/watrail.spice
 .include watrail_awake.inc
 
@@ -6,8 +6,10 @@ vrailsrc rail_src 0 dc {vrail} ac 1
 vgrailsrc grail_src 0 dc {vgrail}
 
 * Sparse rather than KLU, which breaks .noise. The kit's fully-on nfet_g5v0d10v5
-* gives a negative thermal term, so the estimate sums only the positive
-* contributions and prints kT/C of the hold capacitor beside it.
+* gives a negative thermal term, so the sum of the positive contributions leaves the
+* switch out and lies below kT/C of the hold capacitor, which the post prints beside
+* it and which is the estimate: every source at HOLD is thermal, and the hold
+* capacitor is HOLD's only capacitance.
 .options sparse
 
 .control

@@ -16,8 +16,9 @@ vgrailsrc grail_src 0 dc {vgrail}
 
 .control
 ac dec 50 1k 20g
-* the held voltage is across the hold capacitor, which returns to VSSA
-let track = mag((v(xmacro.hold) - v(vssa)) / v(rail))
+* the held voltage is across the hold capacitor, which returns to VSSA, and the
+* rail is taken against VSSA too, so that VSSA's bounce on its bond wire stays out
+let track = mag((v(xmacro.hold) - v(vssa)) / (v(rail) - v(vssa)))
 let pad = mag(v(out) / v(xmacro.hold))
 meas ac track_1k find track at = 1k
 meas ac pad_100k find pad at = 100k

@@ -419,6 +419,12 @@ Review of the drawn core
        (``signoff sim`` of model_divider at tt on the patched layout read -0.1275 dB), and
        the CI's faults check finds the row failing with it. A trim typed wrong in the
        schematic alone (``divider_trim_digits``) now fails the divider's LVS. Met.
+   * - D10
+     - trackbw took RAIL against the bench's ground, so VSSA's bounce read the track
+       bandwidth 17 to 22 % high.
+     - Minor
+     - RAIL is taken against VSSA, as HOLD is.
+     - trackbw: 1763 to 1827 MHz, 1099 at the crossing. Met.
 
 Ground channel
 --------------

@@ -47,14 +47,14 @@ items are in `signoff/pending`.
 | 100 MHz alias against a quarter of the input | ±1 dB | -0.41 dB | ff_hot | 0.59 dB | extracted leaves | alias100m |
 | 1 GHz ground-rail alias on OUTG against the AC gain | ±1 dB, at tt | -0.42 dB | tt | 0.58 dB | extracted leaves | ground1g |
 | 100 MHz ground-rail alias on OUTG against half of the input | ±1 dB | -0.31 dB | ff_hot | 0.69 dB | extracted leaves | ground100m |
-| track-mode bandwidth | ≥ 400 MHz (1000 stretch) | 2074 MHz | tt | 1674 MHz | extracted leaves | trackbw |
+| track-mode bandwidth | ≥ 400 MHz (1000 stretch) | 1763 MHz | tt | 1363 MHz | extracted leaves | trackbw |
 | wake-up to within 2 mV, both outputs | ≤ 2 us (1 stretch) | 0.532 us | ff_hot | 1.47 us | extracted leaves | wakeup |
 | power-down current, VDDA and RAIL | ≤ 100 nA, at ff_hot | 51.9 nA | ff_hot | 48.1 nA | extracted leaves | powerdown |
 | active power at 1 MHz | ≤ 2 mW, at tt | 1.41 mW | tt | 0.59 mW | extracted leaves | power |
 | pedestal, 30 samples | ±25 mV | +13.2 mV | ff_hot | 11.8 mV | extracted leaves | pedestal |
 | buffer phase margin | ≥ 60 deg | 70.6 deg | ff_hot | 10.6 deg | extracted | bufloop |
 | bias current 1 us after the event | ≥ 4 uA | 7.0 uA | ss_cold | 3.0 uA | extracted | biasstart |
-| hold-node noise, estimate from .noise | ≤ 64 uV, stretch | 36.9 uV | ff_hot | 27.1 uV | extracted leaves | holdnoise |
+| hold-node noise, estimate, kT/C of the hold capacitor | ≤ 64 uV, stretch | 52.1 uV | ff_hot | 11.9 uV | none, kT/C of 1.82 pF | holdnoise (ktc_uv) |
 
 The project's own rows hold the fixes of the design review (`doc/design_review.rst`).
 
@@ -68,8 +68,8 @@ The project's own rows hold the fixes of the design review (`doc/design_review.r
 | hold_coupling, HOLD's move from 1 ns after PHI falls, 1 GHz tone | ≤ 3.5 % | 1.99 % | ff_hot | 1.51 % | extracted leaves | alias1g |
 | hold_coupling_step, the same after rail steps | ≤ 3.5 % | 2.80 % | ff_hot | 0.70 % | extracted leaves | holdstep |
 | hold_move, HOLD over one hold | ±0.3 mV, at tt | 0.033 mV | tt | 0.27 mV | extracted leaves | alias1g |
-| track_bandwidth_hot_low_supply | ≥ 1000 MHz, ss at 3.0 V, 85 C, rail 1.98 V | 1126 MHz | that crossing | 126 MHz | extracted leaves | trackbw |
-| divider_compensation, 50 MHz against 1 kHz | ±0.1 dB | -0.044 dB | ff_hot | 0.056 dB | project extraction | trackbw_project |
+| track_bandwidth_hot_low_supply | ≥ 1000 MHz, ss at 3.0 V, 85 C, rail 1.98 V | 1099 MHz | that crossing | 99 MHz | extracted leaves | trackbw |
+| divider_compensation, 50 MHz against 1 kHz | ±0.1 dB | -0.045 dB | ff_hot | 0.055 dB | project extraction | trackbw_project |
 | pedestal_fast_cold, 30 samples | ±25 mV, ff at -40 C | +13.2 mV | ff_hot at -40 C | 11.8 mV | extracted leaves | pedestal |
 | vddd_powerdown | ≤ 20 nA, at ff_hot | 0.09 nA | ff_hot | 19.91 nA | extracted leaves | powerdown |
 | wakeup_coincident_edges, CKIN at 115 ns | ≤ 2 us, at tt | 0.532 us | tt | 1.47 us | extracted leaves | wakeup |
@@ -97,8 +97,8 @@ and two project rows on its whole flat extraction.
 | 100 MHz ground-rail alias on OUTG against half of the input | watrail_macro | ±1 dB | -0.328 dB | ff_hot | 0.672 dB | whole macro | ground100m |
 | ground_leak_100mhz_macro, rail tone in 2 (OUTG - OUT) | watrail_macro | ≤ 5 % | 0.99 % | ss_cold | 4.01 % | whole macro | alias100m |
 | phase_lag_macro, PHIB after PHI at the hold edge | watrail_macro | 0 to 15 ps | 2.05 ps | ss_cold | 2.05 ps | whole macro | phase |
-| track-mode bandwidth, the divider extracted | watrail_divider | ≥ 400 MHz | 2354 MHz | tt | 1954 MHz | divider extracted | trackbw |
-| the same on the project's extraction of the divider | watrail_divider | ≥ 400 MHz | 2295 MHz | tt | 1895 MHz | project extraction | trackbw_project |
+| track-mode bandwidth, the divider extracted | watrail_divider | ≥ 400 MHz | 1918 MHz | tt | 1518 MHz | divider extracted | trackbw |
+| the same on the project's extraction of the divider | watrail_divider | ≥ 400 MHz | 1897 MHz | tt | 1497 MHz | project extraction | trackbw_project |
 | 100 MHz ground-rail alias, the ground divider extracted | watrail_gdivider | ±1 dB | -0.186 dB | ff_hot | 0.814 dB | ground divider extracted | ground100m |
 | the same on the project's extraction of the ground divider | watrail_gdivider | ±1 dB | -0.284 dB | ff_hot | 0.716 dB | project extraction | ground100m_project |
 | 100 MHz alias, the clock driver extracted | watrail_clkdrv | ±1 dB | -0.331 dB | ff_hot | 0.669 dB | driver extracted | alias100m |
@@ -147,14 +147,19 @@ onto MIRROR), which its LVS catches.
 
 | configuration | row | limit | tt | ss_cold | ff_hot | DRC, LVS |
 |---|---|---|---|---|---|---|
-| watrail_sampler | track-mode bandwidth | ≥ 400 MHz | 2029 MHz | 2122 MHz | 2090 MHz | 0 errors, match |
+| watrail_sampler | track-mode bandwidth | ≥ 400 MHz | 1771 MHz | 1791 MHz | 1836 MHz | 0 errors, match |
 | watrail_buffer | phase margin | ≥ 60 deg | 77.5 deg | 85.5 deg | 70.6 deg | 0 errors, match |
 | watrail_bias | bias current 1 us after the event | ≥ 4 uA | 10.0 uA | 7.0 uA | 14.0 uA | 0 errors, match |
 
+The track-mode bandwidths from RAIL take both HOLD and RAIL against VSSA.
+
 The hold-node noise is an estimate. ngspice has no periodic noise analysis, and the kit
-gives a fully-on nfet_g5v0d10v5 a negative thermal term, so the estimate sums only the
-device terms that are positive and prints kT/C of the 1.8 pF hold capacitor (48 uV at
-27 C) beside it.
+gives a fully-on nfet_g5v0d10v5 a negative thermal term, so .noise cannot count the switch.
+Every source that reaches HOLD in track is thermal, and the hold capacitor is HOLD's only
+capacitance, so the sampled noise is taken as kT/C. The sum of the positive .noise terms
+(32.4 uV at tt) leaves the switch out and lies below kT/C. The table gives the holdnoise
+run's ktc_uv at its worst corner (47.7, 42.1 and 52.1 uV at tt, ss_cold and ff_hot, from
+each run's post.log); the stretch row `hold_noise_estimate` reads the sum (36.9 uV at ff_hot).
 
 `doc/datasheet.md` is the macro's datasheet.
 

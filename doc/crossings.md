@@ -42,7 +42,8 @@ two-channel design and gave a PHIB lag of 4.2 to 11.2 ps
 | ss_passives_low | 2695 | -0.049 | 2.90 | 73.1 | 9.5 | 7.3 | 3.15 | 22.7 | 0.131 | -5.15 | 0.35 |
 | ff_passives_high | 1676 | +0.043 | 2.19 | 83.1 | 10.4 | 10.6 | 3.20 | 22.6 | 0.166 | -5.02 | 21.0 |
 
-The track bandwidth is the trackbw bench's, on signoff's extraction of the sampler, and the
+The track bandwidth is the trackbw bench's, on signoff's extraction of the sampler, with
+RAIL taken against the bench's ground rather than VSSA, which reads it high, and the
 divider flatness trackbw_project's, on the project's extraction of every drawn block. The
 PHIB lag is at the crossing's own VDDA, and the ENA rise is the slower of the runs at 3.0
 and 3.6 V. The limits are those of the sign-off rows: track bandwidth at least 400 MHz

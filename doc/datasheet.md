@@ -102,6 +102,9 @@ The ground channel's offset sits 7 to 12 mV below the rail channel's (mean pedes
 14 to 24 mV that a DC reading with GRAIL known can take out. The difference comes from VSSA's
 ring on its package inductance while PHI falls, which the hold capacitors and the VSSA legs
 follow and MIDG's GRAIL leg does not (`doc/failures/ground-channel-matching.md`).
+More inductance on VSSA raises the offset and the rail tone in 2 (OUTG - OUT). With 2 nH on
+each supply the ground pedestal fails ±25 mV, and the 1 GHz rail tone in the ground
+estimate exceeds 5 % in track, so the ground channel's figures hold for the network above.
 
 ## Operating conditions
 
@@ -115,6 +118,7 @@ follow and MIDG's GRAIL leg does not (`doc/failures/ground-channel-matching.md`)
 | CKIN | about 1 MHz, 50 ns high |
 | CLK_SYS | 50 MHz |
 | OUT and OUTG loads | 1 pF each |
+| supply network of every figure | VDDA and VDDD through 1 Ω and 0.5 nH, VSSA through 0.5 Ω and 0.5 nH; the benches of the buffer, bias, decoupling capacitor and clock driver alone, and the supply-order bench, have no inductors |
 
 The sign-off corners are tt (3.3 V, 27 C, rail and VDDD 1.8 V, GRAIL 0 V), ss_cold (ss,
 3.0 V, -40 C, resistors and capacitors high, rail and VDDD 1.62 V, GRAIL 0.15 V) and ff_hot
@@ -127,15 +131,15 @@ recorded in `doc/crossings.md`.
 |---|---|---|---|---|---|
 | 1 GHz alias against the AC gain (dB) | -0.50 | | | ±1, at tt | extracted leaves, alias1g |
 | 100 MHz alias against a quarter of the input (dB) | -0.39 | -0.35 | -0.41 | ±1 | extracted leaves, alias100m |
-| track-mode bandwidth, RAIL to HOLD (MHz) | 2074 | 2176 | 2140 | ≥ 400 (1000 stretch) | extracted leaves, trackbw |
-| track-mode bandwidth at ss, 3.0 V, 85 C, rail 1.98 V (MHz) | | 1126 | | ≥ 1000, project row | extracted leaves, trackbw |
-| ratio at 50 MHz against 1 kHz (dB) | -0.023 | -0.002 | -0.044 | ±0.1, project row | project extraction, trackbw_project |
+| track-mode bandwidth, RAIL to HOLD (MHz) | 1763 | 1784 | 1827 | ≥ 400 (1000 stretch) | extracted leaves, trackbw |
+| track-mode bandwidth at ss, 3.0 V, 85 C, rail 1.98 V (MHz) | | 1099 | | ≥ 1000, project row | extracted leaves, trackbw |
+| ratio at 50 MHz against 1 kHz (dB) | -0.024 | -0.003 | -0.045 | ±0.1, project row | project extraction, trackbw_project |
 | pedestal, mean ± 3 sigma of 30 samples (mV) | -10.9 to 12.8 | -11.1 to 12.4 | -10.7 to 13.2 | ±25 | extracted leaves, pedestal |
 | pedestal at ff, 3.6 V, -40 C (mV) | | | -10.7 to 13.2 | ±25, project row | extracted leaves, pedestal |
 | HOLD move over one hold under a 1 GHz tone (mV) | 0.033 | | | ±0.3, project row | extracted leaves, alias1g |
 | hold-node coupling from 1 ns after PHI falls, 1 GHz tone (%) | 1.57 | 1.42 | 1.99 | ≤ 3.5, project row | extracted leaves, alias1g |
 | the same after rail steps (%) | 2.51 | 2.28 | 2.80 | ≤ 3.5, project row | extracted leaves, holdstep |
-| hold-node noise, estimate (uV rms) | 32.4 | 27.5 | 36.9 | ≤ 64 stretch, reported | extracted leaves, holdnoise |
+| hold-node noise, estimate, kT/C of the hold capacitor (uV rms) | 47.7 | 42.1 | 52.1 | ≤ 64 stretch, reported | holdnoise (ktc_uv) |
 | buffer phase margin at unity gain, 1 pF (deg) | 77.6 | 85.5 | 70.6 | ≥ 60 | extracted, bufloop |
 | wake-up, EN to OUT and OUTG within 2 mV (us) | 0.531 | 0.530 | 0.532 | ≤ 2 (1 stretch) | extracted leaves, wakeup |
 | OUT over HOLD from ENA to READY (mV) | 21.3 | 17.8 | 29.9 | ≤ 50, project row | extracted leaves, wakeup |
@@ -147,17 +151,22 @@ recorded in `doc/crossings.md`.
 | rail tone in 2 (OUTG - OUT), 100 MHz (% of the tone) | 0.74 | 0.99 | 0.57 | ≤ 5, project row | whole macro, alias100m |
 | PHIB after PHI at the hold edge, at both samplers (ps) | 6.0 | 2.1 | 8.0 | 0 to 15, project row | whole macro, phase |
 
-The hold-node noise is an estimate from .noise. ngspice has no periodic noise analysis,
-and the kit gives a fully-on nfet_g5v0d10v5 a negative thermal term, so the estimate sums
-only the positive device terms and prints kT/C of the 1.8 pF hold capacitor (48 uV at
-27 C) beside it.
+The track-mode bandwidth from RAIL and the 50 MHz ratio take both HOLD and RAIL against VSSA.
+
+The hold-node noise is an estimate. ngspice has no periodic noise analysis, and the kit
+gives a fully-on nfet_g5v0d10v5 a negative thermal term, so .noise cannot count the switch.
+Every source that reaches HOLD in track is thermal, and the hold capacitor is HOLD's only
+capacitance, so the sampled noise is taken as kT/C. The sum of the positive .noise terms
+(32.4 uV at tt) leaves the switch out and lies below kT/C. The sign-off's stretch row
+reads that sum; kT/C meets its 64 uV too.
 
 ![Track-mode response](datasheet_track.png)
 
 ![Pedestal spread](datasheet_pedestal.png)
 
 These two curves were drawn by `tools/datasheet_plots.py` from a whole CI of the
-one-channel design and have not been redrawn since the ground channel was added.
+one-channel design and have not been redrawn since the ground channel was added. The
+track-mode curve takes RAIL against the bench's ground, so its corner reads high.
 
 ## Aliased gain against frequency
 
@@ -305,11 +314,15 @@ them, with PHI and PHIB on the axis, so both samplers are reached over equal wir
   device, which looks like metal4 over the top plate counted against the bottom plate.
   The dividers are trimmed on the project's extraction, which drops it, and the rows that
   run on Magic's extraction carry it on HOLD and HOLDG.
-- The hold-node noise is an estimate, not a periodic noise analysis.
+- The hold-node noise is an estimate, kT/C of the hold capacitor, not a periodic noise
+  analysis.
 - The ground channel's offset sits about 7 to 12 mV below the rail channel's, so the
   ground estimate 2 (OUTG - OUT) needs a DC calibration.
-- The track bandwidth at ss, 3.0 V, 85 C is 1126 MHz from RAIL and 1071 MHz from GRAIL,
+- The track bandwidth at ss, 3.0 V, 85 C is 1099 MHz from RAIL and 1071 MHz from GRAIL,
   close to the 1000 MHz of the architecture.
+- The ground channel's figures hold for the supply network of the operating conditions:
+  with 2 nH on each supply the ground pedestal fails ±25 mV, and the 1 GHz rail tone in
+  2 (OUTG - OUT) exceeds 5 % in track.
 - The aliased-gain sweep and the droop record of the model are of the one-channel design.
 - The sequencer leaks about 0.75 uA from VDDD at the fast, hot corner.
 - The pass gate's PMOS never conducts at the 0.4 to 0.57 V input and serves only charge
