@@ -31,3 +31,10 @@ started, and their spans are left out.
 The first CI of this design stopped on a command bench that hung on the sequencer's
 co-simulation (`bench/project_extraction.sh` did not yet write the project's root into the
 harness) and on the model bench's 25 minute limit. Both were fixed before the CI above.
+
+The whole CI of the design whose trackbw takes RAIL against VSSA stopped with ground1g at
+tt unfinished after its 45 minutes, on a host where alias1g at tt took 2504 s in the same
+run. Both 1 GHz benches now have 90 minutes a run. The whole CI after that change (`bash
+.ci/run` on a fresh clone, empty HOME) passed in 116 min 3 s of wall time and 714 min of user
+CPU time; in it alias1g took 1514, 1791 and 1932 s at tt, ss_cold and ff_hot, ground1g
+1859 s at tt and model 1986 to 2068 s, each the span of its run folder.
