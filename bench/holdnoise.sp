@@ -7,9 +7,9 @@ vgrailsrc grail_src 0 dc {vgrail}
 
 * Sparse rather than KLU, which breaks .noise. The kit's fully-on nfet_g5v0d10v5
 * gives a negative thermal term, so the sum of the positive contributions leaves the
-* switch out and lies below kT/C of the hold capacitor, which the post prints beside
-* it and which is the estimate: every source at HOLD is thermal, and the hold
-* capacitor is HOLD's only capacitance.
+* switch out. The estimate is kT/C of the hold capacitor, which the post prints beside
+* that sum: every source at HOLD in track is thermal, and the hold capacitor is HOLD's
+* only capacitance.
 .options sparse
 
 .control

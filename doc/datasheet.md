@@ -318,8 +318,9 @@ them, with PHI and PHIB on the axis, so both samplers are reached over equal wir
   analysis.
 - The ground channel's offset sits about 7 to 12 mV below the rail channel's, so the
   ground estimate 2 (OUTG - OUT) needs a DC calibration.
-- The track bandwidth at ss, 3.0 V, 85 C is 1099 MHz from RAIL and 1071 MHz from GRAIL,
-  close to the 1000 MHz of the architecture.
+- The track bandwidth at ss, 3.0 V, 85 C is 1099 MHz from RAIL and 1071 MHz from GRAIL
+  (GRAIL taken against the bench's ground, not VSSA), close to the 1000 MHz of the
+  architecture.
 - The ground channel's figures hold for the supply network of the operating conditions:
   with 2 nH on each supply the ground pedestal fails ±25 mV, and the 1 GHz rail tone in
   2 (OUTG - OUT) exceeds 5 % in track.
