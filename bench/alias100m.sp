@@ -22,7 +22,9 @@ vgrailsrc grail_src 0 dc {vgrail}
 
 .control
 save v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(vssa) v(outg)
-tran 100p 11.4u 0 100p
+* the 100 MHz tone in steps of at most 250 ps, 40 to its period as the 1 GHz benches
+* take at 25 ps (doc/runtime.md compares it with 100 ps)
+tran 100p 11.4u 0 250p
 wrdata alias.txt v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(vssa)
 * the ground estimate, for the rail tone's leak into it
 wrdata ground.txt v(out) v(outg) v(ckin) v(ready)

@@ -22,7 +22,9 @@ vgrailsrc grail_src 0 dc {vgrail} sin({vgrail} 50m 100meg)
 
 .control
 save v(outg) v(xmacro.holdg) v(ckin) v(ready) v(xmacro.phi) v(vssa)
-tran 100p 11.4u 0 100p
+* the 100 MHz tone in steps of at most 250 ps, 40 to its period as the 1 GHz benches
+* take at 25 ps (doc/runtime.md compares it with 100 ps)
+tran 100p 11.4u 0 250p
 * the ground channel in the columns of the rail channel's alias100m
 wrdata alias.txt v(outg) v(xmacro.holdg) v(ckin) v(ready) v(xmacro.phi) v(vssa)
 .endc

@@ -17,7 +17,9 @@ vgrailsrc grail_src 0 dc {vgrail}
 
 .control
 save v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(vssa) v(xmacro.mid) v(xmacro.xsampler.well)
-tran 50p 8.1u 0 50p
+* DC with 1 ns rail steps: a step of at most 250 ps, shortened by the edges where they
+* need it (doc/runtime.md compares it with 50 ps)
+tran 50p 8.1u 0 250p
 wrdata holdstep.txt v(out) v(xmacro.hold) v(ckin) v(ready) v(xmacro.phi) v(vssa)
 * MID and the well, for the model's kickback without its feedthrough (tools/watrail_params.py)
 wrdata holdstep_paths.txt v(xmacro.mid) v(xmacro.xsampler.well) v(vssa)

@@ -14,7 +14,9 @@ vgrailsrc grail_src 0 dc {vgrail}
 
 .control
 save v(out) v(rail) v(outg) v(grail)
-tran 100p 3.1u 0 100p
+* the inputs are DC: a step of at most 500 ps, shortened by the clock edges where they
+* need it (doc/runtime.md compares it with 100 ps)
+tran 100p 3.1u 0 500p
 meas tran out_held find v(out) at = 3.09u
 meas tran rail_held find v(rail) at = 3.09u
 meas tran outg_held find v(outg) at = 3.09u

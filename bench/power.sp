@@ -14,7 +14,9 @@ vgrailsrc grail_src 0 dc {vgrail}
 
 .control
 save i(vvdda) i(vvddd) i(vrailsrc) i(vgrailsrc) v(vdda_src) v(vddd_src) v(rail_src) v(grail_src)
-tran 100p 7.1u 0 100p
+* the inputs are DC: a step of at most 500 ps, shortened by the clock edges where they
+* need it (doc/runtime.md compares it with 100 ps)
+tran 100p 7.1u 0 500p
 let p_vdda = -v(vdda_src) * i(vvdda)
 let p_vddd = -v(vddd_src) * i(vvddd)
 let p_rail = -v(rail_src) * i(vrailsrc)

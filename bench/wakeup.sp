@@ -15,7 +15,9 @@ vgrailsrc grail_src 0 dc {vgrail}
 
 .control
 save v(out) v(ckin) v(en) v(ready) v(xmacro.hold) v(xmacro.ena) v(xmacro.vbp) v(vssa) v(outg) v(xmacro.holdg)
-tran 100p 6.5u 0 100p
+* the inputs are DC: a step of at most 500 ps, shortened by the enable and clock edges
+* where they need it (doc/runtime.md compares it with 100 ps)
+tran 100p 6.5u 0 500p
 wrdata wakeup.txt v(out) v(ckin) v(en) v(ready) v(xmacro.hold) v(xmacro.ena) v(xmacro.vbp) v(vssa) v(outg) v(xmacro.holdg)
 .endc
 .end
