@@ -450,7 +450,7 @@ belongs to the random-sampling mode, which is not built yet.
        extraction.
      - Project row ``ground_divider_flatness`` (±0.1 dB, GRAIL to HOLDG at 50 MHz against
        1 kHz, groundbw_project): +0.003, +0.025 and -0.020 dB at tt, ss_cold and ff_hot, the divider drawn. Locked rows ``ground_alias_100mhz``:
-       -0.26, -0.22 and -0.31 dB, ``ground_alias_1ghz``: -0.42 dB at tt, every leaf
+       -0.27, -0.22 and -0.31 dB, ``ground_alias_1ghz``: -0.42 dB at tt, every leaf
        extracted. The planted fault
        ``gdivider_trim_drawn`` (trim drawn 13.1 um, -0.110 dB at tt in ``signoff sim`` of
        groundbw_project on the patched layout) fails the flatness row, and
@@ -460,7 +460,7 @@ belongs to the random-sampling mode, which is not built yet.
      - Moderate
      - The wake-up rows bound each output's excess over its own hold node, and VBP's
        undershoot.
-     - Project rows ``wakeup_out_excess`` 21.3, 17.8 and 29.9 mV and ``wakeup_outg_excess``
+     - Project rows ``wakeup_out_excess`` 21.3, 17.7 and 29.9 mV and ``wakeup_outg_excess``
        29.2, 23.8 and 35.7 mV (at most 50 mV), ``wakeup_vbp_undershoot`` 0.118, 0.146 and 0.079 V (at most 0.3 V),
        every leaf extracted.
        Met.
@@ -472,16 +472,16 @@ belongs to the random-sampling mode, which is not built yet.
        8.9 % of a 1 GHz rail tone, because the two dividers presented 2.07 and 7.36 pF to
        their samplers and the track poles differed by a third; the rail divider now uses
        the ground divider's capacitors (``doc/failures/ground-channel-matching.md``).
-     - Project rows ``ground_leak_100mhz`` (alias100m, every corner): 0.77, 1.02 and 0.62 %, and
+     - Project rows ``ground_leak_100mhz`` (alias100m, every corner): 0.78, 1.04 and 0.64 %, and
        ``ground_leak_1ghz`` (alias1g, tt): 0.89 %, against 5 %, every leaf extracted. On the
-       whole macro's extraction ``ground_leak_100mhz_macro`` reads 0.74, 0.99 and 0.57 %. Met.
+       whole macro's extraction ``ground_leak_100mhz_macro`` reads 0.75, 0.96 and 0.58 %. Met.
    * - G4
      - The GRAIL footswitch's Vgs reaches the negative peak of the core's ground bounce
        while the macro sleeps.
      - Moderate
      - The power-down bench takes a ``grail_tone`` parameter, a 100 MHz tone on GRAIL.
-     - ``powerdown_current`` 50.6 nA and project row ``powerdown_grail_tone`` (50 mV)
-       56.1 nA at ff_hot, against 100 nA. Met.
+     - ``powerdown_current`` 51.9 nA and project row ``powerdown_grail_tone`` (50 mV)
+       56.6 nA at ff_hot, against 100 nA. Met.
    * - G5
      - The random-sampling sketch would alias on its own fine grid.
      - Serious

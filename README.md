@@ -77,14 +77,14 @@ The project's own rows hold the fixes of the design review (`doc/design_review.r
 | wakeup_vbp_undershoot, VBP below its settled level | ≤ 0.3 V | 0.146 V | ss_cold | 0.154 V | extracted leaves | wakeup |
 | release_ready_on_grid | 1, at tt | 1 | three release points | met | extracted leaves | release |
 | release_no_late_off_grid | 0, at tt | 0 | three release points | met | extracted leaves | release |
-| release_first_sample | ±1 mV, at tt | -0.38 mV | release at 200 ns | 0.62 mV | extracted leaves | release |
+| release_first_sample | ±1 mV, at tt | -0.39 mV | release at 200 ns | 0.61 mV | extracted leaves | release |
 | ground_divider_flatness, GRAIL to HOLDG at 50 MHz against 1 kHz | ±0.1 dB | +0.025 dB | ss_cold | 0.075 dB | project extraction | groundbw_project |
-| ground_leak_100mhz, rail tone in 2 (OUTG - OUT) | ≤ 5 % | 1.02 % | ss_cold | 3.98 % | extracted leaves | alias100m |
+| ground_leak_100mhz, rail tone in 2 (OUTG - OUT) | ≤ 5 % | 1.04 % | ss_cold | 3.96 % | extracted leaves | alias100m |
 | ground_leak_1ghz, the same at 1 GHz | ≤ 5 %, at tt | 0.89 % | tt | 4.11 % | extracted leaves | alias1g |
 | ground_pedestal, 30 samples | ±25 mV | -21.4 mV | ff_hot | 3.6 mV | extracted leaves | pedestal |
 | ground_pedestal_fast_cold, 30 samples | ±25 mV, ff at -40 C | -22.7 mV | ff_hot at -40 C | 2.3 mV | extracted leaves | pedestal |
 | ground_track_bandwidth_hot_low_supply, GRAIL to HOLDG | ≥ 1000 MHz, ss at 3.0 V, 85 C, rail 1.98 V, GRAIL 0.15 V | 1071 MHz | that crossing | 71 MHz | extracted leaves | groundbw |
-| powerdown_grail_tone, 50 mV at 100 MHz on GRAIL | ≤ 100 nA, at ff_hot | 59.3 nA | ff_hot | 40.7 nA | extracted leaves | powerdown |
+| powerdown_grail_tone, 50 mV at 100 MHz on GRAIL | ≤ 100 nA, at ff_hot | 56.6 nA | ff_hot | 43.4 nA | extracted leaves | powerdown |
 | wakeup_outg_excess, OUTG over HOLDG from ENA to READY | ≤ 50 mV | 35.7 mV | ff_hot | 14.3 mV | extracted leaves | wakeup |
 
 Each drawn leaf has its own configuration, which checks its DRC and LVS and runs its row
@@ -95,12 +95,12 @@ and two project rows on its whole flat extraction.
 |---|---|---|---|---|---|---|---|
 | 100 MHz alias against a quarter of the input | watrail_macro | ±1 dB | -0.415 dB | ff_hot | 0.585 dB | whole macro | alias100m |
 | 100 MHz ground-rail alias on OUTG against half of the input | watrail_macro | ±1 dB | -0.328 dB | ff_hot | 0.672 dB | whole macro | ground100m |
-| ground_leak_100mhz_macro, rail tone in 2 (OUTG - OUT) | watrail_macro | ≤ 5 % | 0.99 % | ss_cold | 4.01 % | whole macro | alias100m |
+| ground_leak_100mhz_macro, rail tone in 2 (OUTG - OUT) | watrail_macro | ≤ 5 % | 0.96 % | ss_cold | 4.04 % | whole macro | alias100m |
 | phase_lag_macro, PHIB after PHI at the hold edge | watrail_macro | 0 to 15 ps | 2.05 ps | ss_cold | 2.05 ps | whole macro | phase |
 | track-mode bandwidth, the divider extracted | watrail_divider | ≥ 400 MHz | 1918 MHz | tt | 1518 MHz | divider extracted | trackbw |
 | the same on the project's extraction of the divider | watrail_divider | ≥ 400 MHz | 1897 MHz | tt | 1497 MHz | project extraction | trackbw_project |
-| 100 MHz ground-rail alias, the ground divider extracted | watrail_gdivider | ±1 dB | -0.186 dB | ff_hot | 0.814 dB | ground divider extracted | ground100m |
-| the same on the project's extraction of the ground divider | watrail_gdivider | ±1 dB | -0.284 dB | ff_hot | 0.716 dB | project extraction | ground100m_project |
+| 100 MHz ground-rail alias, the ground divider extracted | watrail_gdivider | ±1 dB | -0.187 dB | ff_hot | 0.813 dB | ground divider extracted | ground100m |
+| the same on the project's extraction of the ground divider | watrail_gdivider | ±1 dB | -0.2825 dB | ff_hot | 0.7175 dB | project extraction | ground100m_project |
 | 100 MHz alias, the clock driver extracted | watrail_clkdrv | ±1 dB | -0.331 dB | ff_hot | 0.669 dB | driver extracted | alias100m |
 | decoupling capacitance at 1 MHz | watrail_decap | ≥ 45 pF | 49.45 pF | tt | 4.45 pF | extracted | decap |
 
@@ -128,9 +128,9 @@ state register without its asynchronous clear (`sequencer_reset`). The patches a
 
 | row | limit | worst | where | margin | bench |
 |---|---|---|---|---|---|
-| model_agreement, model against transistors on OUT at 400 MHz | ±0.5 dB | -0.074 dB | ff_hot | 0.426 dB | model |
-| model_agreement_tight, the same against the model's budget | ±0.2 dB | -0.074 dB | ff_hot | 0.126 dB | model |
-| model_ground_agreement, the same on OUTG's ground-rail tone | ±0.5 dB | -0.132 dB | ff_hot | 0.368 dB | model |
+| model_agreement, model against transistors on OUT at 400 MHz | ±0.5 dB | -0.071 dB | ff_hot | 0.429 dB | model |
+| model_agreement_tight, the same against the model's budget | ±0.2 dB | -0.071 dB | ff_hot | 0.129 dB | model |
+| model_ground_agreement, the same on OUTG's ground-rail tone | ±0.5 dB | -0.129 dB | ff_hot | 0.371 dB | model |
 | model_divider_flatness, model's ratio_hf against ratio_dc | ±0.1 dB | -0.044 dB | ff_hot | 0.056 dB | model_divider |
 | sequencer_bench, failed checks around the model | 0 | 0 | tt parameters | met | seqbench |
 | sequencer_reset, outputs unknown after reset | 0 | 0 | 640 input cases | met | seqreset |

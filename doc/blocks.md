@@ -29,7 +29,7 @@ constant (about 17 ns for HOLD and 23 ns for HOLDG), while the bias starts and t
 outputs come up from VSSA. The bias injector sinks only about the reference current, so VBP
 falls at most 0.146 V below its settled level. The buffers' output sinks are already on when
 ENA rises, because STAGE1 starts at VDDA, so each output comes up to its hold node with the
-loop closed. From ENA to READY the largest excess of OUT over HOLD is 21.3, 17.8 and 29.9 mV,
+loop closed. From ENA to READY the largest excess of OUT over HOLD is 21.3, 17.7 and 29.9 mV,
 and of OUTG over HOLDG 29.2, 23.8 and 35.7 mV, at tt, ss_cold and ff_hot (the wakeup bench in
 the whole CI, every leaf extracted). The rows `wakeup_out_excess`,
 `wakeup_outg_excess` and `wakeup_vbp_undershoot` hold them. The bias and buffer notes in

@@ -86,16 +86,16 @@ while the macro is awake, and none asleep.
 | quantity | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|
 | 1 GHz ground-rail alias on OUTG against the AC gain (dB) | -0.42 | | | ±1, at tt | extracted leaves, ground1g |
-| 100 MHz ground-rail alias on OUTG against half of the input (dB) | -0.26 | -0.22 | -0.31 | ±1 | extracted leaves, ground100m |
+| 100 MHz ground-rail alias on OUTG against half of the input (dB) | -0.27 | -0.22 | -0.31 | ±1 | extracted leaves, ground100m |
 | GRAIL to HOLDG at 50 MHz against 1 kHz (dB) | +0.003 | +0.025 | -0.020 | ±0.1, project row | project extraction, groundbw_project |
 | track-mode bandwidth, GRAIL to HOLDG, at ss, 3.0 V, 85 C, rail 1.98 V, GRAIL 0.15 V (MHz) | | 1071 | | ≥ 1000, project row | extracted leaves, groundbw |
-| rail tone in 2 (OUTG - OUT), 100 MHz (% of the tone) | 0.77 | 1.02 | 0.62 | ≤ 5, project row | extracted leaves, alias100m |
+| rail tone in 2 (OUTG - OUT), 100 MHz (% of the tone) | 0.78 | 1.04 | 0.64 | ≤ 5, project row | extracted leaves, alias100m |
 | the same at 1 GHz (%) | 0.89 | | | ≤ 5 at tt, project row | extracted leaves, alias1g |
 | OUTG against RAIL/4 + GRAIL/2, mean ± 3 sigma of 30 samples (mV) | -18.8 to 2.6 | -17.1 to 4.4 | -21.4 to 0.0 | ±25, project row | extracted leaves, pedestal |
 | the same at ff, 3.6 V, -40 C (mV) | | | -22.7 to -1.2 | ±25, project row | extracted leaves, pedestal |
 | OUTG over HOLDG from ENA to READY (mV) | 29.2 | 23.8 | 35.7 | ≤ 50, project row | extracted leaves, wakeup |
-| power-down with 50 mV at 100 MHz on GRAIL (nA) | | | 59.3 | ≤ 100, project row | extracted leaves, powerdown |
-| model against transistors, OUTG's 200.25 MHz ground tone (dB) | -0.05 | -0.02 | -0.13 | ±0.5, project row | model against project extraction, model |
+| power-down with 50 mV at 100 MHz on GRAIL (nA) | | | 56.6 | ≤ 100, project row | extracted leaves, powerdown |
+| model against transistors, OUTG's 200.25 MHz ground tone (dB) | +0.05 | -0.01 | -0.13 | ±0.5, project row | model against project extraction, model |
 
 The ground channel's offset sits 7 to 12 mV below the rail channel's (mean pedestal
 -6.3 to -10.7 mV against 0.6 to 1.2 mV on OUT), so 2 (OUTG - OUT) carries a DC error of about
@@ -130,7 +130,7 @@ recorded in `doc/crossings.md`.
 | quantity | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|
 | 1 GHz alias against the AC gain (dB) | -0.50 | | | ±1, at tt | extracted leaves, alias1g |
-| 100 MHz alias against a quarter of the input (dB) | -0.39 | -0.35 | -0.41 | ±1 | extracted leaves, alias100m |
+| 100 MHz alias against a quarter of the input (dB) | -0.39 | -0.36 | -0.41 | ±1 | extracted leaves, alias100m |
 | track-mode bandwidth, RAIL to HOLD (MHz) | 1763 | 1784 | 1827 | ≥ 400 (1000 stretch) | extracted leaves, trackbw |
 | track-mode bandwidth at ss, 3.0 V, 85 C, rail 1.98 V (MHz) | | 1099 | | ≥ 1000, project row | extracted leaves, trackbw |
 | ratio at 50 MHz against 1 kHz (dB) | -0.024 | -0.003 | -0.045 | ±0.1, project row | project extraction, trackbw_project |
@@ -138,17 +138,17 @@ recorded in `doc/crossings.md`.
 | pedestal at ff, 3.6 V, -40 C (mV) | | | -10.7 to 13.2 | ±25, project row | extracted leaves, pedestal |
 | HOLD move over one hold under a 1 GHz tone (mV) | 0.033 | | | ±0.3, project row | extracted leaves, alias1g |
 | hold-node coupling from 1 ns after PHI falls, 1 GHz tone (%) | 1.57 | 1.42 | 1.99 | ≤ 3.5, project row | extracted leaves, alias1g |
-| the same after rail steps (%) | 2.51 | 2.28 | 2.80 | ≤ 3.5, project row | extracted leaves, holdstep |
+| the same after rail steps (%) | 2.52 | 2.28 | 2.80 | ≤ 3.5, project row | extracted leaves, holdstep |
 | hold-node noise, estimate, kT/C of the hold capacitor (uV rms) | 47.7 | 42.1 | 52.1 | ≤ 64 stretch, reported | holdnoise (ktc_uv) |
 | buffer phase margin at unity gain, 1 pF (deg) | 77.6 | 85.5 | 70.6 | ≥ 60 | extracted, bufloop |
 | wake-up, EN to OUT and OUTG within 2 mV (us) | 0.531 | 0.530 | 0.532 | ≤ 2 (1 stretch) | extracted leaves, wakeup |
-| OUT over HOLD from ENA to READY (mV) | 21.3 | 17.8 | 29.9 | ≤ 50, project row | extracted leaves, wakeup |
+| OUT over HOLD from ENA to READY (mV) | 21.3 | 17.7 | 29.9 | ≤ 50, project row | extracted leaves, wakeup |
 | bias current 1 us after enable (uA) | 10.0 | 7.0 | 14.0 | ≥ 4 | extracted, biasstart |
 | active power at 1 MHz, both channels (mW) | 1.41 | | | ≤ 2, at tt | extracted leaves, power |
-| model against transistors, 400 MHz alias on OUT (dB) | -0.03 | +0.02 | -0.07 | ±0.5 (±0.2, project row) | model against project extraction, model |
-| 100 MHz alias against a quarter of the input (dB) | -0.39 | -0.35 | -0.42 | ±1 | whole macro, alias100m |
+| model against transistors, 400 MHz alias on OUT (dB) | 0.00 | +0.02 | -0.07 | ±0.5 (±0.2, project row) | model against project extraction, model |
+| 100 MHz alias against a quarter of the input (dB) | -0.39 | -0.36 | -0.42 | ±1 | whole macro, alias100m |
 | 100 MHz ground-rail alias on OUTG against half of the input (dB) | -0.28 | -0.24 | -0.33 | ±1 | whole macro, ground100m |
-| rail tone in 2 (OUTG - OUT), 100 MHz (% of the tone) | 0.74 | 0.99 | 0.57 | ≤ 5, project row | whole macro, alias100m |
+| rail tone in 2 (OUTG - OUT), 100 MHz (% of the tone) | 0.75 | 0.96 | 0.58 | ≤ 5, project row | whole macro, alias100m |
 | PHIB after PHI at the hold edge, at both samplers (ps) | 6.0 | 2.1 | 8.0 | 0 to 15, project row | whole macro, phase |
 
 The track-mode bandwidth from RAIL and the 50 MHz ratio take both HOLD and RAIL against VSSA.
@@ -251,7 +251,7 @@ needs no CLK_SYS edge.
 | sequencer leakage, ff at 100 C and 1.95 V | | | 0.75 uA (1454 nW) | sequencer's place and route, seqflow |
 
 The power-down row of the specification sums VDDA and RAIL (51.9 nA at ff_hot against
-100 nA, and 59.3 nA with a 50 mV, 100 MHz tone on GRAIL). Asleep, 14.8 nA of the RAIL
+100 nA, and 56.6 nA with a 50 mV, 100 MHz tone on GRAIL). Asleep, 14.8 nA of the RAIL
 current leaves through GRAIL, most of it the GRAIL footswitch's leakage. Awake, GRAIL sinks
 about 90 uA of the ground divider's current. VDDD is given apart. Note that the sequencer's
 standard cells leak about 0.75 uA from VDDD at the fast, hot corner, far more than the rest
@@ -326,5 +326,9 @@ them, with PHI and PHIB on the axis, so both samplers are reached over equal wir
   2 (OUTG - OUT) exceeds 5 % in track.
 - The aliased-gain sweep and the droop record of the model are of the one-channel design.
 - The sequencer leaks about 0.75 uA from VDDD at the fast, hot corner.
+- Some figures are read within ngspice's tolerance. On the same decks, ngspice's KLU
+  solver in place of its default one gave 56.6 against 59.3 nA asleep with the 50 mV,
+  100 MHz tone on GRAIL, and moved the model's agreement at tt by up to 0.1 dB
+  (`doc/runtime.md`, `doc/model.md`).
 - The pass gate's PMOS never conducts at the 0.4 to 0.57 V input and serves only charge
   balance.

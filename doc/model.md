@@ -144,49 +144,48 @@ samplers, and its fall (t_aperture_s) is about 20 ps longer.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ratio_dc | 0.24993 | 0.24990 | 0.24998 |
-| ratio_hf | 0.24981 | 0.25114 | 0.24849 |
-| ratio_hold | 0.48420 | 0.48533 | 0.48256 |
-| tau_divider_s (ns) | 15.18 | 18.72 | 11.91 |
-| f_track_hz (MHz) | 2252 | 2303 | 2323 |
-| f_well_hz (MHz) | 4.88 | 4.04 | 6.07 |
-| feedthrough_mid (%) | 0.230 | 0.206 | 0.258 |
-| feedthrough_well (%) | 0.098 | 0.091 | 0.105 |
-| t_aperture_s (ps) | 149 | 137 | 160 |
-| pedestal_v (mV) | −7.04 | −6.03 | −8.29 |
-| pedestal_at_v (V) | 0.4509 | 0.4065 | 0.4954 |
-| pedestal_slope | 0.0213 | 0.0331 | 0.0120 |
-| droop_v_per_s (V/s) | 2.2 | 1.8 | −1.1 |
-| kickback (%) | 1.85 | 1.61 | 2.14 |
+| ratio_dc | 0.24987 | 0.24979 | 0.24996 |
+| ratio_hf | 0.24921 | 0.24974 | 0.24869 |
+| ratio_hold | 0.31685 | 0.31704 | 0.31662 |
+| tau_divider_s (ns) | 17.57 | 21.71 | 13.76 |
+| f_track_hz (MHz) | 2054 | 2090 | 2131 |
+| f_well_hz (MHz) | 4.86 | 4.03 | 6.05 |
+| feedthrough_mid (%) | 0.294 | 0.264 | 0.329 |
+| feedthrough_well (%) | 0.097 | 0.091 | 0.104 |
+| t_aperture_s (ps) | 144 | 129 | 161 |
+| pedestal_v (mV) | −0.44 | −1.13 | 0.44 |
+| pedestal_at_v (V) | 0.4509 | 0.4061 | 0.4955 |
+| pedestal_slope | 0.0105 | 0.0144 | 0.0014 |
+| droop_v_per_s (V/s) | 2.2 | 1.8 | −2.9 |
+| kickback (%) | 1.85 | 1.61 | 2.13 |
 | buffer_gain | 0.99970 | 0.99961 | 0.99994 |
-| buffer_offset_v (mV) | 0.32 | 0.49 | −0.01 |
+| buffer_offset_v (mV) | 0.37 | 0.53 | 0.04 |
 | f_buffer_hz (MHz) | 36.1 | 26.3 | 47.3 |
 | slew_v_per_s (V/us) | 36.9 | 29.4 | 49.5 |
 | t_bias_s (ns) | 221.7 | 257.7 | 185.0 |
-| ground_rail_dc | 0.24994 | 0.24991 | 0.24998 |
-| ground_rail_hf | 0.25045 | 0.25094 | 0.24996 |
-| ground_rail_hold | 0.31779 | 0.31789 | 0.31767 |
+| ground_rail_dc | 0.24992 | 0.24989 | 0.24996 |
+| ground_rail_hf | 0.24974 | 0.25036 | 0.24912 |
+| ground_rail_hold | 0.31813 | 0.31848 | 0.31775 |
 | ground_grail_dc | 0.50010 | 0.50010 | 0.50008 |
-| ground_grail_hf | 0.50152 | 0.50256 | 0.50043 |
-| ground_grail_hold | 0.63597 | 0.63612 | 0.63573 |
-| ground_tau_divider_s (ns) | 23.36 | 28.88 | 18.27 |
-| ground_f_track_hz (MHz) | 1504 | 1449 | 1574 |
-| ground_f_well_hz (MHz) | 4.88 | 4.04 | 6.07 |
-| ground_feedthrough_mid (%) | 0.230 | 0.206 | 0.258 |
-| ground_feedthrough_well (%) | 0.098 | 0.092 | 0.105 |
-| ground_pedestal_v (mV) | −11.90 | −9.79 | −13.37 |
-| ground_pedestal_at_v (V) | 0.4509 | 0.4811 | 0.4955 |
-| ground_pedestal_slope | 0.0215 | 0.0243 | 0.0100 |
-| ground_droop_v_per_s (V/s) | 2.3 | 1.3 | −1.1 |
-| ground_kickback (%) | 1.84 | 1.61 | 2.12 |
+| ground_grail_hf | 0.50026 | 0.50153 | 0.49895 |
+| ground_grail_hold | 0.63532 | 0.63571 | 0.63478 |
+| ground_tau_divider_s (ns) | 23.49 | 29.02 | 18.39 |
+| ground_f_track_hz (MHz) | 2052 | 1980 | 2153 |
+| ground_f_well_hz (MHz) | 4.86 | 4.03 | 6.05 |
+| ground_feedthrough_mid (%) | 0.295 | 0.264 | 0.329 |
+| ground_feedthrough_well (%) | 0.097 | 0.091 | 0.104 |
+| ground_pedestal_v (mV) | −9.31 | −7.74 | −11.12 |
+| ground_pedestal_at_v (V) | 0.4517 | 0.4819 | 0.4960 |
+| ground_pedestal_slope | 0.0259 | 0.0213 | 0.0040 |
+| ground_droop_v_per_s (V/s) | 2.3 | 1.3 | −2.8 |
+| ground_kickback (%) | 1.83 | 1.60 | 2.11 |
 | ground_buffer_gain | 0.99970 | 0.99971 | 0.99994 |
-| ground_buffer_offset_v (mV) | 0.32 | 0.45 | −0.01 |
+| ground_buffer_offset_v (mV) | 0.37 | 0.48 | 0.04 |
 
-The pedestal is negative since VSSA reaches the macro through its package. The PHI edge's
-current lifts VSSA by up to 8 mV as the switch opens, and that bounce is frozen into each
-sample. The ground channel's pedestal is larger (−11.9 mV at tt against −7.0 mV), and its
-track pole lower (1.50 GHz against 2.25 GHz), while its feedthrough, kickback, droop and
-buffer values match the rail channel's to within a few percent.
+The ground channel's pedestal is the larger (−9.3 mV at tt against −0.4 mV), and its slope
+after a rail step is about twice the rail channel's at tt. The two channels' track poles
+(2.05 GHz at tt), feedthrough, kickback, droop and buffer values match to within a few
+percent. The pedestal slopes are read within ngspice's tolerance (below).
 
 ## Agreement with the transistors
 
@@ -215,9 +214,9 @@ decoupling capacitor.
 
 | corner | OUT, model (mV) | OUT, transistors (mV) | error_db | OUTG, model (mV) | OUTG, transistors (mV) | ground_error_db |
 |---|---|---|---|---|---|---|
-| tt | 11.843 | 11.830 | +0.009 | 21.134 | 20.936 | +0.082 |
-| ss_cold | 11.971 | 11.970 | +0.001 | 21.118 | 20.940 | +0.074 |
-| ff_hot | 11.718 | 11.763 | -0.033 | 20.943 | 20.984 | -0.017 |
+| tt | 11.830 | 11.834 | -0.003 | 21.236 | 21.103 | +0.055 |
+| ss_cold | 11.990 | 11.965 | +0.018 | 21.132 | 21.164 | -0.014 |
+| ff_hot | 11.656 | 11.752 | -0.071 | 20.791 | 21.102 | -0.129 |
 
 The ground channel reaches the ±0.2 dB aim at every corner, and so does the rail channel.
 On the 30/0.5 switch with the rail divider's 22.4 um capacitors and no decoupling, the first
@@ -225,12 +224,20 @@ version of the ground channel's bench read +0.115, +0.193 and +0.062 dB on OUT a
 +0.122 and +0.009 dB on OUTG (`signoff sim` of model at each corner, some through a
 configuration that only raised signoff's patience).
 
-Each corner's run took about 15 minutes on one thread beside other benches, of which the
-parameter decks took about 7 minutes (the holdstep deck about 4, model_hold.sp about 2.4)
-and the transistor run 7.4 to 7.7 (times between the run folder's files, on the first
-version). The ground rail's tone lengthens the transistor run by about 15 % (395 against
-344 s in runs of the deck on its own at tt). Every deck has grown with the second channel,
-because every run simulates both, and the bench's time-out is 25 minutes.
+Each corner's run took about 22 minutes in that CI, beside the other benches on a worker for
+each core: the parameter decks about 9 (model_hold.sp about 5.5, the holdstep deck about
+2.5) and the transistor run about 13 (times between the run folder's files). The bench's
+time-out is 45 minutes.
+
+The pedestal slopes and t_aperture_s are read within ngspice's tolerance. Each slope divides
+the change of the pedestal after a 50 mV rail step by the step's 12.5 mV on the hold node.
+That change is tenths of a millivolt on a node at 0.45 V, where ngspice's default relative
+tolerance of 1e-3 allows 0.45 mV. Run with KLU in place of ngspice's default solver,
+model_hold.sp in the tt folder of the whole CI of bc6d43c moved pedestal_slope from 0.0072 to 0.0105, ground_pedestal_slope
+from 0.0144 to 0.0259 and t_aperture_s from 142.8 to 144.2 ps, and the model bench's
+agreement at tt (`signoff sim` of model) from -0.031 to -0.003 dB on OUT and from -0.042 to
++0.055 dB on OUTG, with the transistors' figures unchanged. The agreement is therefore known
+to about 0.1 dB, not to its printed digits.
 
 Before the ground channel was added the rail channel read 0.07 to 0.18 dB high. The model's
 rail channel is unchanged, and the ground rail's tone moves the transistors' OUT by up to 0.2 % with its
@@ -251,7 +258,7 @@ pedestal slope at ss_cold (0.030) is the largest of the three corners, as its er
 
 The model bench also prints flat_db = 20 log10(ratio_hf / ratio_dc) from the model's own
 parameters (`tools/watrail_params.py flatness`), the divider's gain above its corner against
-its DC gain as the model carries it: -0.007 dB at tt, +0.012 dB at ss_cold and -0.027 dB
+its DC gain as the model carries it: -0.023 dB at tt, -0.002 dB at ss_cold and -0.044 dB
 at ff_hot in the CI named above. The project row model_divider_flatness holds the same
 figure within ±0.1 dB at every corner, read from the bench model_divider
 (`bench/model_divider.sh`), which runs the parameter script's AC deck alone and takes
