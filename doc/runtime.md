@@ -2,8 +2,8 @@
 
 Times from the whole CI (`bash .ci/run` on a fresh clone with an empty HOME and
 `../shared` beside it) of the design with every leaf drawn and the macro assembled.
-`.ci/run` runs `signoff/watrail.toml` on a worker for each core (eight here) and, beside it,
-the leaf and macro configurations one after another on two.
+`.ci/run` runs `signoff/watrail.toml` on a worker for each core, at most eight (eight here),
+and, beside it, the leaf and macro configurations one after another on two.
 
 The whole CI of 6ff0a78 passed in 52 min 7 s of wall time, on 8 cores. The models
 configuration took 2791 s for its rows and 248 s for its faults; the other eight
