@@ -183,9 +183,10 @@ samplers, and its fall (t_aperture_s) is about 20 ps longer.
 | ground_buffer_offset_v (mV) | 0.37 | 0.48 | 0.04 |
 
 The ground channel's pedestal is the larger (−9.3 mV at tt against −0.4 mV), and its slope
-after a rail step is about twice the rail channel's at tt. The two channels' track poles
-(2.05 GHz at tt), feedthrough, kickback, droop and buffer values match to within a few
-percent. The pedestal slopes are read within ngspice's tolerance (below).
+after a rail step is about twice the rail channel's at tt. At tt the two channels' track
+poles (2.05 GHz), feedthrough, kickback, droop and buffer values match to within 4 %; at
+ss_cold the ground channel's droop is 1.3 against 1.8 V/s and its track pole 1980 against
+2090 MHz. The pedestal slopes are read within ngspice's tolerance (below).
 
 ## Agreement with the transistors
 

@@ -72,9 +72,9 @@ sample 6), run again with ngspice alone at each ceiling, gave these errors on OU
 | ss_cold, sample 1 | -1.8683, -13.185 (119 s) | -1.8637, -13.158 (66 s) | -1.8681, -13.178 (46 s) | -1.8601, -13.169 (43 s) |
 | ff_hot at -40 C, sample 6 | 1.6685, -5.522 (115 s) | 1.6682, -5.523 (61 s) | 1.6693, -5.522 (49 s) | 1.6683, -5.525 (37 s) |
 
-**KLU.** Every configuration asks ngspice for its KLU solver (`[spice] options`). On the
-first 2 us of alias1g, run from the tt folder of the CI of bc6d43c with each solver side by
-side, KLU took 308 s against 388 s, its factor time 36 s against 61 s. `signoff sim` of
+**KLU.** Every configuration asks ngspice for its KLU solver (`signoff/ngspice.toml`, which
+each includes). On the first 2 us of alias1g, run from the tt folder of the CI of bc6d43c
+with each solver side by side, KLU took 308 s against 388 s, its factor time 36 s against 61 s. `signoff sim` of
 alias1g and ground1g at tt with KLU gave the figures of that CI. On one pedestal deck, run
 without signoff's init file, KLU took 72 s against 83 s with the same errors. Two kinds of
 figure moved with the solver alone, and both are read within ngspice's tolerance:
