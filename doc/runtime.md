@@ -7,8 +7,11 @@ and, beside it, the leaf and macro configurations one after another on two.
 
 The whole CI of 6ff0a78 passed in 52 min 7 s of wall time, on 8 cores. The models
 configuration took 2791 s for its rows and 248 s for its faults; the other eight
-configurations had all ended within 31 minutes. That is still over the 30 minutes that CI aims at,
-and it stands in `signoff/pending` as a miss.
+configurations had all ended within 31 minutes. The whole CI of 5a877e5, which adds to it only
+the eight-worker cap, the KLU setting gathered into one included file and documents, passed in 53 min 15 s with
+every configuration's values.csv equal to those of 6ff0a78; its models configuration took
+2804 s for its rows and 296 s for its faults. That is still over the 30 minutes that CI aims
+at, and it stands in `signoff/pending` as a miss.
 
 | bench | configuration | runs | sum of run times | longest run |
 |---|---|---|---|---|
